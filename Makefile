@@ -1,0 +1,52 @@
+# ============================================================================
+# Makefile   build, typical-corner run, tests and sign-off
+# ============================================================================
+
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIG   := signoff/henna_steer.toml
+STIMULI  := $(addprefix build/stimulus/,ramp.inc step.inc dwa.inc power.inc units.inc noise.inc)
+BENCHES  := units noise ramp step dwa power
+
+include mk/logic.mk
+
+.PHONY: all build typical test pytest signoff clean
+
+all: typical
+
+build: $(LOGIC_LIB) $(STIMULI)
+
+build/stimulus/%.inc: henna/stimulus.py tests/cases/dwa_codes.txt
+	$(PYTHON) -m henna.stimulus $* $@
+
+# ----------------------------------------------------------------------------
+# Whole circuit at typical
+# ----------------------------------------------------------------------------
+typical: build
+	@for bench in $(BENCHES); do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration that is not a limits file is signed off whole. The
+# pending list and the CPU time are printed even when a run fails.
+signoff: build
+	@status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
+	echo; echo "CPU time of the sign-off runs:"; \
+	$(PYTHON) -m henna.cputime build/signoff || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

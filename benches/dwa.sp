@@ -1,0 +1,42 @@
+henna-steer dwa: the whole DAC with rotation on
+* ============================================================================
+* dwa.sp   element selection and output, cycle by cycle
+* ============================================================================
+
+.include spice/henna_steer.sp
+.include spice/henna_dac.sp
+.include $ROOT/build/stimulus/dwa.inc
+
+* Supplies and reference
+vdd     vdd   0      {vdd}
+vsensep vdd   vddlp  0
+vsensen vdd   vddln  0
+iref    vdd   iref   10u
+
+xdut vdd 0 vddlp vddln iref clk rst_n freeze code0 code1 code2 code3 code4 code5 code6 outp outn henna_dac
+
+.control
+save i(vsensep) i(vsensen) clk
+let k = 1
+while k <= 64
+  save xdut.xsteer.gp$&k xdut.xsteer.gn$&k
+  let k = k + 1
+end
+tran 0.2n $&stop_time
+
+* Gate difference of every switch pair
+let idiff = i(vsensep) - i(vsensen)
+set columns = ( idiff clk )
+let k = 1
+while k <= 64
+  let gate$&k = v(xdut.xsteer.gp$&k) - v(xdut.xsteer.gn$&k)
+  set columns = ( $columns gate$&k )
+  let k = k + 1
+end
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata dwa.dat $columns
+rusage everything
+.endc
+.end

@@ -1,0 +1,58 @@
+# ============================================================================
+# cputime.py   CPU time of every bench run of a sign-off
+# ============================================================================
+"""Usage: python3 -m henna.cputime FOLDER
+
+Sums the 'cpu_s' figure that each run printed in FOLDER (a sign-off output
+folder), bench by bench. A run folder with a run log but no figure is an
+error, because its time would be missing from the sum.
+"""
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+from henna.waves import cpu_figures
+
+
+def run_times(folder):
+    """{run folder: seconds} for every folder holding a run.log."""
+    times = {}
+    for log in sorted(Path(folder).rglob("run.log")):
+        run = log.parent
+        values = cpu_figures(log.read_text(errors="replace"))
+        post = run / "post.log"
+        if post.exists():
+            values += cpu_figures(post.read_text(errors="replace"))
+        if len(values) != 1:
+            raise ValueError(f"{run}: {len(values)} cpu_s figures, not one")
+        times[run] = values[0]
+    if not times:
+        raise ValueError(f"{folder}: no run logs")
+    return times
+
+
+def bench_of(run, folder):
+    """The bench is the folder under spec/ (or the first one below FOLDER)."""
+    parts = run.relative_to(folder).parts
+    if "spec" in parts and parts.index("spec") + 1 < len(parts):
+        return parts[parts.index("spec") + 1]
+    return parts[0]
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: python3 -m henna.cputime FOLDER")
+    folder = Path(argv[1])
+    per_bench = defaultdict(list)
+    for run, seconds in run_times(folder).items():
+        per_bench[bench_of(run, folder)].append(seconds)
+    print(f"{'Bench':<14}{'Runs':>6}{'CPU s':>12}{'longest s':>12}")
+    for bench, values in sorted(per_bench.items()):
+        print(f"{bench:<14}{len(values):>6}{sum(values):>12.1f}{max(values):>12.1f}")
+    total = sum(sum(values) for values in per_bench.values())
+    print(f"{'total':<14}{sum(len(v) for v in per_bench.values()):>6}{total:>12.1f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

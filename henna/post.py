@@ -1,0 +1,217 @@
+# ============================================================================
+# post.py   figures of each testbench from what its deck wrote
+# ============================================================================
+"""Usage: python3 -m henna.post BENCH   (in the project root, after the deck)
+
+The deck's run folder is $SIGNOFF_DIR and its supply $SIGNOFF_VDD. Figures are
+printed as 'name = number'. Any missing or garbled input stops with an error,
+so the run fails instead of reading a figure that was never measured.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from henna import dwa, measure, stimulus
+from henna.waves import ngspice_cpu_seconds, read_wrdata
+
+PERIOD = stimulus.PERIOD_NS * 1e-9
+SAMPLE = 0.45 * PERIOD                 # settled level, before the next rising edge
+EDGE_TOLERANCE = 2e-9                  # bench edge against its planned time
+
+
+def run_dir():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def cpu_time():
+    figure("cpu_s", ngspice_cpu_seconds((run_dir() / "run.log").read_text()))
+
+
+def falling_edges(wave, vdd, count):
+    """CLK falling edges that take codes 0 to count-1, checked against plan."""
+    found = measure.crossings(wave["time"], wave["clk"], vdd / 2, -1)
+    edges = []
+    for cycle in range(count):
+        planned = stimulus.fall_ns(cycle) * 1e-9
+        if found.size == 0:
+            raise ValueError("no CLK falling edge in the run")
+        nearest = found[np.argmin(np.abs(found - planned))]
+        if abs(nearest - planned) > EDGE_TOLERANCE:
+            raise ValueError(f"no CLK falling edge near {planned * 1e9:.1f} ns")
+        edges.append(nearest)
+    return np.array(edges)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+def ramp():
+    codes = stimulus.SEQUENCES["ramp"]["codes"]()
+    wave = read_wrdata(run_dir() / "ramp.dat")
+    edges = falling_edges(wave, supply(), len(codes))
+    levels = measure.value_at(wave["time"], wave["idiff"], edges + SAMPLE) * 1e6
+    result = measure.transfer(levels)
+    figure("fs_ua", result["fs"])
+    figure("lsb_ua", result["lsb"])
+    figure("inl_lsb", result["inl_lsb"])
+    figure("inl_code", result["inl_code"])
+    figure("min_step_lsb", result["min_step_lsb"])
+    figure("min_step_code", result["min_step_code"])
+
+
+def step():
+    codes = stimulus.SEQUENCES["step"]["codes"]()
+    wave = read_wrdata(run_dir() / "step.dat")
+    edges = falling_edges(wave, supply(), len(codes))
+    first = codes.index(64)
+    edge = edges[first]
+    time, current = wave["time"], wave["idiff"] * 1e6
+    before = measure.value_at(time, current, edges[first - 1] + SAMPLE)
+    final = measure.value_at(time, current, edge + SAMPLE)
+    lsb = (final - before) / dwa.ELEMENTS
+    if not lsb > 0:
+        raise ValueError("the step did not move the output up")
+
+    # The selection is launched half a period ahead of the edge, and the
+    # output must hold still until the edge.
+    early = measure.largest_excursion(time, current, edges[first - 1] + SAMPLE, edge,
+                                      before) / lsb
+    figure("early_lsb", early)
+    if early > 0.5:
+        raise ValueError(f"the output moved {early:.2f} LSB before CLK falling")
+    settle = measure.settle_time(time, current, edge, edge + SAMPLE, final, lsb)
+    figure("settle_ns", settle * 1e9)
+    figure("lsb_ua", lsb)
+
+
+def function():
+    codes = stimulus.SEQUENCES["dwa"]["codes"]()
+    wave = read_wrdata(run_dir() / "dwa.dat")
+    edges = falling_edges(wave, supply(), len(codes))
+    time = wave["time"]
+    samples = edges + SAMPLE
+    observed = [set() for _ in codes]
+    switch_crossings = []
+    for element in range(1, dwa.ELEMENTS + 1):
+        gate = wave[f"gate{element}"]
+        for k, level in enumerate(measure.value_at(time, gate, samples)):
+            if level > 0:
+                observed[k].add(element)
+        switch_crossings.extend(measure.crossings(time, gate))
+    currents = measure.value_at(time, wave["idiff"], samples)
+    result = measure.judge_cycles(codes, edges, observed, currents, switch_crossings,
+                                  span_start=edges[0] - PERIOD / 2)
+    for reason in result["reasons"]:
+        print(reason)
+    figure("wrong_cycles", result["wrong_cycles"])
+    figure("worst_lsb", result["worst_lsb"])
+    figure("lsb_ua", result["lsb"] * 1e6)
+
+
+# ----------------------------------------------------------------------------
+# Static operating points
+# ----------------------------------------------------------------------------
+FULL_SCALE_UA = (471.04, 552.96)       # the full-scale row's limits
+CELL_LOW_V = 0.35                      # switch gate low level of the cell
+VBN_RANGE = (0.25, 0.75)
+VBN_FILTER_MV = 1.0                    # no current flows in the filter at DC
+
+NOISE_GROUPS = [
+    ("reference", "xdut.xbias.xref"),
+    ("filter",    "xdut.xbias.xrfilt"),
+    ("bias",      "xdut.xbias."),
+    ("sinks",     "xdut.xsinks.xsink"),
+    ("cascodes",  "xdut.xsinks.xcasc"),
+    ("switches",  "xdut.xsw"),
+    ("cells",     "xdut.xlat"),
+    ("loadp",     "xdut.xload.xloadp"),
+    ("loadn",     "xdut.xload.xloadn"),
+    ("wires",     "xdut.rw"),
+]
+BOLTZMANN = 1.380649e-23
+
+
+def read_operating_point(name):
+    point = read_wrdata(run_dir() / name)
+    if len(point["idiff"]) != 1:
+        raise ValueError(f"{name}: not one operating point")
+    return {key: float(values[0]) for key, values in point.items()}
+
+
+def check_operating_point(point, code):
+    """Cells resolved as the code asks, VBN settled at the bias level."""
+    vdd = supply()
+    half_swing = (vdd - CELL_LOW_V) / 2
+    wrong = [k for k in range(1, dwa.ELEMENTS + 1)
+             if (point[f"gate{k}"] if k <= code else -point[f"gate{k}"]) < half_swing]
+    figure("op_unresolved", len(wrong))
+    offset = abs(point["vbn"] - point["vbn_bias"]) * 1e3
+    figure("op_vbn_v", point["vbn"])
+    figure("op_vbn_offset_mv", offset)
+    if wrong:
+        raise ValueError(f"switch pairs not resolved as code {code} asks: {wrong}")
+    if not VBN_RANGE[0] < point["vbn"] < VBN_RANGE[1] or offset > VBN_FILTER_MV:
+        raise ValueError(f"VBN at {point['vbn']:.4f} V, {offset:.2f} mV off the bias")
+
+
+def units():
+    code = stimulus.STATIC["units"]
+    point = read_operating_point("units.dat")
+    check_operating_point(point, code)
+    currents = np.array([point[f"unit{k}"] for k in range(1, dwa.ELEMENTS + 1)])
+    figure("mean_ua", currents.mean() * 1e6)
+    figure("sigma_pct", measure.sigma_pct(currents))
+
+
+def noise():
+    code = stimulus.STATIC["noise"]
+    point = read_operating_point("operating.dat")
+    current = point["idiff"] * 1e6
+    figure("op_idiff_ua", current)
+    check_operating_point(point, code)
+    if not FULL_SCALE_UA[0] <= current <= FULL_SCALE_UA[1]:
+        raise ValueError(f"differential current {current:.1f} uA is outside full scale")
+
+    rload = point["rload"]
+    spectrum = read_wrdata(run_dir() / "spectrum.dat")
+    inband = measure.inband_rms(spectrum["frequency"], spectrum["onoise_spectrum"]) / rload
+    total, leaves = measure.noise_sources((run_dir() / "sources.txt").read_text())
+    if not np.isclose(total / rload, inband, rtol=0.01):
+        raise ValueError(f"band total {total / rload:.4g} A against {inband:.4g} A integrated")
+    figure("rload_ohm", rload)
+    figure("inband_na", inband * 1e9)
+
+    # Each load must show at least 90 % of its own thermal noise current.
+    groups = measure.noise_groups(leaves, NOISE_GROUPS)
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    thermal = np.sqrt(4 * BOLTZMANN * kelvin / rload * (20e3 - 20))
+    for group in [name for name, _ in NOISE_GROUPS] + ["other"]:
+        figure(f"{group}_na", groups.get(group, 0.0) / rload * 1e9)
+    for load in ("loadp", "loadn"):
+        if groups.get(load, 0.0) / rload < 0.9 * thermal:
+            raise ValueError(f"{load} shows less noise than its own thermal floor")
+
+
+BENCHES = {"ramp": ramp, "step": step, "dwa": function, "units": units, "noise": noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m henna.post {{{'|'.join(BENCHES)}}}")
+    cpu_time()
+    BENCHES[argv[1]]()
+
+
+if __name__ == "__main__":
+    main(sys.argv)

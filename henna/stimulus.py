@@ -1,0 +1,168 @@
+# ============================================================================
+# stimulus.py   clock, reset and code sources for the testbenches
+# ============================================================================
+"""Writes the bench's digital sources as an ngspice include.
+
+Usage: python3 -m henna.stimulus NAME OUTPUT
+"""
+
+import math
+import sys
+from pathlib import Path
+
+# ----------------------------------------------------------------------------
+# Timing
+# ----------------------------------------------------------------------------
+PERIOD_NS = 1e3 / 5.12                 # 195.3125 ns
+EDGE_NS = 0.2                          # 10 to 90 % of every bench edge
+SOURCE_OHM = 100                       # source resistance of each line
+RESET_CYCLES = 2                       # rising edges seen under reset
+FIRST_RISE_NS = PERIOD_NS / 2
+CODE_BITS = 7
+
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+
+
+def rise_ns(cycle):
+    """Rising edge that samples code number `cycle` (0 is the first code)."""
+    return FIRST_RISE_NS + (cycle + RESET_CYCLES) * PERIOD_NS
+
+
+def fall_ns(cycle):
+    """Falling edge at which the cells take the selection of code `cycle`."""
+    return rise_ns(cycle) + PERIOD_NS / 2
+
+
+def change_ns(cycle):
+    """Code lines move a quarter period ahead of the sampling edge."""
+    return rise_ns(cycle) - PERIOD_NS / 4
+
+
+def stop_ns(count):
+    return fall_ns(count - 1) + PERIOD_NS
+
+
+# ----------------------------------------------------------------------------
+# Code sequences
+# ----------------------------------------------------------------------------
+def read_codes(path):
+    """Codes from a case file: integers separated by white space, # comments."""
+    codes = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        for word in text.split():
+            if not word.isdigit():
+                raise ValueError(f"{path}:{number}: '{word}' is not a code")
+            codes.append(int(word))
+    if not codes:
+        raise ValueError(f"{path}: no codes")
+    return codes
+
+
+def sine_codes(count, amplitude_dbfs=-6.0, cycles=1):
+    """A -6 dBFS sine over `count` clocks, quantised to 65 levels."""
+    amplitude = 32 * 10 ** (amplitude_dbfs / 20)
+    return [int(round(32 + amplitude * math.sin(2 * math.pi * cycles * n / count)))
+            for n in range(count)]
+
+
+SEQUENCES = {
+    "ramp":  dict(codes=lambda: list(range(65)),                     freeze=True),
+    "step":  dict(codes=lambda: [0, 0, 64, 64, 64],                  freeze=True),
+    "dwa":   dict(codes=lambda: read_codes(CASES / "dwa_codes.txt"), freeze=False),
+    "power": dict(codes=lambda: sine_codes(64),                      freeze=False),
+}
+
+
+# ----------------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------------
+def _pwl(name, node, events, initial):
+    """A PWL source with steps of EDGE_NS at the listed (time_ns, level) events."""
+    points = [(0.0, initial)]
+    level = initial
+    for time, new in events:
+        if new == level:
+            continue
+        points.append((time, level))
+        points.append((time + EDGE_NS / 0.8, new))
+        level = new
+    body = " ".join(f"{t:.4f}n {'{vdd}' if v else '0'}" for t, v in points)
+    return [f"v{name} {node}_source 0 pwl({body})",
+            f"r{name} {node}_source {node} {SOURCE_OHM}"]
+
+
+def sources(codes, freeze):
+    lines = ["* bench clock, reset, freeze and code lines"]
+    edge = EDGE_NS / 0.8
+    high = PERIOD_NS / 2 - edge
+    lines.append(f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_RISE_NS:.4f}n {edge:.4f}n "
+                 f"{edge:.4f}n {high:.4f}n {PERIOD_NS:.4f}n)")
+    lines.append(f"rclk clk_source clk {SOURCE_OHM}")
+    lines += _pwl("rst", "rst_n", [(change_ns(0), 1)], 0)
+    lines += _pwl("freeze", "freeze", [], 1 if freeze else 0)
+    for bit in range(CODE_BITS):
+        events = [(change_ns(n), (code >> bit) & 1) for n, code in enumerate(codes)]
+        lines += _pwl(f"code{bit}", f"code{bit}", events, 0)
+    lines.append(f".csparam stop_time={stop_ns(len(codes)):.4f}e-9")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Static select levels
+# ----------------------------------------------------------------------------
+STATIC = {"units": 32, "noise": 64}
+
+# State of a retiming cell that steers its element to OUTP, with CLK held low:
+# internal nodes of henna_latch, then its outputs in the analog top. A
+# complete set lets the operating point converge without gmin stepping, which
+# would otherwise release the cells to fall either way.
+CELL_ON = {"xlat{k}.m": 1, "xlat{k}.mb": 0, "xlat{k}.sp": 0, "xlat{k}.sn": 1,
+           "xlat{k}.ck": 0, "xlat{k}.ckb": 1, "gp{k}": 1, "gn{k}": 0}
+CLOCK_NODES = ("ck", "ckb")
+NODESET_HIGH = 1.1
+
+# Start values near the bias point, an aid to the operating point only.
+BIAS_NODESETS = {"vbn": 0.43, "vbc": 0.64, "xbias.ref_gate": 0.43, "xbias.ref_drain": 0.28}
+
+
+def static_sources(code, instance="xdut"):
+    """Thermometer code held on SEL1..SEL64 with CLK low, and nodesets."""
+    lines = [f"* static code {code}: elements 1 to {code} to OUTP, CLK held low"]
+    lines.append("vclk clk_source 0 0")
+    lines.append(f"rclk clk_source clk {SOURCE_OHM}")
+    lines.append("vselhigh sel_high 0 {vdd}")
+    lines.append("vsellow sel_low 0 0")
+    for element in range(1, 65):
+        level = "high" if element <= code else "low"
+        lines.append(f"rsel{element} sel_{level} sel{element} {SOURCE_OHM}")
+    for node, volts in BIAS_NODESETS.items():
+        lines.append(f".nodeset v({instance}.{node})={volts}")
+    for element in range(1, 65):
+        on = element <= code
+        values = []
+        for node, level in CELL_ON.items():
+            clock = node.rsplit(".", 1)[-1] in CLOCK_NODES
+            high = level if (clock or on) else 1 - level
+            values.append(f"v({instance}.{node.format(k=element)})={NODESET_HIGH if high else 0}")
+        lines.append(".nodeset " + " ".join(values))
+    return lines
+
+
+def main(argv):
+    names = list(SEQUENCES) + list(STATIC)
+    if len(argv) != 3 or argv[1] not in names:
+        sys.exit(f"usage: python3 -m henna.stimulus {{{'|'.join(names)}}} OUTPUT")
+    name, output = argv[1], Path(argv[2])
+    text = [f"* generated by henna/stimulus.py ({name}); do not edit"]
+    if name in STATIC:
+        text += static_sources(STATIC[name])
+    else:
+        case = SEQUENCES[name]
+        text += sources(case["codes"](), case["freeze"])
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text("\n".join(text) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

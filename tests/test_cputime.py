@@ -1,0 +1,66 @@
+# ============================================================================
+# test_cputime.py   CPU time of runs and its sum
+# ============================================================================
+
+import pytest
+
+from henna.cputime import main, run_times
+from henna.waves import ngspice_cpu_seconds
+
+RUSAGE = """\
+Total elapsed time (seconds) = 75.2
+Netlist loading time = 11.5
+Subckt and Param expansion time = 0.25
+Netlist parsing time = 0.25
+Total analysis time (seconds) = 48
+Matrix load time = 30
+"""
+
+
+def test_rusage_sum():
+    assert ngspice_cpu_seconds(RUSAGE) == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("text", [
+    RUSAGE.replace("Netlist parsing time = 0.25\n", ""),
+    RUSAGE + "Total analysis time (seconds) = 48\n",
+    RUSAGE.replace("= 48", "= nan"),
+    "",
+])
+def test_rusage_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        ngspice_cpu_seconds(text)
+
+
+def make_run(folder, bench, corner, seconds, where="post.log"):
+    run = folder / "spec" / bench / corner
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("ngspice output\n")
+    if seconds is not None:
+        (run / where).write_text(f"fs_ua = 512\ncpu_s = {seconds}\n")
+    return run
+
+
+def test_sum_over_benches(tmp_path, capsys):
+    make_run(tmp_path, "ramp", "tt", 100.0)
+    make_run(tmp_path, "ramp", "slow", 140.0)
+    make_run(tmp_path, "power", "tt", 30.5, where="run.log")
+    times = run_times(tmp_path)
+    assert sorted(times.values()) == [30.5, 100.0, 140.0]
+    main(["cputime", str(tmp_path)])
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1].split() == ["total", "3", "270.5"]
+    ramp = next(line for line in out if line.startswith("ramp"))
+    assert ramp.split() == ["ramp", "2", "240.0", "140.0"]
+
+
+def test_run_without_figure_fails(tmp_path):
+    make_run(tmp_path, "ramp", "tt", 100.0)
+    make_run(tmp_path, "dwa", "tt", None)
+    with pytest.raises(ValueError):
+        run_times(tmp_path)
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(ValueError):
+        run_times(tmp_path)
