@@ -1,3 +1,4 @@
+henna-steer bias_noise: noise of the bias seen through one unit
 * ============================================================================
 * bias_noise.sp   in-band noise of the bias with one unit
 * ============================================================================

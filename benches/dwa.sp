@@ -8,12 +8,21 @@ henna-steer dwa: the whole DAC with rotation on
 .include $ROOT/build/stimulus/dwa.inc
 
 * Supplies and reference
+* The reference arrives with the output capacitance of its source and wire.
 vdd     vdd   0      {vdd}
 vsensep vdd   vddlp  0
 vsensen vdd   vddln  0
 iref    vdd   iref   10u
+ciref   iref  0      100f
 
 xdut vdd 0 vddlp vddln iref clk rst_n freeze code0 code1 code2 code3 code4 code5 code6 outp outn henna_dac
+
+* Solver and step control
+* XSPICE lowers the truncation-error tolerance to 1 in a deck with A devices,
+* so the control block sets it back to 7. KLU factors the 10,000 equations
+* about twice as fast as the default solver. A relative tolerance of 1e-3
+* is 0.03 LSB at full scale.
+.option klu reltol=1e-3
 
 .control
 save i(vsensep) i(vsensen) clk
@@ -22,7 +31,8 @@ while k <= 64
   save xdut.xsteer.gp$&k xdut.xsteer.gn$&k
   let k = k + 1
 end
-tran 0.2n $&stop_time
+set xtrtol=7
+tran 0.2n $&stop_time 0 10n
 
 * Gate difference of every switch pair
 let idiff = i(vsensep) - i(vsensen)

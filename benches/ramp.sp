@@ -8,16 +8,26 @@ henna-steer ramp: codes 0 to 64 through the logic, rotation frozen
 .include $ROOT/build/stimulus/ramp.inc
 
 * Supplies and reference
+* The reference arrives with the output capacitance of its source and wire.
 vdd     vdd   0      {vdd}
 vsensep vdd   vddlp  0
 vsensen vdd   vddln  0
 iref    vdd   iref   10u
+ciref   iref  0      100f
 
 xdut vdd 0 vddlp vddln iref clk rst_n freeze code0 code1 code2 code3 code4 code5 code6 outp outn henna_dac
 
+* Solver and step control
+* XSPICE lowers the truncation-error tolerance to 1 in a deck with A devices,
+* so the control block sets it back to 7. KLU factors the 10,000 equations
+* about twice as fast as the default solver. A relative tolerance of 1e-3
+* is 0.03 LSB at full scale.
+.option klu reltol=1e-3
+
 .control
 save i(vsensep) i(vsensen) clk
-tran 1n $&stop_time
+set xtrtol=7
+tran 1n $&stop_time 0 10n
 
 let idiff = i(vsensep) - i(vsensen)
 set wr_singlescale

@@ -8,11 +8,10 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who saw only the
-requirements and the plan. The table below lists each finding with its failing
-case, its severity, the fix taken into the design, and the test or run that
-covers it. Where the cover comes from a later part of the work, that part is
-named and the item stands in ``signoff/pending``.
+The review of the plan raised the findings in the table below. Each is given
+with its failing case, its severity, the fix taken into the design, and the
+test or run that covers it. Where the cover comes from a later part of the
+work, that part is named and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -29,6 +29,7 @@ DECK = """\
 henna-steer power: the DAC with its logic on a sine-like sequence
 .include {header}
 .include {netlist}
+.include kit_cells.sp
 .include {root}/spice/henna_steer.sp
 .include henna_dac.sp
 .include power.inc
@@ -37,12 +38,17 @@ vdd     vdd   0      {{vdd}}
 vsensep vdd   vddlp  0
 vsensen vdd   vddln  0
 iref    vdd   iref   10u
+ciref   iref  0      100f
 
 xdut vdd 0 vddlp vddln iref clk rst_n freeze {codes} outp outn henna_dac
 
+* XSPICE lowers the truncation-error tolerance to 1, so it is set back to 7.
+.option klu reltol=1e-3
+
 .control
 save i(vdd)
-tran 1n $&stop_time
+set xtrtol=7
+tran 1n $&stop_time 0 10n
 let supply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
@@ -54,11 +60,35 @@ rusage everything
 """
 
 
+def kit_cells():
+    """The kit's standard cells that the two tops instantiate, as SPICE.
+
+    The sign-off tool adds kit cells to decks only, so a command bench takes
+    them from the kit's own cell netlist.
+    """
+    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    text = (library / "sg13g2_stdcell.spice").read_text()
+    names = set()
+    for top in ("henna_steer.sp", "henna_dac.sp"):
+        names |= set(re.findall(r"^x\S*\s.*\s(sg13g2_\w+)\s*$", (ROOT / "spice" / top).read_text(),
+                                re.MULTILINE | re.IGNORECASE))
+    cells = []
+    for name in sorted(names):
+        found = re.search(rf"^\.subckt {name}\s.*?^\.ends\b.*?$", text, re.MULTILINE | re.DOTALL)
+        if not found:
+            raise RuntimeError(f"the kit has no cell {name}")
+        cells.append(found[0])
+    if not cells:
+        raise RuntimeError("the tops instantiate no kit cell")
+    return "\n\n".join(cells) + "\n"
+
+
 def simulate(run, codes):
     # The top with logic names its library by $ROOT, which the sign-off tool
     # fills in for decks only, so this bench fills it in itself.
     dac = (ROOT / "spice" / "henna_dac.sp").read_text().replace("$ROOT", str(ROOT))
     (run / "henna_dac.sp").write_text(dac)
+    (run / "kit_cells.sp").write_text(kit_cells())
     (run / "power.inc").write_text("\n".join(stimulus.sources(codes, freeze=False)) + "\n")
     (run / "power.sp").write_text(DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],

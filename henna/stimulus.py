@@ -116,10 +116,11 @@ STATIC = {"units": 32, "noise": 64}
 # State of a retiming cell that steers its element to OUTP, with CLK held low:
 # internal nodes of henna_latch, then its outputs in the analog top. A
 # complete set lets the operating point converge without gmin stepping, which
-# would otherwise release the cells to fall either way.
-CELL_ON = {"xlat{k}.m": 1, "xlat{k}.mb": 0, "xlat{k}.sp": 0, "xlat{k}.sn": 1,
+# would otherwise release the cells to fall either way. The clock nodes and
+# the set inputs, which are high in either settled state, keep their level.
+CELL_ON = {"xlat{k}.m": 1, "xlat{k}.mb": 0, "xlat{k}.sp": 1, "xlat{k}.sn": 1,
            "xlat{k}.ck": 0, "xlat{k}.ckb": 1, "gp{k}": 1, "gn{k}": 0}
-CLOCK_NODES = ("ck", "ckb")
+FIXED_NODES = ("ck", "ckb", "sp", "sn")
 NODESET_HIGH = 1.1
 
 # Start values near the bias point, an aid to the operating point only.
@@ -142,8 +143,8 @@ def static_sources(code, instance="xdut"):
         on = element <= code
         values = []
         for node, level in CELL_ON.items():
-            clock = node.rsplit(".", 1)[-1] in CLOCK_NODES
-            high = level if (clock or on) else 1 - level
+            fixed = node.rsplit(".", 1)[-1] in FIXED_NODES
+            high = level if (fixed or on) else 1 - level
             values.append(f"v({instance}.{node.format(k=element)})={NODESET_HIGH if high else 0}")
         lines.append(".nodeset " + " ".join(values))
     return lines

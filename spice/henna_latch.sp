@@ -41,17 +41,30 @@ xmfn1 mf2 m   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0
 * ----------------------------------------------------------------------------
 * Set and reset, active low, only while CLK is low
 * ----------------------------------------------------------------------------
-* sp = NAND(m, ckb) sets GP, sn = NAND(mb, ckb) sets GN. Both are high while
-* CLK is high, so the output latch holds and SEL cannot reach it.
+* sp = NAND(m, ckb, GN) sets GP and sn = NAND(mb, ckb, GP) sets GN, so each
+* fires only while its own output is still low and ends once the other output
+* has fallen. An element that keeps its state sees no edge on sp or sn. A set
+* that followed the clock would kick the on switch's gate at every clock edge
+* through the set PMOS, about 0.7 LSB at the output with all 64 elements on
+* one side (step at -40 C, schematic). Both are high while CLK is high, so
+* the output latch holds and SEL cannot reach it.
+*
+* The output-gated NMOS sits next to the set node, so an element that holds
+* its state keeps the clocked inner node off it. The stacks are 0.4 um to
+* keep the set as fast as the two-input gate was.
 xsppd sp  m   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsppc sp  ckb VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xspnc sp  ckb spx VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xspnd spx m   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsppo sp  GN  VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xspno sp  GN  spw VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xspnc spw ckb spx VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xspnd spx m   VSS VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 xsnpd sn  mb  VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsnpc sn  ckb VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsnnc sn  ckb snx VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsnnd snx mb  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsnpo sn  GP  VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsnno sn  GP  snw VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xsnnc snw ckb snx VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xsnnd snx mb  VSS VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * ----------------------------------------------------------------------------
 * Output latch, cross-coupled NAND pair
