@@ -91,6 +91,7 @@ echo "ref_thermal_na = $&ref_thermal_na"
 echo "ref_flicker_pct = $&ref_flicker_pct"
 echo "ref_flicker_array_na = $&ref_flicker_array_na"
 echo "filter_na = $&filter_na"
+rusage everything
 .endc
 
 .end

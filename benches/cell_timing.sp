@@ -224,5 +224,6 @@ echo "rise_ns = $&rise_ns"
 echo "drop_ns = $&drop_ns"
 echo "cell_uw = $&cell_uw"
 echo "clk_ff = $&clk_ff"
+rusage everything
 .endc
 .end

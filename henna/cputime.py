@@ -4,7 +4,8 @@
 """Usage: python3 -m henna.cputime FOLDER
 
 Sums the 'cpu_s' figure that each run printed in FOLDER (a sign-off output
-folder), bench by bench. A run folder with a run log but no figure is an
+folder), bench by bench. A deck's run folder holds run.log and post.log, a
+command bench's command.log. A run folder with a log but no figure is an
 error, because its time would be missing from the sum.
 """
 
@@ -16,14 +17,14 @@ from henna.waves import cpu_figures
 
 
 def run_times(folder):
-    """{run folder: seconds} for every folder holding a run.log."""
+    """{run folder: seconds} for every folder holding a run or command log."""
     times = {}
-    for log in sorted(Path(folder).rglob("run.log")):
-        run = log.parent
-        values = cpu_figures(log.read_text(errors="replace"))
-        post = run / "post.log"
-        if post.exists():
-            values += cpu_figures(post.read_text(errors="replace"))
+    runs = {log.parent for name in ("run.log", "command.log") for log in Path(folder).rglob(name)}
+    for run in sorted(runs):
+        values = []
+        for name in ("run.log", "post.log", "command.log"):
+            if (run / name).exists():
+                values += cpu_figures((run / name).read_text(errors="replace"))
         if len(values) != 1:
             raise ValueError(f"{run}: {len(values)} cpu_s figures, not one")
         times[run] = values[0]

@@ -203,7 +203,12 @@ def noise():
             raise ValueError(f"{load} shows less noise than its own thermal floor")
 
 
-BENCHES = {"ramp": ramp, "step": step, "dwa": function, "units": units, "noise": noise}
+def figures_of_deck():
+    """A deck that prints its own figures gets its CPU time only."""
+
+
+BENCHES = {"ramp": ramp, "step": step, "dwa": function, "units": units, "noise": noise,
+           "bias_noise": figures_of_deck, "cell_timing": figures_of_deck}
 
 
 def main(argv):

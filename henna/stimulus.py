@@ -93,18 +93,24 @@ def _pwl(name, node, events, initial):
 
 
 def sources(codes, freeze):
+    # The clock is a PWL with every edge listed. With a PULSE clock, ngspice
+    # stopped at the 25th rising edge with 'timestep too small' and a step of
+    # 1e-20 s, in decks with different circuits.
     lines = ["* bench clock, reset, freeze and code lines"]
-    edge = EDGE_NS / 0.8
-    high = PERIOD_NS / 2 - edge
-    lines.append(f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_RISE_NS:.4f}n {edge:.4f}n "
-                 f"{edge:.4f}n {high:.4f}n {PERIOD_NS:.4f}n)")
-    lines.append(f"rclk clk_source clk {SOURCE_OHM}")
+    stop = stop_ns(len(codes))
+    clock = []
+    cycle = 0
+    while FIRST_RISE_NS + cycle * PERIOD_NS < stop:
+        rise = FIRST_RISE_NS + cycle * PERIOD_NS
+        clock += [(rise, 1), (rise + PERIOD_NS / 2, 0)]
+        cycle += 1
+    lines += _pwl("clk", "clk", clock, 0)
     lines += _pwl("rst", "rst_n", [(change_ns(0), 1)], 0)
     lines += _pwl("freeze", "freeze", [], 1 if freeze else 0)
     for bit in range(CODE_BITS):
         events = [(change_ns(n), (code >> bit) & 1) for n, code in enumerate(codes)]
         lines += _pwl(f"code{bit}", f"code{bit}", events, 0)
-    lines.append(f".csparam stop_time={stop_ns(len(codes)):.4f}e-9")
+    lines.append(f".csparam stop_time={stop:.4f}e-9")
     return lines
 
 

@@ -77,19 +77,20 @@ xsnnd snx mb  VSS VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1
 * The bottom device of each stack is gated by the output it pulls down, so
 * its drive fades as that output nears one threshold. A long PMOS diode from
 * VDD feeds the low output about 0.3 uA against it, which holds the low level
-* at a static 0.16 to 0.34 V over the corners (cell_timing, schematic). The
-* high output turns its own diode off.
+* one cycle on at 0.18 to 0.34 V over the corners (cell_timing, schematic).
+* The high output turns its own diode off.
 *
 * Sizes, for one switch gate of about 30 fF with its wire (cell_timing,
-* schematic, ss, 1.08 V, -40 C unless stated):
-*   set PMOS 0.8 um        gate rises 10 to 90% in 0.26 ns
-*   hold PMOS 0.6 um       clock kick on the high gate gone within 0.5 ns
-*   stack NMOS 0.5 um      falling gate drops its first 0.2 V in 0.16 ns
+* schematic, slow corner: ss, 1.08 V, -40 C):
+*   set PMOS 0.8 um        gate rises 10 to 90% in 0.27 ns
+*   hold PMOS 0.6 um       high gate moves 3.4 mV between CLK rising and
+*                          CLK falling
+*   stack NMOS 0.5 um      falling gate 0.2 V down 0.62 ns after CLK falling
 *   bottom NMOS 1 / 0.5 um the long channel keeps its threshold, and with it
 *                          the low level, 0.25 V below the common node
-*   diode PMOS 0.15 / 10 um 0.30 uA at tt, 0.55 uA at ff, 1.32 V
-* The set NMOS sits below the one gated by the other output, so the rising
-* edge of sp at CLK rising reaches only an inner node of the low stack.
+*   diode PMOS 0.15 / 10 um about 0.3 uA at tt
+* The set NMOS sits below the one gated by the other output, so the set's
+* inner node stays off the output that holds.
 
 * GP side
 xgpps GP  sp  VDD VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u

@@ -35,7 +35,8 @@ def test_rusage_missing_or_garbled(text):
 def make_run(folder, bench, corner, seconds, where="post.log"):
     run = folder / "spec" / bench / corner
     run.mkdir(parents=True)
-    (run / "run.log").write_text("ngspice output\n")
+    if where != "command.log":
+        (run / "run.log").write_text("ngspice output\n")
     if seconds is not None:
         (run / where).write_text(f"fs_ua = 512\ncpu_s = {seconds}\n")
     return run
@@ -44,7 +45,7 @@ def make_run(folder, bench, corner, seconds, where="post.log"):
 def test_sum_over_benches(tmp_path, capsys):
     make_run(tmp_path, "ramp", "tt", 100.0)
     make_run(tmp_path, "ramp", "slow", 140.0)
-    make_run(tmp_path, "power", "tt", 30.5, where="run.log")
+    make_run(tmp_path, "power", "tt", 30.5, where="command.log")
     times = run_times(tmp_path)
     assert sorted(times.values()) == [30.5, 100.0, 140.0]
     main(["cputime", str(tmp_path)])
@@ -54,9 +55,18 @@ def test_sum_over_benches(tmp_path, capsys):
     assert ramp.split() == ["ramp", "2", "240.0", "140.0"]
 
 
-def test_run_without_figure_fails(tmp_path):
+@pytest.mark.parametrize("where", ["post.log", "command.log"])
+def test_run_without_figure_fails(tmp_path, where):
     make_run(tmp_path, "ramp", "tt", 100.0)
-    make_run(tmp_path, "dwa", "tt", None)
+    run = make_run(tmp_path, "dwa", "tt", None)
+    (run / where).write_text("wrong_cycles = 0\n")
+    with pytest.raises(ValueError):
+        run_times(tmp_path)
+
+
+def test_run_with_two_figures_fails(tmp_path):
+    run = make_run(tmp_path, "ramp", "tt", 100.0)
+    (run / "run.log").write_text("cpu_s = 80\n")
     with pytest.raises(ValueError):
         run_times(tmp_path)
 
