@@ -32,7 +32,8 @@ work, that part is named and the item stands in ``signoff/pending``.
        slave that drives the switches.
      - ``step`` fails its run when the output moves more than 0.5 LSB before
        CLK falling. ``dwa`` counts a wrong cycle for any switch crossing
-       outside CLK falling to CLK falling + 5 ns. The planted fault
+       outside CLK falling to CLK falling + 5 ns. ``cell_timing`` prints how
+       far the switch gates move before CLK falling. The planted fault
        ``latch_clock_inverted`` must fail ``function_tt``. The flow's SDC
        constraint of ``sel`` against CLK falling comes with the logic flow.
    * - F2

@@ -37,33 +37,63 @@ runs at typical unless an entry says otherwise.
    second entry.
 
 1.4 Whole-circuit transients too slow for CI
-   What failed: transient runs of the whole DAC ran at about 0.4 us of
-   simulated time per CPU minute, so ``dwa`` alone would take most of the
-   CI time.
-   Cause: XSPICE forces the truncation-error tolerance to 1 when a deck
-   holds ``A`` devices, and every deck held a 0.2 ns maximum step, so
-   about 2,700 PSP devices were solved at every 0.2 ns through the quiet
-   part of each clock cycle.
-   Fix: the transient decks set ``xtrtol`` to the usual value of 7 and let
-   the step grow to 2 ns between edges. Edges and settling are still
-   resolved by the error control.
+   What failed: the first ``dwa`` run had not finished after 15 minutes of
+   CPU time for 5.7 us of simulated time.
+   Cause: XSPICE lowers the truncation-error tolerance to 1 in a deck with
+   ``A`` devices, the deck held the step to 0.2 ns, and the default sparse
+   solver took about half the time on 10,000 equations. Each Newton
+   iteration evaluates about 2,700 PSP devices (28 ms).
+   Fix: the transient decks set ``xtrtol`` back to 7, use KLU and let the
+   step grow to 10 ns between edges. ramp, dwa and power run at a relative
+   tolerance of 1e-3 (0.03 LSB at full scale), which moved the settled
+   currents of a 1.6 us dwa run by less than 0.2 nA. ``dwa`` now takes
+   about 7 minutes.
+
+1.5 Clock kick on the output before CLK falling
+   What failed: ``step`` at -40 C (typical process) voided its run because
+   the output moved 0.66 LSB before CLK falling. The kick came at every
+   clock edge, with no change of code, and grew the current of whichever
+   side was on.
+   Cause: the set inputs of the output latch followed the clock for every
+   element that holds its state (sn = NAND(mb, ckb) toggled on each edge),
+   and the set PMOS coupled each edge into the gate of the on switch.
+   Fix: each set input also takes the opposite output, so it fires only
+   when its output must change and ends itself when the other output has
+   fallen. The early move fell to 0.10 LSB at -40 C and 0.05 LSB at 85 C.
+
+1.6 Transient stopped at the 25th rising edge
+   What failed: ``ramp``, and ``dwa`` with the planted fault, stopped at
+   4.785 us with 'timestep too small' and a step of 1e-20 s, each time on a
+   different node.
+   Cause: the stop came at a rising edge of the PULSE bench clock in decks
+   with different circuits, so it lay with the clock source and not with
+   the circuit. The exact mechanism inside ngspice was not traced.
+   Fix: the bench clock is a PWL source that lists every edge.
 
 2. Benches and measurements
 ---------------------------
 
-2.1 ``.noise`` with no input
+2.1 Kit cells missing from the power bench
+   What failed: ngspice stopped on an unknown subcircuit ``sg13g2_buf_1``
+   in the power bench.
+   Cause: the sign-off tool adds the kit's standard cells to decks only, and
+   power is a command bench that writes its own deck.
+   Fix: the power bench copies the kit cells that the two tops instantiate
+   from the kit's cell netlist into its run folder.
+
+2.2 ``.noise`` with no input
    What failed: ngspice refused the noise analysis.
    Cause: the input source of ``.noise`` needs an AC value.
    Fix: the supply source carries ``ac 1``. The output noise does not
    depend on it.
 
-2.2 Element current read as a vector index
+2.3 Element current read as a vector index
    What failed: ``@r.xdut.rwd1[i]`` was read as element ``i`` of a vector.
    Cause: the control language parses a trailing bracket as an index.
    Fix: the name is built in a variable and the ``[i]`` added from a second
    variable.
 
-2.3 One-row operating-point file
+2.4 One-row operating-point file
    What failed: the reader rejected the operating-point file of the static
    benches.
    Cause: ``wrdata`` of an operating point writes one row, and without
@@ -71,13 +101,13 @@ runs at typical unless an entry says otherwise.
    Fix: the static benches set ``wr_singlescale`` and ``wr_vecnames``, and
    the reader takes a file of one row or more.
 
-2.4 Noise source names with trailing spaces
+2.5 Noise source names with trailing spaces
    What failed: grouping of the ``.noise`` contributions lost sources.
    Cause: ``print all`` pads the source names.
    Fix: names are stripped before they are grouped, and the grouped sources
    must add up to the total output noise within 1 % or the run fails.
 
-2.5 Noise at a point that had not converged
+2.6 Noise at a point that had not converged
    What failed: an early noise bench linearised about a transient initial
    point in which VBN was still rising.
    Cause: a failed operating point falls back to a transient one without
