@@ -19,7 +19,10 @@ from henna.waves import cpu_figures
 def run_times(folder):
     """{run folder: seconds} for every folder holding a run or command log."""
     times = {}
-    runs = {log.parent for name in ("run.log", "command.log") for log in Path(folder).rglob(name)}
+    # A bench run is a folder spec/BENCH/RUN. The tool's own logs elsewhere,
+    # such as a planted fault's run.log, hold no figures.
+    runs = {log.parent for name in ("run.log", "command.log") for log in Path(folder).rglob(name)
+            if log.parent.parent.parent.name == "spec"}
     for run in sorted(runs):
         values = []
         for name in ("run.log", "post.log", "command.log"):
@@ -34,11 +37,12 @@ def run_times(folder):
 
 
 def bench_of(run, folder):
-    """The bench is the folder under spec/ (or the first one below FOLDER)."""
+    """The bench is the folder under spec/, after the fault's name if any."""
     parts = run.relative_to(folder).parts
-    if "spec" in parts and parts.index("spec") + 1 < len(parts):
-        return parts[parts.index("spec") + 1]
-    return parts[0]
+    bench = parts[-2]
+    if "faults" in parts[:-3]:
+        return f"{bench}, fault {parts[parts.index('faults') + 1]}"
+    return bench
 
 
 def main(argv):
@@ -48,11 +52,12 @@ def main(argv):
     per_bench = defaultdict(list)
     for run, seconds in run_times(folder).items():
         per_bench[bench_of(run, folder)].append(seconds)
-    print(f"{'Bench':<14}{'Runs':>6}{'CPU s':>12}{'longest s':>12}")
+    width = max(len(name) for name in per_bench) + 2
+    print(f"{'Bench':<{width}}{'Runs':>6}{'CPU s':>12}{'longest s':>12}")
     for bench, values in sorted(per_bench.items()):
-        print(f"{bench:<14}{len(values):>6}{sum(values):>12.1f}{max(values):>12.1f}")
+        print(f"{bench:<{width}}{len(values):>6}{sum(values):>12.1f}{max(values):>12.1f}")
     total = sum(sum(values) for values in per_bench.values())
-    print(f"{'total':<14}{sum(len(v) for v in per_bench.values()):>6}{total:>12.1f}")
+    print(f"{'total':<{width}}{sum(len(v) for v in per_bench.values()):>6}{total:>12.1f}")
 
 
 if __name__ == "__main__":

@@ -74,3 +74,15 @@ def test_run_with_two_figures_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(ValueError):
         run_times(tmp_path)
+
+
+def test_fault_runs_counted_apart(tmp_path, capsys):
+    make_run(tmp_path, "dwa", "tt", 400.0)
+    fault = tmp_path / "faults" / "clock_inverted"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("signoff log of the planted run\n")
+    make_run(fault / "run", "dwa", "tt", 380.0)
+    main(["cputime", str(tmp_path)])
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1].split() == ["total", "2", "780.0"]
+    assert any(line.startswith("dwa, fault clock_inverted") for line in out)

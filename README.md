@@ -40,7 +40,54 @@ apart so that a testbench can sense each side's current.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table gives every row of the specification with the figures of the
+sign-off run of 2026-12-23 (`make test`, that is `signoff run
+signoff/henna_steer.toml`). Every figure comes from the schematic, with
+junction areas and estimated wire loads. No block is drawn or extracted yet,
+and the corner runs have no mismatch except unit_mismatch. The corners are tt
+(1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V,
+85 C, passives bcs).
+
+| Row | Limit | tt | slow | fast | Bench | Status |
+|---|---|---|---|---|---|---|
+| full_scale | 471.04 to 552.96 uA | 509.64 | 508.97 | 512.51 | ramp | met, schematic |
+| inl | at most 0.5 LSB | 0.0020 | 0.0017 | 0.0036 | ramp | met, schematic |
+| monotonic (smallest step) | at least 0 LSB | 0.9993 | 0.9993 | 0.9987 | ramp | met, schematic |
+| unit_mismatch, 10 samples | at most 0.5 % in each | 0.349 to 0.445 | | | units | met, schematic |
+| settling | at most 15 ns | | 5.39 (-40 C), 5.75 (85 C) | | step | met, schematic |
+| noise, 20 Hz to 20 kHz | at most 20 nA | 8.29 | 8.28 | 8.31 | noise | met, schematic, `.noise` estimate |
+| noise_stretch | at most 12 nA | 8.29 | | | noise | met, schematic, `.noise` estimate |
+| power, logic included | at most 1.5 mW | 0.708 | | | power | met, schematic |
+| function_tt (wrong cycles) | 0 | 0 | | | dwa | met, schematic |
+| function (wrong cycles) | 0 | 0 | 0 | 0 | dwa | met, schematic |
+| dwa_gain | at least 20 dB | | | | model | not built, pending |
+| model_inl | at most 0.15 LSB | | | | model | not built, pending |
+| logic_bench, logic_reset | 0 | | | | logic | not built, pending |
+| logic_setup_slack, logic_hold_slack, logic_route | 0 ns, 0 ns, 0 | | | | flow | not built, pending |
+
+The sign-off run ended SIGNOFF OPEN. Every item that failed is a row whose
+bench is not built yet, and each stands in `signoff/pending`. The planted fault
+`latch_clock_inverted` (the retiming cell's local clock inverted) failed
+function_tt with 25 wrong cycles, as it must.
+
+The noise at typical splits as follows (noise at tt, schematic). The bias
+reference device dominates, as planned.
+
+| Source | nA rms |
+|---|---|
+| Reference device and mirror | 7.40 |
+| VBN filter resistor | 1.59 |
+| Rest of the bias | 0.72 |
+| 64 sinks | 2.92 |
+| Cascodes | 0.17 |
+| Load on OUTP (carries 512 uA) | 1.29 |
+| Load on OUTN | 0.74 |
+| Switches, retiming cells, wires | 0.10 |
+| Total | 8.29 |
+
+Power at typical is 0.667 mW in the transistors (bias, array, retiming cells,
+clock driver and select buffers) and 0.041 mW in the logic (power at tt, a
+-6 dBFS sine of 64 codes with rotation on).
 
 ## 3. Use
 
@@ -70,7 +117,27 @@ code lines come from `build/stimulus/`, written by `henna/stimulus.py`, and
 each line has a 100 ohm source resistance and 0.25 ns edges. The bench's
 10 uA reference has a 100 fF output capacitance.
 
-BENCH_TABLE
+The table gives each bench's runs in the sign-off run and its CPU time per
+run, from the `cpu_s` figure that every run prints (8 cores, 24.5 minutes for
+the whole of `.ci/run`).
+
+| Bench | What it does | Runs | CPU s per run |
+|---|---|---|---|
+| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 962 to 1071 |
+| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 373 to 382 |
+| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 419 to 457 |
+| dwa, planted fault | the same with the fault patched in | 1 | 344 |
+| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 993 |
+| units | static code 32, 64 element currents, mismatch | 10 | 22 to 32 |
+| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 40 to 143 |
+| cell_timing | one retiming cell and switch pair | by `make` only | 48 |
+| bias_noise | the bias with one unit, noise split | by `make` only | 2 |
+
+`signoff run` runs only the benches that a row uses, so cell_timing and
+bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
+Their times are from `signoff sim signoff/henna_steer.toml cell_timing
+bias_noise --corner tt`. Every bench takes its LSB as (I(64) - I(0)) / 64 of
+I(OUTP) - I(OUTN) from its own run.
 
 ## 5. Notes
 
@@ -79,9 +146,9 @@ BENCH_TABLE
   transient. The bench's reference current is noiseless. Its own noise
   reaches the output multiplied by 51.2.
 - The co-simulation wrapper `rtl/henna_select_cosim.sv` has one input vector
-  and three output vectors (pointer, select bits 1 to 32, select bits 33 to
-  64), in place of one output vector. ngspice's `d_cosim` shim misreads ports
-  wider than 32 bits.
+  and three output vectors (the pointer, the select lines of elements 33 to
+  64, and those of elements 1 to 32) in place of one output vector, because
+  ngspice's `d_cosim` shim misreads ports wider than 32 bits.
 - The bridges and the `d_cosim` model add about 0.6 ns from CLK rising to
   the select lines. Silicon does not have this delay. It moves SEL inside its
   97 ns window and cannot hide a race, because the retiming cell is
