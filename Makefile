@@ -23,9 +23,7 @@ build/stimulus/%.inc: henna/stimulus.py tests/cases/dwa_codes.txt
 # Whole circuit at typical
 # ----------------------------------------------------------------------------
 typical: build
-	@for bench in $(BENCHES); do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

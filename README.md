@@ -118,18 +118,18 @@ each line has a 100 ohm source resistance and 0.25 ns edges. The bench's
 10 uA reference has a 100 fF output capacitance.
 
 The table gives each bench's runs in the sign-off run and its CPU time per
-run, from the `cpu_s` figure that every run prints (8 cores, 24.5 minutes for
+run, from the `cpu_s` figure that every run prints (8 cores, 27.4 minutes for
 the whole of `.ci/run`).
 
 | Bench | What it does | Runs | CPU s per run |
 |---|---|---|---|
-| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 962 to 1071 |
-| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 373 to 382 |
-| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 419 to 457 |
-| dwa, planted fault | the same with the fault patched in | 1 | 344 |
-| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 993 |
-| units | static code 32, 64 element currents, mismatch | 10 | 22 to 32 |
-| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 40 to 143 |
+| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1012 to 1090 |
+| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 389 to 391 |
+| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 439 to 471 |
+| dwa, planted fault | the same with the fault patched in | 1 | 446 |
+| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 1044 |
+| units | static code 32, 64 element currents, mismatch | 10 | 28 to 33 |
+| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 44 to 160 |
 | cell_timing | one retiming cell and switch pair | by `make` only | 48 |
 | bias_noise | the bias with one unit, noise split | by `make` only | 2 |
 
