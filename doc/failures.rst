@@ -59,7 +59,8 @@ runs at typical unless an entry says otherwise.
    and the set PMOS coupled each edge into the gate of the on switch.
    Fix: each set input also takes the opposite output, so it fires only
    when its output must change and ends itself when the other output has
-   fallen. The early move fell to 0.10 LSB at -40 C and 0.05 LSB at 85 C.
+   fallen. The early move fell to 0.10 LSB at -40 C and 0.05 LSB at 85 C
+   (typical process), and to 0.11 and 0.06 LSB at the slow corner.
 
 1.6 Transient stopped at the 25th rising edge
    What failed: ``ramp``, and ``dwa`` with the planted fault, stopped at

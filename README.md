@@ -95,8 +95,8 @@ Two commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic library and the stimulus, then runs every bench of the whole circuit at typical and prints its figures. |
-| `make test` | Builds, runs the measurement tests (pytest), runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending` and the summed CPU time. |
+| `make` | Builds the logic library and the stimulus, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures (19 minutes on 8 cores). |
+| `make test` | Builds, runs the measurement tests (pytest), runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending` and the summed CPU time (27 minutes on 8 cores). |
 
 `.ci/run` installs what the tests need and runs `make test`.
 
