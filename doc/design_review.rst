@@ -32,8 +32,8 @@ work, that part is named and the item stands in ``signoff/pending``.
        slave that drives the switches.
      - ``step`` fails its run when the output moves more than 0.5 LSB before
        CLK falling. ``dwa`` counts a wrong cycle for any switch crossing
-       outside CLK falling to CLK falling + 5 ns. ``cell_timing`` prints how
-       far the switch gates move before CLK falling. The planted fault
+       outside CLK falling to CLK falling + 5 ns. ``cell_timing`` (run by
+       ``make``) prints how far the switch gates move before CLK falling. The planted fault
        ``latch_clock_inverted`` must fail ``function_tt``. The flow's SDC
        constraint of ``sel`` against CLK falling comes with the logic flow.
    * - F2
@@ -51,7 +51,8 @@ work, that part is named and the item stands in ``signoff/pending``.
      - High
      - The reference device is 8 in series by 10 fingers of the unit sink
        (5,040 um2, W/L of 1.25 units).
-     - ``bias_noise`` prints the reference device's flicker share. The noise
+     - ``bias_noise`` (run by ``make``) prints the reference device's
+       flicker share. The noise
        row runs at every corner, slow and cold included. The planted fault
        that reverts the reference device to 1.25 units is pending.
    * - F4

@@ -28,9 +28,9 @@ runs at typical unless an entry says otherwise.
    Fix: the resistor runs from the switch side to the sink, so its current
    is the element current.
 
-1.3 Flicker noise of one device looked up twice
-   What failed: the reference device's flicker share in ``bias_noise`` was
-   read as zero.
+1.3 Flicker noise of one device listed twice
+   What failed: the first reading of the reference device's flicker share
+   in ``bias_noise`` was wrong.
    Cause: the PSP model lists a flicker source twice for each device, the
    first always zero.
    Fix: the bench reads the source by its full name, which finds the
@@ -68,7 +68,10 @@ runs at typical unless an entry says otherwise.
    different node.
    Cause: the stop came at a rising edge of the PULSE bench clock in decks
    with different circuits, so it lay with the clock source and not with
-   the circuit. The exact mechanism inside ngspice was not traced.
+   the circuit. The exact mechanism inside ngspice was not traced. A
+   100 fF capacitance on the reference input, tried first because the
+   first stop named that node, did not help. It stays in the transient
+   benches as the output capacitance of the reference source.
    Fix: the bench clock is a PWL source that lists every edge.
 
 2. Benches and measurements
@@ -108,13 +111,23 @@ runs at typical unless an entry says otherwise.
    Fix: names are stripped before they are grouped, and the grouped sources
    must add up to the total output noise within 1 % or the run fails.
 
-2.6 Noise at a point that had not converged
-   What failed: an early noise bench linearised about a transient initial
-   point in which VBN was still rising.
-   Cause: a failed operating point falls back to a transient one without
-   an error.
-   Fix: the noise bench checks VBN, the differential current and every
-   switch pair before it integrates.
+2.6 Noise operating point without nodesets
+   What failed: the operating point of the first noise bench did not
+   converge directly.
+   Cause: VBN settles through about 100 pF from a 10 uA branch, and a
+   failed operating point falls back to another one without an error.
+   Fix: the noise benches start from nodesets near the bias point, and the
+   noise bench checks VBN, the differential current and every switch pair
+   before it integrates.
+
+2.7 CPU-time sum failed on the planted fault's log
+   What failed: the first whole CI run ended with an error after its
+   sign-off, in ``python3 -m henna.cputime``.
+   Cause: the sign-off tool keeps its own ``run.log`` for a planted fault,
+   which holds no ``cpu_s`` figure, and the sum took every ``run.log`` for
+   a bench run.
+   Fix: only folders spec/BENCH/RUN count as bench runs, and a planted
+   fault's runs are listed under their own name.
 
 3. Logic and co-simulation
 --------------------------
@@ -123,8 +136,9 @@ runs at typical unless an entry says otherwise.
    What failed: an output vector of 70 bits, and then of 64, came out
    scrambled in ngspice.
    Cause: the ``d_cosim`` shim handles ports of at most 32 bits.
-   Fix: the wrapper carries three output vectors (pointer, select bits 32
-   to 1, select bits 64 to 33) and one input vector.
+   Fix: the wrapper carries one input vector and three output vectors (the
+   pointer, the select lines of elements 33 to 64, and those of elements 1
+   to 32).
 
 3.2 Library name for vlnggen
    What failed: ``ngspice vlnggen`` built nothing from a ``.sv`` file.
@@ -142,7 +156,8 @@ runs at typical unless an entry says otherwise.
    of those nets to its pin.
 
 3.4 Unknowns counted as activity
-   What failed: the logic's switching activity was too high.
+   What failed: closing the activity dump added a transition to an unknown
+   value on every net.
    Cause: closing the dump with ``$dumpoff`` writes unknown values, which
    OpenSTA counts as transitions.
    Fix: the dump is left open at the end of the coded cycles.

@@ -122,8 +122,9 @@ STATIC = {"units": 32, "noise": 64}
 # State of a retiming cell that steers its element to OUTP, with CLK held low:
 # internal nodes of henna_latch, then its outputs in the analog top. A
 # complete set lets the operating point converge without gmin stepping, which
-# would otherwise release the cells to fall either way. The clock nodes and
-# the set inputs, which are high in either settled state, keep their level.
+# would otherwise release the cells to fall either way. The clock nodes, and
+# the set inputs, which are high in either settled state, are the same in
+# every cell.
 CELL_ON = {"xlat{k}.m": 1, "xlat{k}.mb": 0, "xlat{k}.sp": 1, "xlat{k}.sn": 1,
            "xlat{k}.ck": 0, "xlat{k}.ckb": 1, "gp{k}": 1, "gn{k}": 0}
 FIXED_NODES = ("ck", "ckb", "sp", "sn")

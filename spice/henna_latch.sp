@@ -45,13 +45,13 @@ xmfn1 mf2 m   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0
 * fires only while its own output is still low and ends once the other output
 * has fallen. An element that keeps its state sees no edge on sp or sn. A set
 * that followed the clock would kick the on switch's gate at every clock edge
-* through the set PMOS, about 0.7 LSB at the output with all 64 elements on
-* one side (step at -40 C, schematic). Both are high while CLK is high, so
-* the output latch holds and SEL cannot reach it.
+* through the set PMOS, 0.66 LSB at the output with all 64 elements on one
+* side (step, typical process, -40 C, schematic). Both are high while CLK is
+* high, so the output latch holds and SEL cannot reach it.
 *
 * The output-gated NMOS sits next to the set node, so an element that holds
-* its state keeps the clocked inner node off it. The stacks are 0.4 um to
-* keep the set as fast as the two-input gate was.
+* its state keeps the clocked inner node off it. The three-device stacks are
+* 0.4 um wide, and the switch gate still rises in 0.27 ns (sizes below).
 xsppd sp  m   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsppc sp  ckb VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsppo sp  GN  VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -83,8 +83,8 @@ xsnnd snx mb  VSS VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1
 * Sizes, for one switch gate of about 30 fF with its wire (cell_timing,
 * schematic, slow corner: ss, 1.08 V, -40 C):
 *   set PMOS 0.8 um        gate rises 10 to 90% in 0.27 ns
-*   hold PMOS 0.6 um       high gate moves 3.4 mV between CLK rising and
-*                          CLK falling
+*   hold PMOS 0.6 um       neither gate moves more than 3.4 mV between
+*                          CLK rising and CLK falling
 *   stack NMOS 0.5 um      falling gate 0.2 V down 0.62 ns after CLK falling
 *   bottom NMOS 1 / 0.5 um the long channel keeps its threshold, and with it
 *                          the low level, 0.25 V below the common node

@@ -40,9 +40,10 @@ apart so that a testbench can sense each side's current.
 
 ## 2. Results
 
-The table gives every row of the specification with the figures of the
-sign-off run of 2026-12-23 (`make test`, that is `signoff run
-signoff/henna_steer.toml`). Every figure comes from the schematic, with
+The table gives every row of the specification with the figures of the CI
+runs of 2026-12-23 (`.ci/run` on a clean clone, which runs `signoff run
+signoff/henna_steer.toml`, at commits 634c819 and 4fe542f, which gave the same
+figures). Every figure comes from the schematic, with
 junction areas and estimated wire loads. No block is drawn or extracted yet,
 and the corner runs have no mismatch except unit_mismatch. The corners are tt
 (1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V,
@@ -96,7 +97,7 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make` | Builds the logic library and the stimulus, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures (19 minutes on 8 cores). |
-| `make test` | Builds, runs the measurement tests (pytest), runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending` and the summed CPU time (27 minutes on 8 cores). |
+| `make test` | Builds, runs the measurement tests (pytest), runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending` and the summed CPU time (26 minutes on 8 cores). |
 
 `.ci/run` installs what the tests need and runs `make test`.
 
@@ -114,24 +115,25 @@ Every bench is a plain ngspice deck in `benches/`, except power, which is a
 command that simulates the circuit itself and adds the logic's share. The
 figures are read by `python3 -m henna.post BENCH`. Clock, reset, freeze and
 code lines come from `build/stimulus/`, written by `henna/stimulus.py`, and
-each line has a 100 ohm source resistance and 0.25 ns edges. The bench's
-10 uA reference has a 100 fF output capacitance.
+each line has a 100 ohm source resistance and 0.25 ns edges. In the
+transient benches the 10 uA reference has a 100 fF output capacitance.
 
-The table gives each bench's runs in the sign-off run and its CPU time per
-run, from the `cpu_s` figure that every run prints (8 cores, 27.4 minutes for
-the whole of `.ci/run`).
+The table gives each bench's runs in a sign-off and their CPU time, from the
+`cpu_s` figure that every run prints. The times are those of the last whole
+`.ci/run` on a clean clone (commit 4fe542f, 8 cores, 25.8 minutes, 7,103 CPU
+seconds in all), as `make test` prints them.
 
-| Bench | What it does | Runs | CPU s per run |
-|---|---|---|---|
-| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1012 to 1090 |
-| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 389 to 391 |
-| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 439 to 471 |
-| dwa, planted fault | the same with the fault patched in | 1 | 446 |
-| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 1044 |
-| units | static code 32, 64 element currents, mismatch | 10 | 28 to 33 |
-| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 44 to 160 |
-| cell_timing | one retiming cell and switch pair | by `make` only | 48 |
-| bias_noise | the bias with one unit, noise split | by `make` only | 2 |
+| Bench | What it does | Runs | CPU s, all runs | CPU s, longest run |
+|---|---|---|---|---|
+| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 3045 | 1076 |
+| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 756 | 385 |
+| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 1294 | 447 |
+| dwa, planted fault | the same with the fault patched in | 1 | 378 | 378 |
+| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 1032 | 1032 |
+| units | static code 32, 64 element currents, mismatch | 10 | 291 | 32 |
+| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 308 | 141 |
+| cell_timing | one retiming cell and switch pair | by `make` only | 48 | 48 |
+| bias_noise | the bias with one unit, noise split | by `make` only | 2 | 2 |
 
 `signoff run` runs only the benches that a row uses, so cell_timing and
 bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
