@@ -9,6 +9,8 @@ STIMULI  := $(addprefix build/stimulus/,ramp.inc step.inc dwa.inc power.inc unit
 BENCHES  := units noise bias_noise cell_timing ramp step dwa power
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 .PHONY: all build typical test pytest signoff clean
 

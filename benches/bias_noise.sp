@@ -21,7 +21,9 @@ xload vddlp vdd outp outn 0 henna_load
 
 * VBN settles through about 100 pF from a 10 uA branch, so the operating point
 * is started near the answer to avoid a slow gmin search.
-.nodeset v(vbn)=0.43 v(vbc)=0.64 v(xbias.ref_gate)=0.43 v(xbias.ref_drain)=0.28
+.nodeset v(vbn)=0.43 v(vbc)=0.69 v(xbias.vbc_gen)=0.69 v(xbias.ref_drain)=0.27
+.nodeset v(xbias.ref_s1)=0.13 v(xbias.ref_s2)=0.095 v(xbias.ref_s3)=0.072 v(xbias.ref_s4)=0.053
+.nodeset v(xbias.ref_s5)=0.038 v(xbias.ref_s6)=0.024 v(xbias.ref_s7)=0.012
 
 .control
 set num_threads=1
@@ -80,12 +82,22 @@ let ref_flicker_pct = ref_flicker_na^2/unit_na^2*100
 let ref_flicker_array_na = 64*ref_flicker_na
 
 let filter_na = "onoise_total_n.xbias.xrfilt.nr1 "/$rload*1e9
-let sink_na = "onoise_total_n.xsinks.xsink1.nsg13_lv_nmos "/$rload*1e9
+
+* The cascode gate branch reaches the output only through the cascodes.
+let vbc = 0
+let vbc = vbc + "onoise_total_n.xbias.xcgen1.nsg13_lv_nmos "^2
+let vbc = vbc + "onoise_total_n.xbias.xcgen2.nsg13_lv_nmos "^2
+let vbc = vbc + "onoise_total_n.xbias.xcgen3.nsg13_lv_nmos "^2
+let vbc = vbc + "onoise_total_n.xbias.xcgen4.nsg13_lv_nmos "^2
+let vbc = vbc + "onoise_total_n.xbias.xpdiode.nsg13_lv_pmos "^2
+let vbc = vbc + "onoise_total_n.xbias.xpout.nsg13_lv_pmos "^2
+let vbc = vbc + "onoise_total_n.xbias.xmirror.nsg13_lv_nmos "^2
+let vbc_branch_na = sqrt(vbc)/$rload*1e9
 
 echo "total_na = $&total_na"
 echo "unit_na = $&unit_na"
 echo "load_na = $&load_na"
-echo "sink_na = $&sink_na"
+echo "vbc_branch_na = $&vbc_branch_na"
 echo "ref_flicker_na = $&ref_flicker_na"
 echo "ref_thermal_na = $&ref_thermal_na"
 echo "ref_flicker_pct = $&ref_flicker_pct"

@@ -5,8 +5,8 @@
 Design review
 =============
 
-1. Findings
------------
+1. Review of the plan
+---------------------
 
 The review of the plan raised the findings in the table below. Each is given
 with its failing case, its severity, the fix taken into the design, and the
@@ -44,7 +44,9 @@ work, that part is named and the item stands in ``signoff/pending``.
        operating point. Each load is 10 um wide (at least 4 um).
      - ``noise`` lists both loads as contributors and voids its run when
        either shows less than 90 % of its own thermal noise current. The
-       planted fault that narrows the loads to 0.5 um is pending.
+       planted fault ``narrow_loads`` (0.5 um at 600 ohm) is not caught. It
+       reads 17.65 nA at worst, under the 20 nA row, and stays as a listed
+       miss in ``signoff/pending`` (see R4).
    * - F3
      - A reference device of 1.25 units (about 78 um2) has about 18 nA of
        in-band flicker noise at the output, over the budget.
@@ -54,7 +56,8 @@ work, that part is named and the item stands in ``signoff/pending``.
      - ``bias_noise`` (run by ``make``) prints the reference device's
        flicker share. The noise
        row runs at every corner, slow and cold included. The planted fault
-       that reverts the reference device to 1.25 units is pending.
+       ``small_reference`` (one device of 1.25 units) fails the noise row at
+       slow with 22.1 nA.
    * - F4
      - With the cells set only by ``.nodeset``, a failed operating point can
        leave the cells unresolved or VBN still charging, and the noise bench
@@ -64,8 +67,9 @@ work, that part is named and the item stands in ``signoff/pending``.
        differential current against the full-scale limits, every switch pair
        against half the gate swing with the code's polarity, and VBN against
        the bias level, before any noise figure is computed.
-     - ``noise`` and ``units`` void their run when a check fails. The planted
-       fault that inverts the nodeset of 32 cells is pending.
+     - ``noise``, ``units`` and ``headroom`` void their run when a check
+       fails. The planted fault ``inverted_nodesets`` (cells 33 to 64) voids
+       every noise run with 32 unresolved switch pairs.
    * - F5
      - The function row judged against an ideal 16 uA LSB fails a DAC whose
        full scale is 8 % high but within its row.
@@ -93,3 +97,79 @@ work, that part is named and the item stands in ``signoff/pending``.
        benches.
      - Every bench prints its CPU time (``cpu_s``), and ``make test`` prints
        the sum over the sign-off run. The times per run are in the README.
+
+2. Review of the first circuit
+------------------------------
+
+The first circuit, with every block as schematic transistors at every
+corner, was reviewed against its netlists, decks and waveforms. The table
+below lists its findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sink kept 1.7 mV over its Vdsat at ss, 1.08 V, 85 C with passives
+       bcs, because the cascode gate sat a fixed IR drop above the reference
+       gate while the sink's Vdsat rises from 0.19 V cold to 0.28 V hot.
+     - High
+     - VBC is the gate voltage of a diode at about 13 times the cascode's
+       current density, fed 8 uA through a PMOS mirror from a unit-sized
+       mirror on VBN, so the sinks' drains follow their own Vdsat.
+     - ``headroom`` prints the worst sink, cascode and switch margins of the
+       64 elements at codes 64 and 0. The project's rows ``headroom_sink``
+       and ``headroom_cascode`` hold both at 50 mV or more at every corner,
+       each at -40 C and 85 C and at 1.08 V and 1.32 V. The crossings record
+       (``doc/crossings.rst``) gives the same figures at the crossings.
+   * - R2
+     - The on switch runs in triode at code 64 at most corners.
+     - Low
+     - None needed, because the cascode below it sets the current.
+     - ``headroom`` prints the on switch's margin and the off switch's
+       gate-source voltage, and the README's headroom table states them.
+       ``inl`` runs at every corner.
+   * - R3
+     - The model's transistor curve and the added faults would take CI past
+       its time budget.
+     - High
+     - The whole sign-off is budgeted as a multiple of the three ramp runs'
+       CPU time, at most 3 before the model and 4.5 with it. Faults aim at
+       the shortest bench that catches them.
+     - ``make test`` prints the CPU table and the ratio to the ramp runs.
+       The README gives the ratio of the last whole run. The model's
+       curve cost comes with the model and is pending.
+   * - R4
+     - The three planned noise faults were not written, although the noise
+       bench had landed.
+     - Medium
+     - ``narrow_loads``, ``small_reference`` and ``inverted_nodesets`` are
+       written as patches and aimed at the noise row.
+     - The sign-off's faults check. ``small_reference`` and
+       ``inverted_nodesets`` are caught. ``narrow_loads`` reads 17.65 nA
+       and is not caught, because the OUTP load gives 15.5 nA and not the
+       22 nA first estimated. It stays in as a listed miss, and the design
+       is not changed to catch it.
+   * - R5
+     - A relative tolerance of 1e-3 would hide the model's discrimination,
+       and unit currents taken from the transistor curve would make the
+       model predict itself.
+     - Medium
+     - The model's decks run operating points at 1e-6 and take each unit
+       current from its own drain track.
+     - Comes with the model. The model rows and the planted model fault
+       are pending.
+   * - R6
+     - The array's own row cannot see a layout slip such as one cascode gate
+       on VBN, which moves the total by only 3 uA.
+     - Medium
+     - LVS is the check for such a slip. The array bench also prints the
+       worst unit's deviation from the mean and the worst sink margin.
+     - The planted layout fault ``cascode_gate_on_vbn`` of henna_sinks is
+       caught by ``lvs``. ``array`` prints ``deviation_pct`` and
+       ``sink_margin_mv`` at every corner.

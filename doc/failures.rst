@@ -74,6 +74,54 @@ runs at typical unless an entry says otherwise.
    benches as the output capacitance of the reference source.
    Fix: the bench clock is a PWL source that lists every edge.
 
+1.7 Sink margin lost when hot
+   What failed: at code 64 the sink kept only 1.7 mV over its Vdsat at ss,
+   1.08 V, 85 C with passives bcs, and 22 to 39 mV at the other hot cases
+   (headroom, schematic).
+   Cause: the cascode gate sat a fixed IR drop (10 uA in 21.7 kohm of rppd)
+   above the reference gate. The drop follows the resistor corner, while
+   the sink's Vdsat rises from 0.19 V cold to 0.28 V hot.
+   Fix: VBC is now the gate voltage of a diode at about 13 times the
+   cascode's current density, fed 8 uA through a PMOS mirror from a
+   unit-sized mirror on VBN. Of the diode widths tried at 4 um length,
+   0.8 um left the cascode 47 mV and 1.0 um left the sink 55 mV, and 0.9 um
+   holds both at 67 mV or more over every corner and crossing.
+
+1.8 PMOS mirror at the edge of saturation
+   What failed: with an 8 / 4 um PMOS pair, the mirror output kept only
+   13 mV over its Vdsat at ss, 1.08 V, 85 C, where VBC is highest.
+   Cause: the PMOS overdrive at 8 uA, hot and slow, left too little of the
+   0.32 V between the supply and VBC.
+   Fix: the PMOS pair was widened, and is now 32 / 8 um (see 1.9).
+
+1.9 Flicker noise of the cascode gate branch
+   What failed: the new cascode gate branch added 2.3 nA in band at code 64
+   (noise at tt, extracted array), and the rest of the bias rose from 0.72
+   to 2.31 nA.
+   Cause: the 0.9 / 4 um diode (3.6 um2) and the PMOS pair (64 um2 each)
+   made flicker noise on VBC, and the cascodes, only about 70 mV clear of
+   the sinks' saturation, pass part of it on.
+   Fix: the diode is two parallel strings of two 0.9 / 4 um devices, and
+   the PMOS pair is 32 / 8 um, each four times the area at the same W/L.
+   The rest of the bias fell to 1.38 nA and the total to 8.50 nA at tt.
+   The margins moved by less than 2 mV.
+
+1.10 Cells lost their state in the static operating points
+   What failed: headroom at code 0 found every cell steering to OUTP at
+   tt, -40 C (1.08 V and 1.32 V) and at the fast corner at 85 C, 1.32 V,
+   and units voided its run at ff, 1.32 V, 85 C, passives wcs (crossings).
+   Cause: the first Newton pass from the nodesets did not converge, and
+   the gmin stepping that follows releases the cells to fall either way.
+   The seven inner nodes of the series reference device had no nodeset
+   (199 iterations at tt, -40 C, against 28 with them), and the cells' high
+   nodesets were fixed at 1.1 V whatever the supply. A larger first-pass
+   iteration limit alone (itl1 = 500) moved the failures to other
+   conditions, and was taken out again.
+   Fix: the static benches set the reference device's inner nodes, the
+   PMOS mirror gate and VBC near their operating point, and every high
+   node at the supply. Every headroom operating point now converges on the
+   first pass, in 65 iterations or fewer.
+
 2. Benches and measurements
 ---------------------------
 
@@ -129,6 +177,47 @@ runs at typical unless an entry says otherwise.
    Fix: only folders spec/BENCH/RUN count as bench runs, and a planted
    fault's runs are listed under their own name.
 
+2.8 Noise split lost the sinks on the extracted array
+   What failed: with the array simulated from its layout, noise put the
+   sinks and cascodes under 'other' (2.94 nA at tt).
+   Cause: the split grouped sources by instance name, and the extracted
+   array names its devices x0 to x199.
+   Fix: the noise and headroom benches find each element's sink and
+   cascode by their connections in the simulated netlist (henna/netlist.py).
+
+2.9 Extracted sinks with drain and source swapped
+   What failed: the first matcher found no sink under any cascode in the
+   extracted array.
+   Cause: extraction lists every sink with VSS first and its mid node as
+   the source.
+   Fix: a sink's two diffusions are matched as a pair, in either order.
+   PSP reports vds in the forward direction, so the margins are unchanged.
+
+2.10 A deck run by hand reads differently
+   What failed: a static deck copied from a run folder and run by hand
+   reported every nested nodeset as on a non-existent node, then stopped
+   on a nodeset syntax error.
+   Cause: the sign-off tool runs ngspice with its own init file (the kit's
+   OSDI models and the number format), which a hand run does not read.
+   Fix: hand runs set SPICE_USERINIT_DIR to the sign-off run's spice
+   folder. The earlier reading was discarded.
+
+2.11 Crossing runs took the rows' own conditions
+   What failed: the first crossing runs of step went to -40 C and 85 C at
+   every crossing.
+   Cause: signoff sim applies a row's own at sweep (settling's temperatures,
+   the headroom rows' temperatures and supplies) on top of the corner.
+   Fix: the crossings runner sets the supply and temperature of each
+   crossing explicitly.
+
+2.12 Crossing figures cut short
+   What failed: the crossings record missed figures of benches that print
+   many.
+   Cause: the summary line of signoff sim stops after 30 figures and five
+   cell names.
+   Fix: the runner reads the figures from each run's own logs and the
+   netlists that the run wrote.
+
 3. Logic and co-simulation
 --------------------------
 
@@ -171,3 +260,26 @@ runs at typical unless an entry says otherwise.
    What failed: ``make`` with no target built only the logic library.
    Cause: the included logic makefile defined the first target.
    Fix: the included file keeps ``.DEFAULT_GOAL`` as it was.
+
+4. Layout
+---------
+
+4.1 Metal 2 area at the supply via stacks
+   What failed: 22 DRC errors (M2.d) where each VSS rail meets its spine.
+   Cause: the 0.32 um landing pads were 0.10 um2, under the 0.144 um2
+   minimum.
+   Fix: 0.4 um pads.
+
+4.2 Metal 2 notches at the drain jumpers
+   What failed: 16 DRC errors (M2.b) at the drain jumpers.
+   Cause: a 0.3 um jumper between two 0.32 um via pads left 0.01 um steps
+   facing each other across 0.19 um.
+   Fix: the jumpers and the Metal 3 tracks are as wide as the pads (0.4 um).
+
+4.3 Gate contact against the shared middle bar
+   What failed: at full poly coverage the generator's gate contact metal
+   sat 0.08 um from the diffusion contacts, too close for the Metal 1 bar
+   that joins sink and cascode.
+   Cause: the generator's default gate contact position.
+   Fix: gate contacts at poly coverage 90 on the sink and 70 on the
+   cascode.

@@ -7,6 +7,10 @@ Sums the 'cpu_s' figure that each run printed in FOLDER (a sign-off output
 folder), bench by bench. A deck's run folder holds run.log and post.log, a
 command bench's command.log. A run folder with a log but no figure is an
 error, because its time would be missing from the sum.
+
+The last line is the sum over the ramp runs' own sum. Machines of the same
+kind differ by a factor of 2 in speed, so the run time is budgeted as this
+ratio, which holds from one machine to the next.
 """
 
 import sys
@@ -14,6 +18,9 @@ from collections import defaultdict
 from pathlib import Path
 
 from henna.waves import cpu_figures
+
+RAMP = "ramp"
+RAMP_RUNS = 3                          # one at each corner
 
 
 def run_times(folder):
@@ -58,6 +65,15 @@ def main(argv):
         print(f"{bench:<{width}}{len(values):>6}{sum(values):>12.1f}{max(values):>12.1f}")
     total = sum(sum(values) for values in per_bench.values())
     print(f"{'total':<{width}}{sum(len(v) for v in per_bench.values()):>6}{total:>12.1f}")
+    print(f"ratio to the ramp runs = {ramp_ratio(per_bench):.2f}")
+
+
+def ramp_ratio(per_bench):
+    """The whole sign-off's CPU time over that of the three ramp runs."""
+    ramps = per_bench.get(RAMP, [])
+    if len(ramps) != RAMP_RUNS:
+        raise ValueError(f"{len(ramps)} ramp runs, not {RAMP_RUNS}")
+    return sum(sum(values) for values in per_bench.values()) / sum(ramps)
 
 
 if __name__ == "__main__":

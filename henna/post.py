@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from henna import dwa, measure, stimulus
+from henna import dwa, measure, netlist, stimulus
 from henna.waves import ngspice_cpu_seconds, read_wrdata
 
 PERIOD = stimulus.PERIOD_NS * 1e-9
@@ -131,8 +131,6 @@ NOISE_GROUPS = [
     ("reference", "xdut.xbias.xref"),
     ("filter",    "xdut.xbias.xrfilt"),
     ("bias",      "xdut.xbias."),
-    ("sinks",     "xdut.xsinks.xsink"),
-    ("cascodes",  "xdut.xsinks.xcasc"),
     ("switches",  "xdut.xsw"),
     ("cells",     "xdut.xlat"),
     ("loadp",     "xdut.xload.xloadp"),
@@ -149,16 +147,16 @@ def read_operating_point(name):
     return {key: float(values[0]) for key, values in point.items()}
 
 
-def check_operating_point(point, code):
+def check_operating_point(point, code, prefix="op"):
     """Cells resolved as the code asks, VBN settled at the bias level."""
     vdd = supply()
     half_swing = (vdd - CELL_LOW_V) / 2
     wrong = [k for k in range(1, dwa.ELEMENTS + 1)
              if (point[f"gate{k}"] if k <= code else -point[f"gate{k}"]) < half_swing]
-    figure("op_unresolved", len(wrong))
+    figure(f"{prefix}_unresolved", len(wrong))
     offset = abs(point["vbn"] - point["vbn_bias"]) * 1e3
-    figure("op_vbn_v", point["vbn"])
-    figure("op_vbn_offset_mv", offset)
+    figure(f"{prefix}_vbn_v", point["vbn"])
+    figure(f"{prefix}_vbn_offset_mv", offset)
     if wrong:
         raise ValueError(f"switch pairs not resolved as code {code} asks: {wrong}")
     if not VBN_RANGE[0] < point["vbn"] < VBN_RANGE[1] or offset > VBN_FILTER_MV:
@@ -172,6 +170,20 @@ def units():
     currents = np.array([point[f"unit{k}"] for k in range(1, dwa.ELEMENTS + 1)])
     figure("mean_ua", currents.mean() * 1e6)
     figure("sigma_pct", measure.sigma_pct(currents))
+
+
+def array_groups():
+    """Sinks and cascodes found by their connections in the simulated netlist.
+
+    An extracted array renames its devices, so the names cannot tell a sink
+    from a cascode.
+    """
+    _, devices = netlist.subckt_devices((run_dir() / "cells.spice").read_text(), "henna_sinks")
+    groups = []
+    for sinks, cascodes in netlist.element_stacks(devices).values():
+        groups += [("sinks", f"xdut.xsinks.{name}.") for name in sinks]
+        groups += [("cascodes", f"xdut.xsinks.{name}.") for name in cascodes]
+    return groups
 
 
 def noise():
@@ -193,10 +205,10 @@ def noise():
     figure("inband_na", inband * 1e9)
 
     # Each load must show at least 90 % of its own thermal noise current.
-    groups = measure.noise_groups(leaves, NOISE_GROUPS)
+    groups = measure.noise_groups(leaves, array_groups() + NOISE_GROUPS)
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     thermal = np.sqrt(4 * BOLTZMANN * kelvin / rload * (20e3 - 20))
-    for group in [name for name, _ in NOISE_GROUPS] + ["other"]:
+    for group in ["sinks", "cascodes"] + [name for name, _ in NOISE_GROUPS] + ["other"]:
         figure(f"{group}_na", groups.get(group, 0.0) / rload * 1e9)
     for load in ("loadp", "loadn"):
         if groups.get(load, 0.0) / rload < 0.9 * thermal:

@@ -128,10 +128,16 @@ STATIC = {"units": 32, "noise": 64}
 CELL_ON = {"xlat{k}.m": 1, "xlat{k}.mb": 0, "xlat{k}.sp": 1, "xlat{k}.sn": 1,
            "xlat{k}.ck": 0, "xlat{k}.ckb": 1, "gp{k}": 1, "gn{k}": 0}
 FIXED_NODES = ("ck", "ckb", "sp", "sn")
-NODESET_HIGH = 1.1
+NODESET_HIGH = "{vdd}"
 
-# Start values near the bias point, an aid to the operating point only.
-BIAS_NODESETS = {"vbn": 0.43, "vbc": 0.64, "xbias.ref_gate": 0.43, "xbias.ref_drain": 0.28}
+# Start values near the bias point, an aid to the operating point only. The
+# inner nodes of the series reference device matter most: without them the
+# first Newton pass took 199 iterations at tt and -40 C, and where it fails,
+# the gmin stepping that follows loses every cell's state.
+BIAS_NODESETS = {"vbn": 0.43, "vbc": 0.69, "xbias.vbc_gen": 0.69, "xbias.pmirror": "{vdd-0.6}",
+                 "xbias.ref_drain": 0.27, "xbias.ref_s1": 0.13, "xbias.ref_s2": 0.095,
+                 "xbias.ref_s3": 0.072, "xbias.ref_s4": 0.053, "xbias.ref_s5": 0.038,
+                 "xbias.ref_s6": 0.024, "xbias.ref_s7": 0.012}
 
 
 def static_sources(code, instance="xdut"):

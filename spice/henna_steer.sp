@@ -14,11 +14,12 @@
 * ----------------------------------------------------------------------------
 xbias VDD VSS IREF vbn_bias vbc_bias henna_bias
 
-* Gate lines run along every row from both sides of the array.
+* Routes from the bias block to the array edge, about 100 um each. The gate
+* lines along the rows are part of the drawn array.
 rwvbn vbn_bias vbn 2
-cwvbn vbn VSS 400f
+cwvbn vbn VSS 20f
 rwvbc vbc_bias vbc 2
-cwvbc vbc VSS 400f
+cwvbc vbc VSS 20f
 
 xsinks VSS vbn vbc
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16

@@ -45,14 +45,25 @@ def make_run(folder, bench, corner, seconds, where="post.log"):
 def test_sum_over_benches(tmp_path, capsys):
     make_run(tmp_path, "ramp", "tt", 100.0)
     make_run(tmp_path, "ramp", "slow", 140.0)
+    make_run(tmp_path, "ramp", "fast", 60.0)
     make_run(tmp_path, "power", "tt", 30.5, where="command.log")
+    make_run(tmp_path / "faults" / "narrow_loads", "ramp", "tt", 9.5)
     times = run_times(tmp_path)
-    assert sorted(times.values()) == [30.5, 100.0, 140.0]
+    assert sorted(times.values()) == [9.5, 30.5, 60.0, 100.0, 140.0]
     main(["cputime", str(tmp_path)])
     out = capsys.readouterr().out.splitlines()
-    assert out[-1].split() == ["total", "3", "270.5"]
-    ramp = next(line for line in out if line.startswith("ramp"))
-    assert ramp.split() == ["ramp", "2", "240.0", "140.0"]
+    assert out[-2].split() == ["total", "5", "340.0"]
+    assert out[-1] == "ratio to the ramp runs = 1.13"
+    ramp = next(line for line in out if line.startswith("ramp "))
+    assert ramp.split() == ["ramp", "3", "300.0", "140.0"]
+
+
+@pytest.mark.parametrize("corners", [("tt", "slow"), ("tt", "slow", "fast", "extra")])
+def test_ratio_needs_three_ramp_runs(tmp_path, corners):
+    for corner in corners:
+        make_run(tmp_path, "ramp", corner, 100.0)
+    with pytest.raises(ValueError, match="ramp runs"):
+        main(["cputime", str(tmp_path)])
 
 
 @pytest.mark.parametrize("where", ["post.log", "command.log"])
@@ -82,7 +93,10 @@ def test_fault_runs_counted_apart(tmp_path, capsys):
     fault.mkdir(parents=True)
     (fault / "run.log").write_text("signoff log of the planted run\n")
     make_run(fault / "run", "dwa", "tt", 380.0)
+    for corner in ("tt", "slow", "fast"):
+        make_run(tmp_path, "ramp", corner, 100.0)
     main(["cputime", str(tmp_path)])
     out = capsys.readouterr().out.splitlines()
-    assert out[-1].split() == ["total", "2", "780.0"]
+    assert out[-2].split() == ["total", "5", "1080.0"]
+    assert out[-1] == "ratio to the ramp runs = 3.60"
     assert any(line.startswith("dwa, fault clock_inverted") for line in out)

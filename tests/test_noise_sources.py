@@ -5,6 +5,8 @@
 import numpy as np
 import pytest
 
+from conftest import ROOT
+from henna import post
 from henna.measure import noise_groups, noise_sources
 
 # The shape of ngspice's 'print all' of a noise2 plot: a device's own line
@@ -70,3 +72,26 @@ def test_sources_that_do_not_add_up_fail():
 def test_garbled_printout_fails(change):
     with pytest.raises(ValueError):
         noise_sources(change(printout()))
+
+
+# ----------------------------------------------------------------------------
+# Sinks and cascodes by connection
+# ----------------------------------------------------------------------------
+def test_array_groups_by_connection(tmp_path, monkeypatch):
+    netlist = (ROOT / "spice" / "henna_sinks.sp").read_text()
+    (tmp_path / "cells.spice").write_text(netlist.replace("xsink1 ", "x43 ").replace("xcasc1 ", "x190 "))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    leaves = [("n.xdut.xsinks.x43.nsg13_lv_nmos_idid", 3e-6),
+              ("n.xdut.xsinks.x190.nsg13_lv_nmos_flicker", 4e-6),
+              ("n.xdut.xsinks.x4.nsg13_lv_nmos_idid", 1e-6)]
+    groups = noise_groups(leaves, post.array_groups() + post.NOISE_GROUPS)
+    assert groups["sinks"] == pytest.approx(3e-6)
+    assert groups["cascodes"] == pytest.approx(4e-6)
+    assert groups["other"] == pytest.approx(1e-6)
+
+
+def test_array_groups_need_the_array(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text(".subckt henna_load a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="no subckt henna_sinks"):
+        post.array_groups()

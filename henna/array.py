@@ -1,0 +1,173 @@
+# ============================================================================
+# array.py   unit currents and sink margins of the array
+# ============================================================================
+"""Usage: python3 -m henna.array   (a sign-off command bench, in the root)
+
+Each element's sink is found by its connections in the netlist that the
+sign-off tool gives, so the same bench reads the schematic and the extracted
+layout, whose device names differ.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from henna.netlist import MOS, element_stacks, subckt_devices
+from henna.waves import ngspice_cpu_seconds, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "henna_sinks"
+ELEMENTS = 64
+ERRORS = re.compile(r"^(Error|ERROR)\b|[Aa]borted|[Tt]imestep too small|singular matrix",
+                    re.MULTILINE)
+DRAINS = " ".join(f"d{k}" for k in range(1, ELEMENTS + 1))
+
+DECK = """\
+henna-steer array: unit currents of henna_sinks at the switch common-node level
+.include {header}
+.include {netlist}
+.include {root}/spice/henna_bias.sp
+.include {root}/spice/henna_switch.sp
+
+* Full-scale output: 512 uA in the 600 ohm load
+.param full_scale_drop = {{512u * 600}}
+.param source_ohm      = 100
+
+vdd  vdd   0     {{vdd}}
+iref vdd   iref  10u
+xbias vdd 0 iref vbn vbc henna_bias
+
+* Switch common-node level, from an on switch that carries one unit
+ireplica common 0 8u
+voutp    vdd outp {{full_scale_drop}}
+xreplica common vdd 0 outp vdd 0 henna_switch
+elevel   level 0 common 0 1
+
+xdut 0 vbn vbc {drains} henna_sinks
+{sources}
+
+.control
+set num_threads=1
+op
+{lets}
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata array.dat {columns}
+rusage everything
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def probes(sinks):
+    """ngspice vectors to write: {column: expression}."""
+    def device(name, quantity):
+        return f"@n.xdut.{name}.n{MOS}[{quantity}]"
+
+    columns = {"level": "v(level)", "vbn": "v(vbn)", "vbc": "v(vbc)"}
+    for k in sinks:
+        columns[f"unit{k}"] = f"@rsource{k}[i]"
+    for k, names in sinks.items():
+        for j, name in enumerate(names):
+            columns[f"vds{k}_{j}"] = device(name, "vds")
+            columns[f"vdss{k}_{j}"] = device(name, "vdss")
+    return columns
+
+
+def write_deck(run, sinks, header, netlist):
+    columns = probes(sinks)
+    sources = "\n".join(f"rsource{k} level d{k} {{source_ohm}}" for k in sinks)
+    lets = "\n".join(f"let {name} = {expression}" for name, expression in columns.items())
+    (run / "array.sp").write_text(DECK.format(
+        header=header, netlist=netlist, root=ROOT, drains=DRAINS, sources=sources,
+        lets=lets, columns=" ".join(columns)))
+
+
+def simulate(run):
+    done = subprocess.run(["ngspice", "-b", "array.sp"], cwd=run, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=False)
+    (run / "array.log").write_text(done.stdout)
+    if done.returncode != 0 or ERRORS.search(done.stdout):
+        raise RuntimeError(f"ngspice failed, see {run / 'array.log'}")
+    point = read_wrdata(run / "array.dat")
+    if len(point["level"]) != 1:
+        raise ValueError("array.dat: not one operating point")
+    return {name: float(values[0]) for name, values in point.items()}, done.stdout
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def unit_currents(point, elements=ELEMENTS):
+    try:
+        currents = np.array([point[f"unit{k}"] for k in range(1, elements + 1)])
+    except KeyError as missing:
+        raise ValueError(f"no current for {missing.args[0]}") from None
+    if not np.all(np.isfinite(currents)) or not np.all(currents > 0):
+        raise ValueError("a unit current is not a positive number")
+    return currents
+
+
+def worst_deviation(currents):
+    """(largest |I - mean| / mean in %, its element)."""
+    mean = currents.mean()
+    deviation = np.abs(currents - mean) / mean * 100
+    element = int(np.argmax(deviation))
+    return float(deviation[element]), element + 1
+
+
+def worst_margin(point, sinks):
+    """(smallest sink Vds less Vdsat in V, its element) over every sink device."""
+    margins = {}
+    for k, names in sinks.items():
+        for j in range(len(names)):
+            vds, vdss = point.get(f"vds{k}_{j}"), point.get(f"vdss{k}_{j}")
+            if vds is None or vdss is None:
+                raise ValueError(f"no margin for element {k}")
+            if not (np.isfinite(vds) and np.isfinite(vdss) and vdss > 0):
+                raise ValueError(f"element {k}: Vds {vds} and Vdsat {vdss} are not a margin")
+            margins[k] = min(margins.get(k, np.inf), vds - vdss)
+    if not margins:
+        raise ValueError("no sinks")
+    element = min(margins, key=margins.get)
+    return margins[element], element
+
+
+def figures(point, sinks):
+    currents = unit_currents(point, len(sinks))
+    deviation, deviation_element = worst_deviation(currents)
+    margin, margin_element = worst_margin(point, sinks)
+    return {
+        "total_ua": currents.sum() * 1e6,
+        "mean_ua": currents.mean() * 1e6,
+        "deviation_pct": deviation,
+        "deviation_element": deviation_element,
+        "sink_margin_mv": margin * 1e3,
+        "sink_margin_element": margin_element,
+        "level_v": point["level"],
+        "vbn_v": point["vbn"],
+        "vbc_v": point["vbc"],
+    }
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    _, devices = subckt_devices(Path(netlist).read_text(), CELL)
+    sinks = {k: stack[0] for k, stack in element_stacks(devices).items()}
+    write_deck(run, sinks, os.environ["SIGNOFF_HEADER"], netlist)
+    point, log = simulate(run)
+    for name, value in figures(point, sinks).items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {ngspice_cpu_seconds(log):.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,79 @@
+# ============================================================================
+# netlist.py   element stacks of the unit-sink array
+# ============================================================================
+
+from henna import dwa
+
+MOS = "sg13_lv_nmos"
+
+
+def subckt_devices(text, name):
+    """Ports and MOS instances [(instance, drain, gate, source, bulk)] of a subckt."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body = None
+    for line in lines:
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            if body is not None:
+                raise ValueError(f"subckt {name} defined twice")
+            ports = words[2:]
+            body = []
+        elif body is not None and words[0] == ".ends":
+            break
+        elif body is not None:
+            body.append(words)
+    else:
+        if body is None:
+            raise ValueError(f"no subckt {name}")
+        raise ValueError(f"subckt {name} has no .ends")
+    devices = []
+    for words in body:
+        if words[0][0] != "x" or MOS not in words:
+            continue
+        position = words.index(MOS)
+        if position != 5:
+            raise ValueError(f"{words[0]}: {position - 1} nodes before {MOS}, not 4")
+        devices.append(tuple(words[:5]))
+    if not devices:
+        raise ValueError(f"subckt {name} has no {MOS}")
+    return ports, devices
+
+
+def element_stacks(devices, elements=dwa.ELEMENTS):
+    """{k: (sink instances, cascode instances)} of elements 1 to `elements`.
+
+    Extraction lists a device's diffusions in either order, so drain and
+    source are matched as a pair. A cascode has its gate on VBC and a
+    diffusion on Dk, a sink its gate on VBN and its diffusions on VSS and on
+    the cascode's other side. Dummies have every terminal on VSS. Any other
+    device is an error, because a margin that is not read must not pass for
+    one that is good.
+    """
+    claimed = set()
+    stacks = {}
+    for k in range(1, elements + 1):
+        drain = f"d{k}"
+        cascodes = [d for d in devices if d[2] == "vbc" and drain in (d[1], d[3])]
+        if not cascodes:
+            raise ValueError(f"element {k}: no cascode with gate VBC on D{k}")
+        middles = {d[3] if d[1] == drain else d[1] for d in cascodes}
+        if len(middles) != 1 or middles & {"vss", "vbn", "vbc"}:
+            raise ValueError(f"element {k}: cascode sources {sorted(middles)}")
+        middle = middles.pop()
+        sinks = [d for d in devices if d[2] == "vbn" and {d[1], d[3]} == {middle, "vss"}]
+        if not sinks:
+            raise ValueError(f"element {k}: no sink with gate VBN under its cascode")
+        stacks[k] = ([d[0] for d in sinks], [d[0] for d in cascodes])
+        claimed |= {d[0] for d in cascodes + sinks}
+    for device in devices:
+        if device[0] not in claimed and set(device[1:]) != {"vss"}:
+            raise ValueError(f"{device[0]}: neither a unit device nor a dummy")
+    return stacks

@@ -1,0 +1,1 @@
+* henna_sinks

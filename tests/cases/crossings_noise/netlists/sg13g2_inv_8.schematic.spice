@@ -1,0 +1,1 @@
+* sg13g2_inv_8
