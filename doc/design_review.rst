@@ -69,7 +69,9 @@ work, that part is named and the item stands in ``signoff/pending``.
        the bias level, before any noise figure is computed.
      - ``noise``, ``units`` and ``headroom`` void their run when a check
        fails. The planted fault ``inverted_nodesets`` (cells 33 to 64) voids
-       every noise run with 32 unresolved switch pairs.
+       every noise run with 32 unresolved switch pairs. Sign-off counts a
+       voided run as an error and not as a caught fault, so the fault
+       stands as a listed miss in ``signoff/pending``.
    * - F5
      - The function row judged against an ideal 16 uA LSB fails a DAC whose
        full scale is 8 % high but within its row.
@@ -150,11 +152,12 @@ below lists its findings in the same form.
      - Medium
      - ``narrow_loads``, ``small_reference`` and ``inverted_nodesets`` are
        written as patches and aimed at the noise row.
-     - The sign-off's faults check. ``small_reference`` and
-       ``inverted_nodesets`` are caught. ``narrow_loads`` reads 17.65 nA
-       and is not caught, because the OUTP load gives 15.5 nA and not the
-       22 nA first estimated. It stays in as a listed miss, and the design
-       is not changed to catch it.
+     - The sign-off's faults check. ``small_reference`` is caught (22.1 nA
+       at slow). ``narrow_loads`` reads 17.65 nA and is not caught, because
+       the OUTP load gives 15.5 nA and not the 22 nA first estimated.
+       ``inverted_nodesets`` voids every noise run, which sign-off counts
+       as an error and not as a catch. Both stay in as listed misses, and
+       the design is not changed to catch them.
    * - R5
      - A relative tolerance of 1e-3 would hide the model's discrimination,
        and unit currents taken from the transistor curve would make the

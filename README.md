@@ -40,64 +40,128 @@ apart so that a testbench can sense each side's current.
 
 ## 2. Results
 
-The table gives every row of the specification with the figures of the CI
-runs of 2026-12-23 (`.ci/run` on a clean clone, which runs `signoff run
-signoff/henna_steer.toml`, at commits 634c819 and 4fe542f, which gave the same
-figures). Every figure comes from the schematic, with
-junction areas and estimated wire loads. No block is drawn or extracted yet,
-and the corner runs have no mismatch except unit_mismatch. The corners are tt
-(1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V,
-85 C, passives bcs).
+The table gives every row of the specification with the figures of the
+sign-off run of 2026-12-23 at commit cbbc4f8 (`make test` on a clean work
+tree, which runs `signoff run` on `signoff/henna_steer.toml` and
+`signoff/henna_sinks.toml`). The unit-sink array henna_sinks is simulated from
+its drawn layout, extracted with capacitance only. Every other block is
+schematic, with junction areas and estimated wire loads. The corner runs have
+no mismatch except unit_mismatch. The corners are tt (1.20 V, 27 C), slow (ss,
+1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| full_scale | 471.04 to 552.96 uA | 509.64 | 508.97 | 512.51 | ramp | met, schematic |
-| inl | at most 0.5 LSB | 0.0020 | 0.0017 | 0.0036 | ramp | met, schematic |
-| monotonic (smallest step) | at least 0 LSB | 0.9993 | 0.9993 | 0.9987 | ramp | met, schematic |
-| unit_mismatch, 10 samples | at most 0.5 % in each | 0.349 to 0.445 | | | units | met, schematic |
-| settling | at most 15 ns | | 5.39 (-40 C), 5.75 (85 C) | | step | met, schematic |
-| noise, 20 Hz to 20 kHz | at most 20 nA | 8.29 | 8.28 | 8.31 | noise | met, schematic, `.noise` estimate |
-| noise_stretch | at most 12 nA | 8.29 | | | noise | met, schematic, `.noise` estimate |
-| power, logic included | at most 1.5 mW | 0.708 | | | power | met, schematic |
-| function_tt (wrong cycles) | 0 | 0 | | | dwa | met, schematic |
-| function (wrong cycles) | 0 | 0 | 0 | 0 | dwa | met, schematic |
+| full_scale | 471.04 to 552.96 uA | 512.10 | 508.59 | 514.17 | ramp | met, extracted array |
+| inl | at most 0.5 LSB | 0.0007 | 0.0006 | 0.0014 | ramp | met, extracted array |
+| monotonic (smallest step) | at least 0 LSB | 0.9995 | 0.9996 | 0.9992 | ramp | met, extracted array |
+| unit_mismatch, 10 samples | at most 0.5 % in each | 0.322 to 0.449 | | | units | met, extracted array |
+| settling | at most 15 ns | | 5.42 (-40 C), 5.78 (85 C) | | step | met, extracted array |
+| noise, 20 Hz to 20 kHz | at most 20 nA | 8.50 | 8.48 | 8.39 | noise | met, extracted array, `.noise` estimate |
+| noise_stretch | at most 12 nA | 8.50 | | | noise | met, extracted array, `.noise` estimate |
+| power, logic included | at most 1.5 mW | 0.731 | | | power | met, extracted array |
+| function_tt (wrong cycles) | 0 | 0 | | | dwa | met, extracted array |
+| function (wrong cycles) | 0 | 0 | 0 | 0 | dwa | met, extracted array |
+| array_full_scale (array alone) | 471.04 to 552.96 uA | 512.11 | 508.60 | 514.18 | array | met, extracted array |
+| headroom_sink (project row) | at least 50 mV | 73.2 | 74.0 | 72.0 | headroom | met, extracted array |
+| headroom_cascode (project row) | at least 50 mV | 115.8 | 67.1 | 164.2 | headroom | met, extracted array |
 | dwa_gain | at least 20 dB | | | | model | not built, pending |
 | model_inl | at most 0.15 LSB | | | | model | not built, pending |
 | logic_bench, logic_reset | 0 | | | | logic | not built, pending |
 | logic_setup_slack, logic_hold_slack, logic_route | 0 ns, 0 ns, 0 | | | | flow | not built, pending |
 
-The sign-off run ended SIGNOFF OPEN. Every item that failed is a row whose
-bench is not built yet, and each stands in `signoff/pending`. The planted fault
-`latch_clock_inverted` (the retiming cell's local clock inverted) failed
-function_tt with 25 wrong cycles, as it must.
+The headroom rows are the worst over four runs at each corner (-40 C and
+85 C, each at 1.08 V and 1.32 V). The worst of the ten mismatch samples is
+0.449 %, which leaves 0.051 % (about a tenth of the row) to the 0.5 % limit.
+henna_sinks ended SIGNOFF PASS with zero DRC errors and an LVS match.
+henna_steer ended with every transistor row met, and with the model's and
+the logic's rows and two planted faults on the pending list (see the table
+of planted faults below).
 
-The noise at typical splits as follows (noise at tt, schematic). The bias
-reference device dominates, as planned.
+The noise at code 64 splits as follows (noise, extracted array, same run).
+The bias reference device dominates, as planned.
 
-| Source | nA rms |
-|---|---|
-| Reference device and mirror | 7.40 |
-| VBN filter resistor | 1.59 |
-| Rest of the bias | 0.72 |
-| 64 sinks | 2.92 |
-| Cascodes | 0.17 |
-| Load on OUTP (carries 512 uA) | 1.29 |
-| Load on OUTN | 0.74 |
-| Switches, retiming cells, wires | 0.10 |
-| Total | 8.29 |
+| Source | tt | slow | fast |
+|---|---|---|---|
+| Reference device and mirror | 7.53 | 7.38 | 7.52 |
+| VBN filter resistor | 1.65 | 1.86 | 1.46 |
+| Rest of the bias (cascode gate branch, replica) | 1.38 | 1.45 | 1.16 |
+| 64 sinks | 2.94 | 3.14 | 2.77 |
+| Cascodes | 0.13 | 0.15 | 0.11 |
+| Load on OUTP (carries 512 uA) | 1.29 | 1.23 | 1.36 |
+| Load on OUTN | 0.74 | 0.63 | 0.85 |
+| Switches, retiming cells, wires | 0.11 | 0.12 | 0.10 |
+| Total (nA rms) | 8.50 | 8.48 | 8.39 |
 
-Power at typical is 0.667 mW in the transistors (bias, array, retiming cells,
+Power at typical is 0.690 mW in the transistors (bias, array, retiming cells,
 clock driver and select buffers) and 0.041 mW in the logic (power at tt, a
 -6 dBFS sine of 64 codes with rotation on).
 
-## 3. Use
+The planted faults below are each applied to a copy of the project by the
+sign-off run, which reruns the row that they aim at.
 
-Two commands cover the work:
+| Fault | Slip | Row aimed at | Result |
+|---|---|---|---|
+| latch_clock_inverted | retiming cell's local clock inverted | function_tt | caught |
+| small_reference | reference device of 1.25 units (79 um2) | noise | caught, 22.1 nA at slow |
+| narrow_loads | loads 0.5 um wide at 600 ohm | noise | not caught, 17.65 nA at worst; listed miss |
+| inverted_nodesets | nodesets of cells 33 to 64 inverted | noise | every run voided (32 pairs unresolved), which sign-off does not count as a catch; listed miss |
+| cascode_gate_on_vbn (henna_sinks) | element 37's cascode gate strapped to VBN | lvs | caught |
+
+## 3. Headroom
+
+VBC comes from a diode at about 13 times the cascode's current density, fed
+8 uA through a PMOS mirror from a unit-sized mirror on VBN, so the sinks'
+drains follow their own Vdsat over process and temperature. The table gives
+the worst of the 64 element stacks at codes 64 and 0, as Vds less the PSP
+device's own Vdsat (headroom, extracted array, same run). The on switch runs
+in triode when hot. That is tolerable because the cascode below it sets the
+current, and the inl row holds at every corner.
+
+| Corner | Temperature, supply | Sink (mV) | Cascode (mV) | On switch (mV) | Off switch Vgs (mV) |
+|---|---|---|---|---|---|
+| tt | -40 C, 1.08 V | 73.2 | 237.0 | 39.4 | -326.7 |
+| tt | -40 C, 1.32 V | 85.1 | 447.9 | 59.1 | -522.3 |
+| tt | 85 C, 1.08 V | 96.1 | 115.8 | -67.7 | -476.1 |
+| tt | 85 C, 1.32 V | 110.7 | 326.4 | -48.4 | -671.6 |
+| slow (ss, wcs) | -40 C, 1.08 V | 74.0 | 187.0 | 57.0 | -243.8 |
+| slow (ss, wcs) | -40 C, 1.32 V | 86.8 | 397.0 | 76.9 | -434.9 |
+| slow (ss, wcs) | 85 C, 1.08 V | 95.6 | 67.1 | -51.3 | -395.0 |
+| slow (ss, wcs) | 85 C, 1.32 V | 111.7 | 275.1 | -31.3 | -585.9 |
+| fast (ff, bcs) | -40 C, 1.08 V | 72.0 | 287.2 | 24.0 | -408.4 |
+| fast (ff, bcs) | -40 C, 1.32 V | 83.2 | 499.1 | 43.3 | -608.2 |
+| fast (ff, bcs) | 85 C, 1.08 V | 95.6 | 164.2 | -80.5 | -552.8 |
+| fast (ff, bcs) | 85 C, 1.32 V | 109.1 | 377.2 | -62.2 | -753.2 |
+
+The crossings (ss at 1.08 V cold and hot, ff at 1.08 V hot, each with
+passives bcs and wcs, and ff at 1.32 V, 85 C with passives wcs) are recorded
+in `doc/crossings.rst`, which `make crossings` writes. Every bench met its
+row at every crossing there.
+
+## 4. Layout
+
+The unit-sink array is drawn by `layout/henna_sinks.tcl` from the PDK's Magic
+device generators. The 64 units sit in an 8 x 8 grid inside a ring of 36
+dummy units. Each unit is a 7 / 9 um sink with a 6 / 2 um cascode above it.
+Elements 2k-1 and 2k are point-symmetric about the centre, and the pairs are
+ordered so that the frozen thermometer sequence stays centroid-balanced.
+VBN and VBC run along every row on Metal 2, fed from both sides by Metal 3
+spines, and each drain leaves on its own Metal 3 track to a pin on the top
+edge. The cell is 117.0 um by 170.0 um (19,894 um2), and its extraction adds
+1,713 fF of wiring capacitance. The picture below is generated by
+`layout/render_png.py` (`make layout-png`).
+
+![henna_sinks layout](doc/henna_sinks.png)
+
+## 5. Use
+
+The commands below cover the work.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic library and the stimulus, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures (19 minutes on 8 cores). |
-| `make test` | Builds, runs the measurement tests (pytest), runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending` and the summed CPU time (26 minutes on 8 cores). |
+| `make` | Builds the logic library, the stimulus and the array's GDS, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures. |
+| `make test` | Builds, runs the measurement tests (pytest), runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (14 minutes on 8 cores in the run above). |
+| `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (about 13 minutes on 3 cores). |
+| `make layout-png` | Renders `doc/henna_sinks.png` from the built GDS. |
 
 `.ci/run` installs what the tests need and runs `make test`.
 
@@ -106,42 +170,48 @@ figures against the specification's limits. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed
 is on the pending list (`signoff/pending`), each with its reason. It also
 needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its OSDI models,
-Verilator, Yosys with `read_slang`, OpenSTA, Icarus Verilog, GNU Make, patch,
-and Python 3 with NumPy and pytest.
+Magic, KLayout, Verilator, Yosys with `read_slang`, OpenSTA, Icarus Verilog,
+GNU Make, patch, and Python 3 with NumPy and pytest.
 
-## 4. Benches
+## 6. Benches
 
-Every bench is a plain ngspice deck in `benches/`, except power, which is a
-command that simulates the circuit itself and adds the logic's share. The
-figures are read by `python3 -m henna.post BENCH`. Clock, reset, freeze and
+Every bench is a plain ngspice deck in `benches/`, except power, headroom and
+array, which are commands that write and run their own decks. The figures of
+a deck are read by `python3 -m henna.post BENCH`. Clock, reset, freeze and
 code lines come from `build/stimulus/`, written by `henna/stimulus.py`, and
 each line has a 100 ohm source resistance and 0.25 ns edges. In the
 transient benches the 10 uA reference has a 100 fF output capacitance.
+headroom and array find each element's sink and cascode by their connections
+in the netlist that they are given, because the extracted array renames its
+devices.
 
 The table gives each bench's runs in a sign-off and their CPU time, from the
-`cpu_s` figure that every run prints. The times are those of the last whole
-`.ci/run` on a clean clone (commit 4fe542f, 8 cores, 25.8 minutes, 7,103 CPU
-seconds in all), as `make test` prints them.
+`cpu_s` figure that every run prints, as `make test` printed them in the run
+above. The whole sign-off took 4,497 CPU seconds, 2.63 times the three ramp
+runs (1,708 s). Run time is budgeted as this ratio, at most 3, because
+machines of the same kind differ by a factor of 2 in speed.
 
 | Bench | What it does | Runs | CPU s, all runs | CPU s, longest run |
 |---|---|---|---|---|
-| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 3045 | 1076 |
-| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 756 | 385 |
-| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 1294 | 447 |
-| dwa, planted fault | the same with the fault patched in | 1 | 378 | 378 |
-| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 1032 | 1032 |
-| units | static code 32, 64 element currents, mismatch | 10 | 291 | 32 |
-| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 308 | 141 |
-| cell_timing | one retiming cell and switch pair | by `make` only | 48 | 48 |
-| bias_noise | the bias with one unit, noise split | by `make` only | 2 | 2 |
+| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1708 | 606 |
+| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 385 | 194 |
+| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 763 | 277 |
+| dwa, planted fault | latch_clock_inverted | 1 | 215 | 215 |
+| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 571 | 571 |
+| units | static code 32, 64 element currents, mismatch | 10 | 130 | 14 |
+| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 91 | 53 |
+| noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 293 | 61 |
+| headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 337 | 62 |
+| array | henna_sinks alone, 64 drain currents | 3 | 4 | 1.5 |
+| cell_timing | one retiming cell and switch pair | by `make` only | | |
+| bias_noise | the bias with one unit, noise split | by `make` only | | |
 
 `signoff run` runs only the benches that a row uses, so cell_timing and
 bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
-Their times are from `signoff sim signoff/henna_steer.toml cell_timing
-bias_noise --corner tt`. Every bench takes its LSB as (I(64) - I(0)) / 64 of
-I(OUTP) - I(OUTN) from its own run.
+Every bench takes its LSB as (I(64) - I(0)) / 64 of I(OUTP) - I(OUTN) from
+its own run.
 
-## 5. Notes
+## 7. Notes
 
 - The noise figure is a `.noise` estimate of a static code (64) and says so.
   ngspice has no periodic noise analysis, and its devices are silent in a
@@ -159,6 +229,12 @@ I(OUTP) - I(OUTN) from its own run.
   tolerance to 1 in any deck with `A` devices), use KLU, and let the step grow
   to 10 ns between edges. ramp, dwa and power run at a relative tolerance of
   1e-3 (0.03 LSB at full scale).
-- The design review of the plan and where each finding is covered are in
-  `doc/design_review.rst`. Design failures met on the way are in
+- The retiming cells hold their state in static benches, so units, noise
+  and headroom take each cell's state from nodesets written by
+  `henna/stimulus.py`, and then check every switch pair against the code.
+  The nodesets also cover the reference device's inner nodes, without which
+  the first Newton pass can fail, and the gmin stepping that follows loses
+  the cells' states.
+- The design reviews of the plan and of the first circuit, and where each
+  finding is covered, are in `doc/design_review.rst`. Design failures met on the way are in
   `doc/failures.rst`.
