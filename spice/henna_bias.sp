@@ -50,13 +50,18 @@ xcfilt4 VBN VSS cap_cmim w=25.77u l=25.77u
 * A fixed IR drop cannot do this, because the sink's Vdsat rises from 0.19 V
 * cold to 0.28 V hot while the drop follows the resistor corner. The diode
 * takes 8 uA from a unit-sized mirror on VBN through a PMOS mirror, so VBC
-* does not depend on the supply. Margins over Vdsat at code 64 (headroom,
-* schematic), worst over the corners and crossings:
-*   diode 0.9 / 4 um       sink 73 mV (ff, 1.08 V, -40 C), cascode 67 mV
+* does not depend on the supply. Worst margins over Vdsat at codes 64 and 0
+* (headroom, extracted array, every corner at both temperature and supply
+* ends, and the crossings):
+*   diode 0.9 / 4 um       sink 72 mV (ff, 1.08 V, -40 C), cascode 67 mV
 *                          (ss, 1.08 V, 85 C); 0.8 um leaves the cascode
-*                          47 mV and 1.0 um leaves the sink 55 mV
-*   PMOS 16 / 4 um         70 mV over its own Vdsat at ss, 1.08 V, 85 C,
-*                          where 8 um wide kept only 13 mV
+*                          47 mV and 1.0 um leaves the sink 55 mV. Two
+*                          strings of two give four times the area at the
+*                          same W/L, which holds the branch's flicker noise
+*                          at the output to 1.3 nA at tt.
+*   PMOS 32 / 8 um         67 mV over its own Vdsat at ss, 1.08 V, 85 C
+*                          (schematic operating point), where 8 / 4 um kept
+*                          only 13 mV; the long channel is for flicker noise
 *   mirror 7 / 9 um        one unit sink, so its current tracks the units
 xmirror pmirror VBN VSS VSS sg13_lv_nmos w=7u l=9u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 xpdiode pmirror pmirror VDD VDD sg13_lv_pmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
@@ -67,8 +72,8 @@ xcgen3  vbc_gen vbc_gen cgen_b VSS sg13_lv_nmos w=0.9u l=4u ng=1 as=0.306p ad=0.
 xcgen4  cgen_b  vbc_gen VSS    VSS sg13_lv_nmos w=0.9u l=4u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * Cascode gate filter
-* No DC current flows here. The RC keeps the PMOS mirror's noise and the
-* cascodes' drain kicks off the gate line.
+* No DC current flows here. The RC keeps wideband noise and the cascodes'
+* drain kicks off the gate line. Its pole is far above the audio band.
 xrcasc vbc_gen VBC VSS rppd w=1u l=20u b=0
 xccasc VBC  VSS cap_cmim w=25.77u l=25.77u
 

@@ -43,7 +43,8 @@ apart so that a testbench can sense each side's current.
 The table gives every row of the specification with the figures of the
 sign-off run of 2026-12-23 at commit cbbc4f8 (`make test` on a clean work
 tree, which runs `signoff run` on `signoff/henna_steer.toml` and
-`signoff/henna_sinks.toml`). The unit-sink array henna_sinks is simulated from
+`signoff/henna_sinks.toml`). The CI run of commit 2dc2854 (`.ci/run` on a
+clean clone with an empty HOME) gave the same figures. The unit-sink array henna_sinks is simulated from
 its drawn layout, extracted with capacitance only. Every other block is
 schematic, with junction areas and estimated wire loads. The corner runs have
 no mismatch except unit_mismatch. The corners are tt (1.20 V, 27 C), slow (ss,
@@ -188,7 +189,8 @@ devices.
 The table gives each bench's runs in a sign-off and their CPU time, from the
 `cpu_s` figure that every run prints, as `make test` printed them in the run
 above. The whole sign-off took 4,497 CPU seconds, 2.63 times the three ramp
-runs (1,708 s). Run time is budgeted as this ratio, at most 3, because
+runs (1,708 s). The CI run of commit 2dc2854 took 3,991 CPU seconds, 2.64
+times its ramp runs, in 13 minutes on 8 cores. Run time is budgeted as this ratio, at most 3, because
 machines of the same kind differ by a factor of 2 in speed.
 
 | Bench | What it does | Runs | CPU s, all runs | CPU s, longest run |
