@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/henna_steer.toml
-STIMULI  := $(addprefix build/stimulus/,ramp.inc step.inc dwa.inc power.inc units.inc noise.inc)
+STIMULI  := $(addprefix build/stimulus/,ramp.inc step.inc dwa.inc power.inc units.inc noise.inc bias.inc)
 BENCHES  := units noise bias_noise cell_timing ramp step dwa power
 
 include mk/logic.mk

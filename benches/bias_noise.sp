@@ -21,9 +21,7 @@ xload vddlp vdd outp outn 0 henna_load
 
 * VBN settles through about 100 pF from a 10 uA branch, so the operating point
 * is started near the answer to avoid a slow gmin search.
-.nodeset v(vbn)=0.43 v(vbc)=0.69 v(xbias.vbc_gen)=0.69 v(xbias.ref_drain)=0.27
-.nodeset v(xbias.ref_s1)=0.13 v(xbias.ref_s2)=0.095 v(xbias.ref_s3)=0.072 v(xbias.ref_s4)=0.053
-.nodeset v(xbias.ref_s5)=0.038 v(xbias.ref_s6)=0.024 v(xbias.ref_s7)=0.012
+.include $ROOT/build/stimulus/bias.inc
 
 .control
 set num_threads=1
@@ -103,6 +101,14 @@ echo "ref_thermal_na = $&ref_thermal_na"
 echo "ref_flicker_pct = $&ref_flicker_pct"
 echo "ref_flicker_array_na = $&ref_flicker_array_na"
 echo "filter_na = $&filter_na"
+
+* ----------------------------------------------------------------------------
+* Gate line pole
+* ----------------------------------------------------------------------------
+* The reference's AC current into IREF, seen at VBN across the whole array.
+ac dec 50 1k 100meg
+let vbn_low = vm(vbn)[0]/sqrt(2)
+meas ac vbn_pole_hz when vm(vbn)=vbn_low fall=1
 rusage everything
 .endc
 

@@ -132,7 +132,8 @@ runs at typical unless an entry says otherwise.
    Cause: the sign-off tool adds the kit's standard cells to decks only, and
    power is a command bench that writes its own deck.
    Fix: the power bench copies the kit cells that the two tops instantiate
-   from the kit's cell netlist into its run folder.
+   from the kit's cell netlist into its run folder. The headroom bench met
+   the same failure and now takes the cells from the same function.
 
 2.2 ``.noise`` with no input
    What failed: ngspice refused the noise analysis.
@@ -218,6 +219,39 @@ runs at typical unless an entry says otherwise.
    cell names.
    Fix: the runner reads the figures from each run's own logs and the
    netlists that the run wrote.
+
+2.13 Sign-off failed on the inverted-nodeset fault
+   What failed: the first whole sign-off with the noise faults ended SIGNOFF
+   FAIL on its faults check.
+   Cause: with the nodesets of cells 33 to 64 inverted, the noise bench
+   voids every run, and sign-off counts a voided run as an error and not
+   as a row that went from pass to fail.
+   Fix: none in the design or the bench, which must void a wrong operating
+   point rather than read low. The fault stands as a listed miss in
+   ``signoff/pending``.
+
+2.14 Crossings runner started the longest bench last
+   What failed: step, the longest crossing run, started after every other.
+   Cause: the runner ordered runs by time-out, and step's 20-minute time-out
+   is below the 30-minute default.
+   Fix: benches that set a time-out start first.
+
+2.15 Planted fault no longer applied
+   What failed: ``small_reference.patch`` failed ``patch --dry-run`` after
+   the comments above the reference device were brought up to date.
+   Cause: the patch carries those comment lines as context.
+   Fix: the patch was regenerated against the current file. Every patch is
+   dry-run after an edit to a file it touches.
+
+2.16 Crossings record judged its own limits
+   What failed: the crossings runner read the limits files and compared
+   each figure with them, repeating a judgement that signoff sim already
+   prints for every row.
+   Cause: the runner was written to mark misses before signoff's own row
+   lines were used.
+   Fix: each run's status is signoff sim's verdict line for every row that
+   judges the bench. A row with no verdict fails the run. The runner reads
+   the configuration only to name the rows and show their limits.
 
 3. Logic and co-simulation
 --------------------------

@@ -9,21 +9,17 @@ layout, whose device names differ.
 """
 
 import os
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from henna import dwa
 from henna.netlist import MOS, element_stacks, subckt_devices
-from henna.waves import ngspice_cpu_seconds, read_wrdata
+from henna.waves import ngspice_cpu_seconds, operating_point_control, read_point, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "henna_sinks"
-ELEMENTS = 64
-ERRORS = re.compile(r"^(Error|ERROR)\b|[Aa]borted|[Tt]imestep too small|singular matrix",
-                    re.MULTILINE)
-DRAINS = " ".join(f"d{k}" for k in range(1, ELEMENTS + 1))
+DRAINS = " ".join(f"d{k}" for k in range(1, dwa.ELEMENTS + 1))
 
 DECK = """\
 henna-steer array: unit currents of henna_sinks at the switch common-node level
@@ -49,16 +45,7 @@ elevel   level 0 common 0 1
 xdut 0 vbn vbc {drains} henna_sinks
 {sources}
 
-.control
-set num_threads=1
-op
-{lets}
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata array.dat {columns}
-rusage everything
-.endc
+{control}
 .end
 """
 
@@ -82,30 +69,21 @@ def probes(sinks):
 
 
 def write_deck(run, sinks, header, netlist):
-    columns = probes(sinks)
     sources = "\n".join(f"rsource{k} level d{k} {{source_ohm}}" for k in sinks)
-    lets = "\n".join(f"let {name} = {expression}" for name, expression in columns.items())
     (run / "array.sp").write_text(DECK.format(
         header=header, netlist=netlist, root=ROOT, drains=DRAINS, sources=sources,
-        lets=lets, columns=" ".join(columns)))
+        control=operating_point_control(probes(sinks), "array.dat")))
 
 
 def simulate(run):
-    done = subprocess.run(["ngspice", "-b", "array.sp"], cwd=run, text=True,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=False)
-    (run / "array.log").write_text(done.stdout)
-    if done.returncode != 0 or ERRORS.search(done.stdout):
-        raise RuntimeError(f"ngspice failed, see {run / 'array.log'}")
-    point = read_wrdata(run / "array.dat")
-    if len(point["level"]) != 1:
-        raise ValueError("array.dat: not one operating point")
-    return {name: float(values[0]) for name, values in point.items()}, done.stdout
+    log = run_deck(run, "array.sp", "array.log")
+    return read_point(run / "array.dat"), log
 
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def unit_currents(point, elements=ELEMENTS):
+def unit_currents(point, elements=dwa.ELEMENTS):
     try:
         currents = np.array([point[f"unit{k}"] for k in range(1, elements + 1)])
     except KeyError as missing:

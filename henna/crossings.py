@@ -62,6 +62,7 @@ VALUE_LINE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*
 FAILED_MEASURE = re.compile(
     r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
 ERROR_LINE = re.compile(r"error|fatal|exited|aborted|too small|failed", re.I)
+ROW_LINE = re.compile(r"^row (\w+), ([^:]*): (.*)$", re.M)
 SUMMARY_FIGURES = re.compile(r"\w+=\S+(?:, \w+=\S+)*(?: and \d+ more)?")
 NETLIST_LINE = re.compile(r"^Not a sign-off\. (?:Schematic of (.*)|Configured netlists"
                           r"|Extracted netlists); runs in .*$", re.M)
@@ -314,9 +315,23 @@ def netlist_blocks(output, out_folder, cells):
     return schematic, layout
 
 
-def judge(run, limits, columns):
-    """Status of a run that signoff did not fail, from its own figures."""
-    for name in dict.fromkeys([*columns, *limits]):
+def verdicts(output):
+    """{row: (met, line)} from the 'row NAME, VERDICT: ...' lines of signoff sim."""
+    found = {}
+    for match in ROW_LINE.finditer(output):
+        name, verdict = match[1], match[2]
+        found[name] = (verdict == "met" or verdict.startswith("met "), match[0].strip())
+    return found
+
+
+def judge(run, output, config, columns):
+    """Status of a run that signoff did not fail, from signoff's own verdicts.
+
+    The runner compares no figure with a limit itself. Every row that judges
+    the bench must have a verdict line, and the figures shown must have been
+    printed.
+    """
+    for name in columns:
         values = run.figures.get(name)
         if not values:
             run.status, run.reason = "failed", f"figure {name} was not printed"
@@ -324,18 +339,19 @@ def judge(run, limits, columns):
         if not all(math.isfinite(value) for value in values):
             run.status, run.reason = "failed", f"figure {name} is not a number"
             return
-    misses = []
-    for name, rows in limits.items():
-        for value in run.figures[name]:
-            for row, low, high in rows:
-                if (low is not None and value < low) or (high is not None and value > high):
-                    misses.append((name, row))
-    run.misses = list(dict.fromkeys(misses))
-    if run.misses:
+    found = verdicts(output)
+    rows = judging_rows(config, run.bench)
+    silent = [row.get("name", "?") for row in rows if row.get("name") not in found]
+    if silent:
+        run.status, run.reason = "failed", f"signoff sim gave no verdict on row {', '.join(silent)}"
+        return
+    missed = [row for row in rows if not found[row["name"]][0]]
+    run.misses = [(str(row["figure"]).partition(".")[2], row["name"]) for row in missed]
+    if missed:
         run.status = "missed"
-        run.reason = ", ".join(f"{name} misses row {row}" for name, row in run.misses)
+        run.reason = " / ".join(found[row["name"]][1] for row in missed)
     else:
-        run.status = "met" if limits else "ran"
+        run.status = "met" if rows else "ran"
 
 
 def read_run(run, output, returncode, out_folder, config, columns):
@@ -374,14 +390,13 @@ def read_run(run, output, returncode, out_folder, config, columns):
         run.status, run.reason = "failed", "; ".join(dict.fromkeys(broken + details))
         return run
 
-    judge(run, limits_of(config, run.bench), columns)
+    judge(run, output, config, columns)
     if returncode not in (0, 1):
         run.status, run.reason = "failed", f"signoff sim exited with {returncode}"
     elif returncode == 1 and run.status in ("met", "ran"):
-        rows = [line for line in output.split("\n")
-                if line.startswith("row ") and " met " not in line] or ["no row line"]
+        rows = [line for _, (met, line) in verdicts(output).items() if not met] or ["no row line"]
         run.status = "failed"
-        run.reason = "signoff sim exited with 1 though no figure missed: " + " / ".join(rows)
+        run.reason = "signoff sim exited with 1 though no row missed: " + " / ".join(rows)
     return run
 
 
@@ -576,12 +591,13 @@ def limit_sentences(config, bench):
         judged = words(f"{str(row['figure']).partition('.')[2]} by {owner(row)} row "
                        f"{row.get('name', '?')}" for row in rows)
         text.append(f"The Limit line gives the limits of the rows that judge its figures "
-                    f"({judged}), and an asterisk marks a figure that misses its limit.")
+                    f"({judged}). Each run's status is signoff sim's own verdict on those "
+                    "rows, and an asterisk marks a figure whose row it found missed.")
     for row in rows:
         if row.get("corners"):
             text.append(f"The row {row.get('name', '?')} is judged in sign-off at "
-                        f"{words(row['corners'])} only, and its limit is applied here at "
-                        "every crossing.")
+                        f"{words(row['corners'])} only, and signoff sim gives its verdict "
+                        "here at every crossing.")
     for row in left_out_rows(config, bench):
         why = "is a stretch goal" if row.get("stretch") else \
             "judges mismatch samples, and these runs have none"

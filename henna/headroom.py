@@ -11,19 +11,15 @@ PSP device's own Vds less its vdss.
 """
 
 import os
-import re
 import resource
-import subprocess
 from pathlib import Path
 
 from henna import dwa, post, stimulus
 from henna.netlist import MOS, element_stacks, subckt_devices
 from henna.power import kit_cells
-from henna.waves import read_wrdata
+from henna.waves import operating_point_control, read_point, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
-ERRORS = re.compile(r"^(Error|ERROR)\b|[Aa]borted|[Tt]imestep too small|singular matrix",
-                    re.MULTILINE)
 SEL_PORTS = " ".join(f"sel{k}" for k in range(1, dwa.ELEMENTS + 1))
 
 DECK = """\
@@ -41,16 +37,7 @@ iref    vdd   iref   10u
 
 xdut vdd 0 vddlp vddln iref clk {sel} outp outn henna_steer
 
-.control
-set num_threads=1
-op
-{lets}
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata code{code}.dat {columns}
-rusage everything
-.endc
+{control}
 .end
 """
 
@@ -82,23 +69,15 @@ def probes(stacks, code):
 
 def write_deck(run, stacks, code):
     (run / f"code{code}.inc").write_text("\n".join(stimulus.static_sources(code)) + "\n")
-    columns = probes(stacks, code)
-    lets = "\n".join(f"let {name} = {expression}" for name, expression in columns.items())
+    control = operating_point_control(probes(stacks, code), f"code{code}.dat")
     (run / f"code{code}.sp").write_text(DECK.format(
         code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=ROOT, sel=SEL_PORTS, lets=lets, columns=" ".join(columns)))
+        root=ROOT, sel=SEL_PORTS, control=control))
 
 
 def simulate(run, code):
-    done = subprocess.run(["ngspice", "-b", f"code{code}.sp"], cwd=run, text=True,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=False)
-    (run / f"code{code}.log").write_text(done.stdout)
-    if done.returncode != 0 or ERRORS.search(done.stdout):
-        raise RuntimeError(f"ngspice failed, see {run / f'code{code}.log'}")
-    point = read_wrdata(run / f"code{code}.dat")
-    if len(point["idiff"]) != 1:
-        raise ValueError(f"code{code}.dat: not one operating point")
-    return {name: float(values[0]) for name, values in point.items()}
+    run_deck(run, f"code{code}.sp", f"code{code}.log")
+    return read_point(run / f"code{code}.dat")
 
 
 # ----------------------------------------------------------------------------

@@ -72,6 +72,9 @@ def element_stacks(devices, elements=dwa.ELEMENTS):
         if not sinks:
             raise ValueError(f"element {k}: no sink with gate VBN under its cascode")
         stacks[k] = ([d[0] for d in sinks], [d[0] for d in cascodes])
+        shared = claimed & {d[0] for d in cascodes + sinks}
+        if shared:
+            raise ValueError(f"element {k} shares {sorted(shared)} with another element")
         claimed |= {d[0] for d in cascodes + sinks}
     for device in devices:
         if device[0] not in claimed and set(device[1:]) != {"vss"}:

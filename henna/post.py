@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from henna import dwa, measure, netlist, stimulus
-from henna.waves import ngspice_cpu_seconds, read_wrdata
+from henna.waves import ngspice_cpu_seconds, read_point, read_wrdata
 
 PERIOD = stimulus.PERIOD_NS * 1e-9
 SAMPLE = 0.45 * PERIOD                 # settled level, before the next rising edge
@@ -141,10 +141,7 @@ BOLTZMANN = 1.380649e-23
 
 
 def read_operating_point(name):
-    point = read_wrdata(run_dir() / name)
-    if len(point["idiff"]) != 1:
-        raise ValueError(f"{name}: not one operating point")
-    return {key: float(values[0]) for key, values in point.items()}
+    return read_point(run_dir() / name)
 
 
 def check_operating_point(point, code, prefix="op"):

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from henna import stimulus
-from henna.waves import read_wrdata
+from henna.waves import read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE_LINES = " ".join(f"code{bit}" for bit in range(stimulus.CODE_BITS))
@@ -93,11 +93,7 @@ def simulate(run, codes):
     (run / "power.sp").write_text(DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         root=ROOT, codes=CODE_LINES))
-    done = subprocess.run(["ngspice", "-b", "power.sp"], cwd=run, text=True,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=False)
-    (run / "power.log").write_text(done.stdout)
-    if done.returncode != 0 or ERRORS.search(done.stdout):
-        raise RuntimeError(f"ngspice failed, see {run / 'power.log'}")
+    run_deck(run, "power.sp", "power.log", ERRORS)
     wave = read_wrdata(run / "power.dat")
     start = stimulus.rise_ns(0) * 1e-9
     stop = start + len(codes) * stimulus.PERIOD_NS * 1e-9

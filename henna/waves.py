@@ -1,9 +1,10 @@
 # ============================================================================
-# waves.py   readers for ngspice wrdata files and logs
+# waves.py   ngspice runs, wrdata files and logs
 # ============================================================================
 
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,43 @@ def read_wrdata(path):
     if len(columns) != len(names):
         raise ValueError(f"{path}: a column name appears twice")
     return columns
+
+
+def read_point(path):
+    """The one row of an operating point written by wrdata, as {name: value}."""
+    point = read_wrdata(path)
+    if any(len(values) != 1 for values in point.values()):
+        raise ValueError(f"{path}: not one operating point")
+    return {name: float(values[0]) for name, values in point.items()}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+ERRORS = re.compile(r"^(Error|ERROR)\b|[Aa]borted|[Tt]imestep too small|singular matrix",
+                    re.MULTILINE)
+
+
+def run_deck(run, deck, log, errors=ERRORS):
+    """ngspice on `deck` in folder `run`, its output kept in `log` and returned.
+
+    A non-zero exit or any line that `errors` matches fails the run, because
+    ngspice goes on after many errors and still writes its output files.
+    """
+    done = subprocess.run(["ngspice", "-b", deck], cwd=run, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=False)
+    (Path(run) / log).write_text(done.stdout)
+    if done.returncode != 0 or errors.search(done.stdout):
+        raise RuntimeError(f"ngspice failed, see {Path(run) / log}")
+    return done.stdout
+
+
+def operating_point_control(columns, data):
+    """A control block that writes the vectors `columns` {name: expression} at one op."""
+    lets = "\n".join(f"let {name} = {expression}" for name, expression in columns.items())
+    return "\n".join([".control", "set num_threads=1", "op", lets, "set wr_singlescale",
+                      "set wr_vecnames", "option numdgt=9", f"wrdata {data} {' '.join(columns)}",
+                      "rusage everything", ".endc"])
 
 
 # ----------------------------------------------------------------------------

@@ -16,8 +16,9 @@ xcrep IREF vbc_gen ref_drain VSS sg13_lv_nmos w=7.5u l=2u ng=1 as=2.55p ad=2.55p
 * Reference device, 8 in series by 10 fingers of the 7 x 9 um unit sink:
 * W/L of 1.25 units at the unit's Vgs - Vth, so 10 uA gives 8 uA units, and
 * 5,040 um2 of gate, which holds its flicker noise times the array gm to
-* 2.6 nA in band (bias_noise at tt, schematic) where a 78 um2 device would
-* give about 18 nA.
+* 2.6 nA in band (bias_noise at tt, extracted array). One device of 1.25
+* units (79 um2) gives 20.4 nA from the reference alone (noise at tt, the
+* planted fault small_reference).
 xref1 ref_drain IREF ref_s1 VSS sg13_lv_nmos w=70u l=9u ng=10 as=15.4p ad=13.3p ps=88.4u pd=73.8u
 xref2 ref_s1    IREF ref_s2 VSS sg13_lv_nmos w=70u l=9u ng=10 as=15.4p ad=13.3p ps=88.4u pd=73.8u
 xref3 ref_s2    IREF ref_s3 VSS sg13_lv_nmos w=70u l=9u ng=10 as=15.4p ad=13.3p ps=88.4u pd=73.8u
@@ -33,7 +34,7 @@ xref8 ref_s7    IREF VSS    VSS sg13_lv_nmos w=70u l=9u ng=10 as=15.4p ad=13.3p 
 * 500 ohm, whose thermal noise reaches the output through the whole array gm,
 * adds about 1.6 nA in band. The reference device's 1/gm (about 13 kohm) and
 * the gate capacitance on both sides of the resistor put the gate line's pole
-* near 190 kHz at typical (schematic). The four 1 pF capacitors take the
+* at 207 kHz at typical (bias_noise, extracted array). The four 1 pF capacitors take the
 * sinks' drain kicks.
 xrfilt  IREF VBN VSS rppd w=2u l=3.6u b=0
 xcfilt1 VBN VSS cap_cmim w=25.77u l=25.77u

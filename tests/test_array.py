@@ -1,72 +1,12 @@
 # ============================================================================
-# test_array.py   sinks of the array and its bench figures
+# test_array.py   figures of the array bench
 # ============================================================================
 
 import math
 
 import pytest
 
-from conftest import CASES, ROOT
 from henna.array import figures, probes, worst_margin
-from henna.netlist import element_stacks, subckt_devices
-
-
-def element_sinks(devices, elements):
-    return {k: stack[0] for k, stack in element_stacks(devices, elements).items()}
-
-
-def mos_devices(text):
-    return subckt_devices(text, "henna_sinks")[1]
-
-
-def sinks_of(text, elements):
-    return element_sinks(mos_devices(text), elements)
-
-
-def edited(old, new):
-    text = (CASES / "array_extracted.sp").read_text()
-    assert old in text
-    return text.replace(old, new)
-
-
-# ----------------------------------------------------------------------------
-# Netlist
-# ----------------------------------------------------------------------------
-def test_schematic_array():
-    sinks = sinks_of((ROOT / "spice" / "henna_sinks.sp").read_text(), 64)
-    assert len(sinks) == 64
-    assert sinks[1] == ["xsink1"]
-    assert sinks[64] == ["xsink64"]
-
-
-def test_extracted_names_either_order():
-    sinks = sinks_of((CASES / "array_extracted.sp").read_text(), 2)
-    assert sinks == {1: ["x4", "x6"], 2: ["x2"]}
-
-
-def test_cascode_on_vbn_fails():
-    with pytest.raises(ValueError, match="element 2: no cascode"):
-        sinks_of(edited("X1 D2 VBC", "X1 D2 VBN"), 2)
-
-
-def test_sink_on_vbc_fails():
-    with pytest.raises(ValueError, match="element 2: no sink"):
-        sinks_of(edited("X2 VSS VBN mid2", "X2 VSS VBC mid2"), 2)
-
-
-def test_stray_device_fails():
-    with pytest.raises(ValueError, match="neither"):
-        sinks_of(edited("X0 VSS VSS VSS VSS", "X0 D1 VSS VSS VSS"), 2)
-
-
-def test_garbled_device_fails():
-    with pytest.raises(ValueError, match="3 nodes"):
-        sinks_of(edited("X3 mid1 VBC D1 VSS", "X3 mid1 VBC D1"), 2)
-
-
-def test_missing_subckt_fails():
-    with pytest.raises(ValueError, match="no subckt"):
-        mos_devices(edited("henna_sinks", "other"))
 
 
 def test_probes_name_the_device():

@@ -86,13 +86,30 @@ def test_noise_table(steer):
     assert "noise_stretch is not applied" in flat
 
 
-def test_figure_over_limit_missed(steer, noise_case):
+def test_row_missed_by_signoff(steer, noise_case):
     log = post_log(noise_case)
     log.write_text(log.read_text().replace("inband_na = 8.47929", "inband_na = 20.5"))
-    run = noise_run(noise_case, steer, returncode=1)
+    output = (noise_case / "signoff.txt").read_text().replace(
+        "row noise, met on the schematic: 8.47929 nA", "row noise, missed on the schematic: 20.5 nA")
+    run = noise_run(noise_case, steer, returncode=1, output=output)
     assert run.status == "missed"
     assert run.misses == [("inband_na", "noise")]
+    assert run.reason.startswith("row noise, missed on the schematic: 20.5 nA (at most 20)")
     assert "20.5 *" in record_of(run, steer)
+
+
+def test_verdict_is_signoffs(steer, noise_case):
+    log = post_log(noise_case)
+    log.write_text(log.read_text().replace("inband_na = 8.47929", "inband_na = 20.5"))
+    assert noise_run(noise_case, steer).status == "met"
+
+
+def test_row_without_verdict_fails(steer, noise_case):
+    output = "".join(line for line in (noise_case / "signoff.txt").read_text().splitlines(True)
+                     if not line.startswith("row noise,"))
+    run = noise_run(noise_case, steer, output=output)
+    assert run.status == "failed"
+    assert "no verdict on row noise" in run.reason
 
 
 def test_layout_read_from_output(steer, noise_case):

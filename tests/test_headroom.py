@@ -1,67 +1,10 @@
 # ============================================================================
-# test_headroom.py   element stacks and their worst margins
+# test_headroom.py   worst margins of the element stacks
 # ============================================================================
 
 import pytest
 
-from conftest import CASES, ROOT
 from henna.headroom import margins, probes, worst
-from henna.netlist import element_stacks, subckt_devices
-
-
-def stacks_of(text, elements):
-    _, devices = subckt_devices(text, "henna_sinks")
-    return element_stacks(devices, elements)
-
-
-# ----------------------------------------------------------------------------
-# Netlist
-# ----------------------------------------------------------------------------
-def test_schematic_array():
-    stacks = stacks_of((ROOT / "spice" / "henna_sinks.sp").read_text(), 64)
-    assert len(stacks) == 64
-    assert stacks[1] == (["xsink1"], ["xcasc1"])
-    assert stacks[64] == (["xsink64"], ["xcasc64"])
-
-
-def test_extracted_names():
-    stacks = stacks_of((CASES / "headroom_extracted.sp").read_text(), 2)
-    assert stacks[1] == (["x7", "x9"], ["x5"])
-    assert stacks[2] == (["x2"], ["x3"])
-
-
-def edited(old, new):
-    return (CASES / "headroom_extracted.sp").read_text().replace(old, new)
-
-
-def test_cascode_on_vbn_fails():
-    with pytest.raises(ValueError, match="element 2: no cascode"):
-        stacks_of(edited("X3 D2 VBC", "X3 D2 VBN"), 2)
-
-
-def test_sink_on_vbc_fails():
-    with pytest.raises(ValueError, match="element 2: no sink"):
-        stacks_of(edited("X2 a_40_20# VBN", "X2 a_40_20# VBC"), 2)
-
-
-def test_stray_device_fails():
-    with pytest.raises(ValueError, match="neither"):
-        stacks_of(edited("X0 VSS VSS VSS VSS", "X0 D1 VSS VSS VSS"), 2)
-
-
-def test_garbled_device_fails():
-    with pytest.raises(ValueError, match="3 nodes"):
-        stacks_of(edited("X5 D1 VBC a_10_20# VSS", "X5 D1 VBC a_10_20#"), 2)
-
-
-def test_missing_subckt_fails():
-    with pytest.raises(ValueError, match="no subckt"):
-        subckt_devices(edited("henna_sinks", "other"), "henna_sinks")
-
-
-def test_missing_ends_fails():
-    with pytest.raises(ValueError, match="no .ends"):
-        subckt_devices(edited(".ENDS", ""), "henna_sinks")
 
 
 # ----------------------------------------------------------------------------

@@ -206,7 +206,7 @@ machines of the same kind differ by a factor of 2 in speed.
 | headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 337 | 62 |
 | array | henna_sinks alone, 64 drain currents | 3 | 4 | 1.5 |
 | cell_timing | one retiming cell and switch pair | by `make` only | | |
-| bias_noise | the bias with one unit, noise split | by `make` only | | |
+| bias_noise | the bias with one unit, noise split and the gate line's pole | by `make` only | | |
 
 `signoff run` runs only the benches that a row uses, so cell_timing and
 bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
