@@ -40,11 +40,11 @@ apart so that a testbench can sense each side's current.
 
 ## 2. Results
 
-The table gives every row of the specification with the figures of the
-sign-off run of 2026-12-23 at commit cbbc4f8 (`make test` on a clean work
-tree, which runs `signoff run` on `signoff/henna_steer.toml` and
-`signoff/henna_sinks.toml`). The CI run of commit 2dc2854 (`.ci/run` on a
-clean clone with an empty HOME) gave the same figures. The unit-sink array henna_sinks is simulated from
+The table gives every row of the specification with the figures of the CI
+run of 2026-12-23 at commit a0d4939 (`.ci/run` on a clean clone with an empty
+HOME, which runs `signoff run` on `signoff/henna_steer.toml` and
+`signoff/henna_sinks.toml`). The earlier runs of commits cbbc4f8 and 2dc2854
+gave the same figures. The unit-sink array henna_sinks is simulated from
 its drawn layout, extracted with capacitance only. Every other block is
 schematic, with junction areas and estimated wire loads. The corner runs have
 no mismatch except unit_mismatch. The corners are tt (1.20 V, 27 C), slow (ss,
@@ -160,7 +160,7 @@ The commands below cover the work.
 | Command | What it does |
 |---|---|
 | `make` | Builds the logic library, the stimulus and the array's GDS, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures. |
-| `make test` | Builds, runs the measurement tests (pytest), runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (14 minutes on 8 cores in the run above). |
+| `make test` | Builds, runs the measurement tests (pytest), runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (17 minutes on 8 cores in the CI run above). |
 | `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (about 13 minutes on 3 cores). |
 | `make layout-png` | Renders `doc/henna_sinks.png` from the built GDS. |
 
@@ -187,24 +187,24 @@ in the netlist that they are given, because the extracted array renames its
 devices.
 
 The table gives each bench's runs in a sign-off and their CPU time, from the
-`cpu_s` figure that every run prints, as `make test` printed them in the run
-above. The whole sign-off took 4,497 CPU seconds, 2.63 times the three ramp
-runs (1,708 s). The CI run of commit 2dc2854 took 3,991 CPU seconds, 2.64
-times its ramp runs, in 13 minutes on 8 cores. Run time is budgeted as this ratio, at most 3, because
-machines of the same kind differ by a factor of 2 in speed.
+`cpu_s` figure that every run prints, as `make test` printed them in the CI
+run above (8 cores, 17 minutes). The whole sign-off took 5,411 CPU seconds,
+2.63 times the three ramp runs (2,057 s). Run time is budgeted as this ratio,
+at most 3, because machines of the same kind differ by a factor of 2 in
+speed. The run of commit cbbc4f8 took 4,497 CPU seconds at the same ratio.
 
 | Bench | What it does | Runs | CPU s, all runs | CPU s, longest run |
 |---|---|---|---|---|
-| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1708 | 606 |
-| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 385 | 194 |
-| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 763 | 277 |
-| dwa, planted fault | latch_clock_inverted | 1 | 215 | 215 |
-| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 571 | 571 |
-| units | static code 32, 64 element currents, mismatch | 10 | 130 | 14 |
-| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 91 | 53 |
-| noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 293 | 61 |
-| headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 337 | 62 |
-| array | henna_sinks alone, 64 drain currents | 3 | 4 | 1.5 |
+| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 2057 | 713 |
+| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 498 | 257 |
+| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 905 | 315 |
+| dwa, planted fault | latch_clock_inverted | 1 | 235 | 235 |
+| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 687 | 687 |
+| units | static code 32, 64 element currents, mismatch | 10 | 151 | 17 |
+| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 126 | 80 |
+| noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 356 | 76 |
+| headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 394 | 75 |
+| array | henna_sinks alone, 64 drain currents | 3 | 4 | 1.4 |
 | cell_timing | one retiming cell and switch pair | by `make` only | | |
 | bias_noise | the bias with one unit, noise split and the gate line's pole | by `make` only | | |
 
