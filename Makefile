@@ -11,8 +11,9 @@ BENCHES  := units noise bias_noise cell_timing ramp step dwa power
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
 
-.PHONY: all build typical test pytest signoff clean
+.PHONY: all build typical test pytest signoff records datasheet clean
 
 all: typical
 
@@ -47,6 +48,20 @@ signoff: build
 	echo; echo "CPU time of the sign-off runs:"; \
 	$(PYTHON) -m henna.cputime build/signoff || status=1; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Records and datasheet plots from a sign-off run
+# ----------------------------------------------------------------------------
+# RUN_NAME names the run in the record and on every plot, for example
+# RUN_NAME="CI run of 1a2b3c4".
+RUN_FOLDER ?= build/signoff/henna_steer
+RUN_NAME   ?= sign-off run in $(RUN_FOLDER)
+
+records:
+	$(PYTHON) -m model.records $(RUN_FOLDER) "$(RUN_NAME)" doc/records.rst
+
+datasheet:
+	$(PYTHON) -m henna.datasheet $(RUN_FOLDER)/spec doc "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -35,7 +35,9 @@ work, that part is named and the item stands in ``signoff/pending``.
        outside CLK falling to CLK falling + 5 ns. ``cell_timing`` (run by
        ``make``) prints how far the switch gates move before CLK falling. The planted fault
        ``latch_clock_inverted`` must fail ``function_tt``. The flow's SDC
-       constraint of ``sel`` against CLK falling comes with the logic flow.
+       constrains ``sel`` against CLK falling with an output delay, and
+       ``logic_setup_slack`` and ``logic_hold_slack`` hold its slack at the
+       slow and fast corners with a 5 % derate.
    * - F2
      - Noise sensed through the load supply currents misses the loads' own
        noise, so narrow rppd loads would read about half their real noise.
@@ -86,10 +88,18 @@ work, that part is named and the item stands in ``signoff/pending``.
      - model_inl cannot fail, because transistor INL at 0.4 % mismatch is far
        below 0.15 LSB.
      - Medium
-     - The model bench takes unit currents from a separate static deck and
-       also prints the gap with the units shuffled.
-     - Comes with the model. The model rows and the planted model fault are
-       pending.
+     - The model bench takes each unit current from its own drain track at
+       code 64 (static operating points at a relative tolerance of 1e-6) and
+       the transistor curve from a separate transient in the same deck. It
+       also prints the gap that the same comparison gives with the unit
+       currents shuffled (median of 100 fixed-seed orders), and their ratio.
+     - The project's row ``model_discrimination`` holds the ratio at 0.2 or
+       less in three mismatch samples at tt. The planted model fault
+       ``model_units_reversed`` must fail that row. ``tests/test_model.py``
+       checks the INL and spectrum code on ideal ladders with a +1 and a -1
+       LSB step. The planted circuit fault ``switch_outputs_swapped`` is
+       aimed at ``function_tt``, its cheapest catching row, and its effect
+       on the model's gap is recorded in the README.
    * - F7
      - The locked rows imply about 32 whole-circuit transients, most of the
        CI time.
@@ -144,8 +154,12 @@ below lists its findings in the same form.
        CPU time, at most 3 before the model and 4.5 with it. Faults aim at
        the shortest bench that catches them.
      - ``make test`` prints the CPU table and the ratio to the ramp runs.
-       The README gives the ratio of the last whole run. The model's
-       curve cost comes with the model and is pending.
+       The model bench prints ``curve_cpu_s``, the transient's own time, and
+       the README sets it against the ramp run of the same corner. Both
+       budgets are missed: the curve costs about 0.4 of a ramp run (0.3
+       asked) and the whole sign-off more than 4.5 times the ramps. The
+       attempts are in ``doc/failures.rst`` (5.1, 5.2, 5.9) and the figures
+       in the README.
    * - R4
      - The three planned noise faults were not written, although the noise
        bench had landed.
@@ -163,10 +177,13 @@ below lists its findings in the same form.
        and unit currents taken from the transistor curve would make the
        model predict itself.
      - Medium
-     - The model's decks run operating points at 1e-6 and take each unit
-       current from its own drain track.
-     - Comes with the model. The model rows and the planted model fault
-       are pending.
+     - The model's operating points run at 1e-6 and each unit current comes
+       from its own drain track at code 64, never from the curve. The curve's
+       transient runs at 1e-3.
+     - ``make records`` runs the curve again at a tolerance ten times
+       tighter and records how far its INL moves (``doc/records.rst``,
+       under 0.002 LSB allowed). ``model_discrimination`` and the planted
+       model fault ``model_units_reversed`` guard the discrimination.
    * - R6
      - The array's own row cannot see a layout slip such as one cascode gate
        on VBN, which moves the total by only 3 uA.

@@ -318,3 +318,88 @@ runs at typical unless an entry says otherwise.
    Cause: the generator's default gate contact position.
    Fix: gate contacts at poly coverage 90 on the sink and 70 on the
    cascode.
+
+5. Model, logic and flow
+------------------------
+
+5.1 Transfer curve by a DC sweep of the clock
+   What failed: a DC sweep that stepped CLK and SEL through each code did
+   not converge at the clock steps. ngspice fell back on gmin stepping at
+   every point, every output latch came out metastable, and seven points
+   took 140 CPU seconds.
+   Cause: a DC sweep continues from the last point only while each point
+   converges. A clock step moves all 64 cells at once, and a latch's flip
+   has no nearby solution to continue to.
+   Fix: the curve is one transient, a clock pulse a code, read at the end
+   of each plateau.
+
+5.2 Cell flip lost at a loose step control
+   What failed: with the truncation-error tolerance at 50 times the
+   default, one cell in three of five mismatch samples at tt did not take
+   its code (code 44), and the model bench failed its run.
+   Cause: a 0.43 ns step accepted across the output latch's flip let the
+   solver settle on the old state again.
+   Fix: a tolerance of 20 times the default. At 7, the curve costs 1.5
+   times as much.
+
+5.3 Track currents constant over the load-supply sweep
+   What failed: every element's output conductance read exactly zero.
+   Cause: 'let' of a device quantity (the drain track's current) reads its
+   value at the last point of a sweep unless the quantity is saved.
+   Fix: the 64 track currents are saved before the sweep, and the bench
+   fails when no element current moves with its output.
+
+5.4 Noise sources missing after a restricted save
+   What failed: the per-device noise vectors of the model deck were
+   missing, and the run failed.
+   Cause: a save list that names only some vectors also drops the noise
+   analysis's per-source vectors.
+   Fix: the static deck saves all vectors and the track currents.
+
+5.5 DWA gain of 4 dB
+   What failed: the model's first DWA gains on random element sets were
+   -4 to 20 dB instead of the 50 dB or more expected.
+   Cause: element errors that did not average to zero put a gain error,
+   a copy of the signal, into both error spectra.
+   Fix: the mismatch error is taken about the elements' own mean.
+
+5.6 Router time at the clock pin
+   What failed: detailed routing of the select logic took about 6 minutes
+   on one spacing violation beside the clock pin.
+   Cause: the pin was placed on the right edge, within about 0.3 um of the
+   power ring's via stacks.
+   Fix: pins are kept off the left and right edges.
+
+5.7 Router time on the clock nets
+   What failed: the clock nets' wider spacing rule kept the router in
+   several minutes of repeated iterations.
+   Cause: the clock tree was built with a non-default spacing rule.
+   Fix: the tree is built with ``-apply_ndr none``. The flow takes under 4
+   minutes.
+
+5.8 Reset test on the older Icarus
+   What failed: the first reset testbench did not compile in the Icarus
+   Verilog 12 that also lies on the machine.
+   Cause: array assignment patterns, which Icarus 12 does not take.
+   Fix: the testbench is written without them and runs in both versions.
+
+5.9 Curve factored by the default solver
+   What failed: with the static part and the curve in one deck, the curve
+   took over 20 CPU minutes at the slow corner, against under 6 at tt.
+   Cause: a deck that runs .noise keeps the default solver (KLU breaks
+   .noise), and at the slow corner its factoring took nine tenths of the
+   run, 290 ms an iteration against 17 ms with KLU at tt.
+   Fix: the curve runs in a deck of its own with KLU, at the cost of a
+   second parse.
+
+5.10 Curve over its run-time budget
+   What failed: the transistor curve costs about 0.4 of a ramp run of the
+   same corner, against 0.3 allowed, and the whole sign-off more than 4.5
+   times the ramp runs.
+   Cause: every code needs one clock pulse, and each clock edge moves the
+   clock stages of all 64 retiming cells. At the loosest safe step control
+   a code takes about 210 Newton iterations, about half a ramp cycle's.
+   Attempts: a DC sweep of the clock (5.1), a looser step control (5.2),
+   and 65 operating points, which cost 4 s each after a parse of 9 s and
+   need a parse for each set of nodesets.
+   Fix: none found. The figures are in the README.

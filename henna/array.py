@@ -13,13 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from henna import dwa
 from henna.netlist import MOS, element_stacks, subckt_devices
 from henna.waves import ngspice_cpu_seconds, operating_point_control, read_point, run_deck
+from model import selection
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "henna_sinks"
-DRAINS = " ".join(f"d{k}" for k in range(1, dwa.ELEMENTS + 1))
+DRAINS = " ".join(f"d{k}" for k in range(1, selection.ELEMENTS + 1))
 
 DECK = """\
 henna-steer array: unit currents of henna_sinks at the switch common-node level
@@ -83,7 +83,7 @@ def simulate(run):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def unit_currents(point, elements=dwa.ELEMENTS):
+def unit_currents(point, elements=selection.ELEMENTS):
     try:
         currents = np.array([point[f"unit{k}"] for k in range(1, elements + 1)])
     except KeyError as missing:

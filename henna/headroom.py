@@ -14,13 +14,14 @@ import os
 import resource
 from pathlib import Path
 
-from henna import dwa, post, stimulus
+from henna import post, stimulus
 from henna.netlist import MOS, element_stacks, subckt_devices
 from henna.power import kit_cells
 from henna.waves import operating_point_control, read_point, run_deck
+from model import selection
 
 ROOT = Path(__file__).resolve().parent.parent
-SEL_PORTS = " ".join(f"sel{k}" for k in range(1, dwa.ELEMENTS + 1))
+SEL_PORTS = " ".join(f"sel{k}" for k in range(1, selection.ELEMENTS + 1))
 
 DECK = """\
 henna-steer headroom: element stacks at static code {code}
@@ -59,7 +60,7 @@ def probes(stacks, code):
         for j, name in enumerate(cascodes):
             columns[f"cascode{k}_{j}"] = (f"{device('xsinks.' + name, 'vds')} - "
                                           f"{device('xsinks.' + name, 'vdss')}")
-        on, off = ("xswp", "xswn") if code == dwa.ELEMENTS else ("xswn", "xswp")
+        on, off = ("xswp", "xswn") if code == selection.ELEMENTS else ("xswn", "xswp")
         columns[f"switch{k}"] = (f"{device(f'xsw{k}.{on}', 'vds')} - "
                                  f"{device(f'xsw{k}.{on}', 'vdss')}")
         columns[f"offvgs{k}"] = device(f"xsw{k}.{off}", "vgs")
@@ -113,7 +114,7 @@ def main():
 
     (run / "kit_cells.sp").write_text(kit_cells())
     points = {}
-    for code in (dwa.ELEMENTS, 0):
+    for code in (selection.ELEMENTS, 0):
         write_deck(run, stacks, code)
         points[code] = simulate(run, code)
         post.check_operating_point(points[code], code, prefix=f"op{code}")

@@ -4,9 +4,9 @@
 
 import numpy as np
 
-from henna import dwa
+from model import selection
 
-LEVELS = dwa.ELEMENTS + 1
+LEVELS = selection.ELEMENTS + 1
 
 
 def _finite(values, what):
@@ -29,7 +29,7 @@ def transfer(levels):
     levels = _finite(levels, "levels")
     if levels.shape != (LEVELS,):
         raise ValueError(f"levels: {levels.size} values, not {LEVELS}")
-    lsb = (levels[-1] - levels[0]) / dwa.ELEMENTS
+    lsb = (levels[-1] - levels[0]) / selection.ELEMENTS
     if not lsb > 0:
         raise ValueError("levels: code 64 does not lie above code 0")
     line = levels[0] + lsb * np.arange(LEVELS)
@@ -174,16 +174,16 @@ def judge_cycles(codes, falls, observed, currents, switch_crossings, span_start,
     if np.any(np.diff(falls) <= 0) or span_start > falls[0]:
         raise ValueError("falling edges out of order")
     try:
-        zero = [dwa.clamp(code) for code in codes].index(0)
-        full = [dwa.clamp(code) for code in codes].index(dwa.ELEMENTS)
+        zero = [selection.clamp(code) for code in codes].index(0)
+        full = [selection.clamp(code) for code in codes].index(selection.ELEMENTS)
     except ValueError:
         raise ValueError("the run has no code 0 or no code 64") from None
-    lsb = (currents[full] - currents[zero]) / dwa.ELEMENTS
+    lsb = (currents[full] - currents[zero]) / selection.ELEMENTS
     if not lsb > 0:
         raise ValueError("code 64 does not lie above code 0")
 
-    expected = dwa.selections(codes)
-    line = currents[zero] + lsb * np.array([dwa.clamp(code) for code in codes])
+    expected = selection.selections(codes)
+    line = currents[zero] + lsb * np.array([selection.clamp(code) for code in codes])
     error = (currents - line) / lsb
 
     wrong = set()

@@ -2,13 +2,13 @@
 # netlist.py   element stacks of the unit-sink array
 # ============================================================================
 
-from henna import dwa
+from model import selection
 
 MOS = "sg13_lv_nmos"
 
 
-def subckt_devices(text, name):
-    """Ports and MOS instances [(instance, drain, gate, source, bulk)] of a subckt."""
+def subckt_body(text, name):
+    """Ports and instance lines (as lists of lower-case words) of a subckt."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";", 1)[0].rstrip()
@@ -34,6 +34,12 @@ def subckt_devices(text, name):
         if body is None:
             raise ValueError(f"no subckt {name}")
         raise ValueError(f"subckt {name} has no .ends")
+    return ports, body
+
+
+def subckt_devices(text, name):
+    """Ports and MOS instances [(instance, drain, gate, source, bulk)] of a subckt."""
+    ports, body = subckt_body(text, name)
     devices = []
     for words in body:
         if words[0][0] != "x" or MOS not in words:
@@ -47,7 +53,27 @@ def subckt_devices(text, name):
     return ports, devices
 
 
-def element_stacks(devices, elements=dwa.ELEMENTS):
+def kit_instances(text, name, models):
+    """[(instance, model)] of the subckt's instances of the kit devices `models`.
+
+    An instance of a subckt that is not among them is an error, so that no
+    device is left out of a list that must be whole.
+    """
+    _, body = subckt_body(text, name)
+    found = []
+    for words in body:
+        if words[0][0] != "x":
+            continue
+        params = [word for word in words[1:] if "=" not in word]
+        if not params or params[-1] not in models:
+            raise ValueError(f"{name}: {words[0]} is not one of {sorted(models)}")
+        found.append((words[0], params[-1]))
+    if not found:
+        raise ValueError(f"subckt {name} has no instance of {sorted(models)}")
+    return found
+
+
+def element_stacks(devices, elements=selection.ELEMENTS):
     """{k: (sink instances, cascode instances)} of elements 1 to `elements`.
 
     Extraction lists a device's diffusions in either order, so drain and

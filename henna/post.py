@@ -14,8 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from henna import dwa, measure, netlist, stimulus
+from henna import measure, netlist, stimulus
 from henna.waves import ngspice_cpu_seconds, read_point, read_wrdata
+from model import selection
 
 PERIOD = stimulus.PERIOD_NS * 1e-9
 SAMPLE = 0.45 * PERIOD                 # settled level, before the next rising edge
@@ -79,7 +80,7 @@ def step():
     time, current = wave["time"], wave["idiff"] * 1e6
     before = measure.value_at(time, current, edges[first - 1] + SAMPLE)
     final = measure.value_at(time, current, edge + SAMPLE)
-    lsb = (final - before) / dwa.ELEMENTS
+    lsb = (final - before) / selection.ELEMENTS
     if not lsb > 0:
         raise ValueError("the step did not move the output up")
 
@@ -103,7 +104,7 @@ def function():
     samples = edges + SAMPLE
     observed = [set() for _ in codes]
     switch_crossings = []
-    for element in range(1, dwa.ELEMENTS + 1):
+    for element in range(1, selection.ELEMENTS + 1):
         gate = wave[f"gate{element}"]
         for k, level in enumerate(measure.value_at(time, gate, samples)):
             if level > 0:
@@ -148,7 +149,7 @@ def check_operating_point(point, code, prefix="op"):
     """Cells resolved as the code asks, VBN settled at the bias level."""
     vdd = supply()
     half_swing = (vdd - CELL_LOW_V) / 2
-    wrong = [k for k in range(1, dwa.ELEMENTS + 1)
+    wrong = [k for k in range(1, selection.ELEMENTS + 1)
              if (point[f"gate{k}"] if k <= code else -point[f"gate{k}"]) < half_swing]
     figure(f"{prefix}_unresolved", len(wrong))
     offset = abs(point["vbn"] - point["vbn_bias"]) * 1e3
@@ -164,7 +165,7 @@ def units():
     code = stimulus.STATIC["units"]
     point = read_operating_point("units.dat")
     check_operating_point(point, code)
-    currents = np.array([point[f"unit{k}"] for k in range(1, dwa.ELEMENTS + 1)])
+    currents = np.array([point[f"unit{k}"] for k in range(1, selection.ELEMENTS + 1)])
     figure("mean_ua", currents.mean() * 1e6)
     figure("sigma_pct", measure.sigma_pct(currents))
 

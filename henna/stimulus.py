@@ -77,7 +77,7 @@ SEQUENCES = {
 # ----------------------------------------------------------------------------
 # Sources
 # ----------------------------------------------------------------------------
-def _pwl(name, node, events, initial):
+def pwl_source(name, node, events, initial):
     """A PWL source with steps of EDGE_NS at the listed (time_ns, level) events."""
     points = [(0.0, initial)]
     level = initial
@@ -104,12 +104,12 @@ def sources(codes, freeze):
         rise = FIRST_RISE_NS + cycle * PERIOD_NS
         clock += [(rise, 1), (rise + PERIOD_NS / 2, 0)]
         cycle += 1
-    lines += _pwl("clk", "clk", clock, 0)
-    lines += _pwl("rst", "rst_n", [(change_ns(0), 1)], 0)
-    lines += _pwl("freeze", "freeze", [], 1 if freeze else 0)
+    lines += pwl_source("clk", "clk", clock, 0)
+    lines += pwl_source("rst", "rst_n", [(change_ns(0), 1)], 0)
+    lines += pwl_source("freeze", "freeze", [], 1 if freeze else 0)
     for bit in range(CODE_BITS):
         events = [(change_ns(n), (code >> bit) & 1) for n, code in enumerate(codes)]
-        lines += _pwl(f"code{bit}", f"code{bit}", events, 0)
+        lines += pwl_source(f"code{bit}", f"code{bit}", events, 0)
     lines.append(f".csparam stop_time={stop:.4f}e-9")
     return lines
 
@@ -146,6 +146,20 @@ def bias_nodesets(instance="xdut"):
     return [f".nodeset v({prefix}{node})={volts}" for node, volts in BIAS_NODESETS.items()]
 
 
+def cell_nodesets(code, instance="xdut"):
+    """Nodesets of the bias nodes and of cells 1 to `code` on OUTP, the rest on OUTN."""
+    lines = bias_nodesets(instance)
+    for element in range(1, 65):
+        on = element <= code
+        values = []
+        for node, level in CELL_ON.items():
+            fixed = node.rsplit(".", 1)[-1] in FIXED_NODES
+            high = level if (fixed or on) else 1 - level
+            values.append(f"v({instance}.{node.format(k=element)})={NODESET_HIGH if high else 0}")
+        lines.append(".nodeset " + " ".join(values))
+    return lines
+
+
 def static_sources(code, instance="xdut"):
     """Thermometer code held on SEL1..SEL64 with CLK low, and nodesets."""
     lines = [f"* static code {code}: elements 1 to {code} to OUTP, CLK held low"]
@@ -156,16 +170,7 @@ def static_sources(code, instance="xdut"):
     for element in range(1, 65):
         level = "high" if element <= code else "low"
         lines.append(f"rsel{element} sel_{level} sel{element} {SOURCE_OHM}")
-    lines += bias_nodesets(instance)
-    for element in range(1, 65):
-        on = element <= code
-        values = []
-        for node, level in CELL_ON.items():
-            fixed = node.rsplit(".", 1)[-1] in FIXED_NODES
-            high = level if (fixed or on) else 1 - level
-            values.append(f"v({instance}.{node.format(k=element)})={NODESET_HIGH if high else 0}")
-        lines.append(".nodeset " + " ".join(values))
-    return lines
+    return lines + cell_nodesets(code, instance)
 
 
 def main(argv):

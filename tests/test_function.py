@@ -6,37 +6,37 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from henna import dwa
 from henna.measure import judge_cycles
 from henna.stimulus import read_codes
+from model import selection
 
 PERIOD = 195.3125e-9
 LSB = 16e-6
 
 
 def test_worked_example_of_the_rule():
-    first, second = dwa.selections([32, 34])
+    first, second = selection.selections([32, 34])
     assert first == frozenset(range(1, 33))
     assert second == frozenset(list(range(33, 65)) + [1, 2])
-    assert dwa.selections([32, 34, 1])[2] == frozenset([3])
+    assert selection.selections([32, 34, 1])[2] == frozenset([3])
 
 
 def test_freeze_keeps_the_thermometer():
-    chosen = dwa.selections([5, 7, 64, 0], freeze=True)
+    chosen = selection.selections([5, 7, 64, 0], freeze=True)
     assert chosen[1] == frozenset(range(1, 8))
     assert chosen[2] == frozenset(range(1, 65))
     assert chosen[3] == frozenset()
 
 
 def test_codes_above_64_clamp():
-    assert dwa.selections([100, 3]) == dwa.selections([64, 3])
+    assert selection.selections([100, 3]) == selection.selections([64, 3])
 
 
 def record(codes, scale=1.0):
     """An ideal run: exact selections and currents on a line of gain scale."""
     count = len(codes)
     falls = PERIOD * (np.arange(count) + 2.5)
-    observed = [set(s) for s in dwa.selections(codes)]
+    observed = [set(s) for s in selection.selections(codes)]
     currents = scale * LSB * (np.array([min(c, 64) for c in codes]) - 32)
     switch_crossings = list(falls + 1.5e-9)
     return dict(codes=codes, falls=falls, observed=observed, currents=currents,

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from henna import dwa, post, stimulus
+from henna import post, stimulus
+from model import selection
 from test_cputime import RUSAGE
 
 VDD = 1.2
@@ -129,7 +130,7 @@ def test_step_moving_before_the_edge_fails(tmp_path, monkeypatch):
 
 def dwa_wave(codes, time, swap=None):
     columns = {"time": time, "clk": clock(time)}
-    chosen = [set(s) for s in dwa.selections(codes)]
+    chosen = [set(s) for s in selection.selections(codes)]
     if swap is not None:
         cycle, out, into = swap
         chosen[cycle] = (chosen[cycle] - {out}) | {into}

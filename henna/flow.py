@@ -1,0 +1,163 @@
+# ============================================================================
+# flow.py   routed layout and slack of the element-select logic
+# ============================================================================
+"""Usage: python3 -m henna.flow   (a sign-off command bench, in the root)
+
+Runs the stock OpenROAD flow through mk/flow.mk in $SIGNOFF_DIR/orfs and
+reads its final reports. The slack comes from the report that the flow's
+last step writes at the slow and the fast corner with the SDC's derates,
+and the violations from the detailed router. A report that is missing or
+cannot be read stops the bench with an error, never with a zero.
+"""
+
+import json
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("slow", "fast")
+STAGE = Path("ihp-sg13g2") / "henna_select" / "base"
+FIELDS = ("setup_slack_ns", "setup_endpoint", "hold_slack_ns", "hold_endpoint")
+
+
+class FlowError(Exception):
+    """The flow failed, or one of its reports could not be read."""
+
+
+# ----------------------------------------------------------------------------
+# Corner report
+# ----------------------------------------------------------------------------
+def read_corners(text, corners=CORNERS):
+    """{corner: {field: value}} from the report that corners.tcl writes."""
+    found = {}
+    current = None
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 2:
+            raise FlowError(f"line {number} of the corner report is garbled: {line!r}")
+        key, value = parts
+        if key == "corner":
+            if value in found:
+                raise FlowError(f"corner {value} is reported twice")
+            current = found[value] = {}
+        elif current is None or key not in FIELDS:
+            raise FlowError(f"line {number} of the corner report is garbled: {line!r}")
+        elif key.endswith("_ns"):
+            try:
+                current[key] = float(value)
+            except ValueError:
+                raise FlowError(f"{key} of {value!r} is not a number") from None
+            if not math.isfinite(current[key]):
+                raise FlowError(f"{key} is {value}: the corner has no timed path")
+        elif value == "none":
+            raise FlowError(f"{key} is none: the corner has no timed path")
+        else:
+            current[key] = value
+
+    for corner in corners:
+        if corner not in found:
+            raise FlowError(f"the {corner} corner is missing from the report")
+        missing = [field for field in FIELDS if field not in found[corner]]
+        if missing:
+            raise FlowError(f"the {corner} corner has no {', '.join(missing)}")
+    return {corner: found[corner] for corner in corners}
+
+
+def worst(corners, field):
+    """(value, corner) of the least slack over the corners."""
+    corner = min(corners, key=lambda name: corners[name][field])
+    return corners[corner][field], corner
+
+
+# ----------------------------------------------------------------------------
+# Metrics and router
+# ----------------------------------------------------------------------------
+def read_metric(text, key, source):
+    """One number from a step's metrics (JSON)."""
+    try:
+        value = json.loads(text)[key]
+    except (ValueError, TypeError) as error:
+        raise FlowError(f"{source} is not readable metrics: {error}") from None
+    except KeyError:
+        raise FlowError(f"{source} has no {key}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FlowError(f"{key} in {source} is {value!r}, not a number")
+    return value
+
+
+def route_violations(metrics, report):
+    """Violations left by the detailed router.
+
+    The router's metric and its own violation report must agree, because
+    an empty report is also what a run that stopped early leaves.
+    """
+    count = read_metric(metrics, "detailedroute__route__drc_errors", "the route metrics")
+    listed = sum(1 for line in report.splitlines() if line.startswith("violation type:"))
+    if count != listed:
+        raise FlowError(f"the router counts {count} violations, its report lists {listed}")
+    return int(count)
+
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+def run_flow(work, log):
+    with open(log, "w") as stream:
+        status = subprocess.run(["make", "-f", "mk/flow.mk", "flow", f"FLOW_WORK={work}"],
+                                cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        tail = "\n".join(Path(log).read_text(errors="replace").splitlines()[-30:])
+        raise FlowError(f"the flow stopped with status {status}; end of {log}:\n{tail}")
+
+
+def read_file(path):
+    if not path.is_file():
+        raise FlowError(f"{path} is missing")
+    return path.read_text(errors="replace")
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise FlowError("SIGNOFF_DIR is not set")
+    run = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    work = run / "orfs"
+    run_flow(work, run / "flow.log")
+
+    reports = work / "reports" / STAGE
+    logs = work / "logs" / STAGE
+    read_file(work / "results" / STAGE / "6_final.gds")
+    corners = read_corners(read_file(reports / "6_corners.rpt"))
+    violations = route_violations(read_file(logs / "5_2_route.json"),
+                                  read_file(reports / "5_route_drc.rpt"))
+    final = read_file(logs / "6_report.json")
+    cells = read_metric(final, "finish__design__instance__count__stdcell", "the final metrics")
+    core = read_metric(final, "finish__design__core__area", "the final metrics")
+
+    setup, setup_corner = worst(corners, "setup_slack_ns")
+    hold, hold_corner = worst(corners, "hold_slack_ns")
+    print(f"setup_slack_ns = {setup:.6g}")
+    print(f"hold_slack_ns = {hold:.6g}")
+    print(f"route_violations = {violations}")
+    for corner, figures in corners.items():
+        print(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.6g}")
+        print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.6g}")
+    print(f"cell_count = {int(cells)}")
+    print(f"core_area_um2 = {core:.6g}")
+    print(f"worst setup endpoint ({setup_corner}): {corners[setup_corner]['setup_endpoint']}")
+    print(f"worst hold endpoint ({hold_corner}): {corners[hold_corner]['hold_endpoint']}")
+    child = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {child.ru_utime + child.ru_stime:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FlowError, OSError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)

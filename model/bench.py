@@ -1,0 +1,324 @@
+# ============================================================================
+# bench.py   model against the transistors, one corner and sample
+# ============================================================================
+"""Usage: python3 -m model.bench   (a sign-off command bench, in the root)
+
+Two decks of the analog top at the corner and sample given. The static deck
+holds code 64 and reads each element's current from its own drain track at
+three load-supply levels (current and output conductance), then runs .noise.
+The curve deck, parsed once, steps the thermometer code down from 64 to 0 in
+one transient, a clock pulse a code, and reads the settled differential
+current of each code. The model predicts that curve from the element data
+and is compared with it.
+"""
+
+import os
+import re
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from henna import post, stimulus
+from henna.netlist import MOS, element_stacks, kit_instances, subckt_devices
+from henna.power import kit_cells
+from henna.waves import read_wrdata, run_deck
+from model import noise, spectrum, transfer
+from model.selection import ELEMENTS
+
+ROOT = Path(__file__).resolve().parent.parent
+SEL_PORTS = " ".join(f"sel{k}" for k in range(1, ELEMENTS + 1))
+
+SHIFT_V = 0.02                         # load-supply step for the output conductance
+STATIC_RELTOL = 1e-6                   # operating points, for 0.1 uA discrimination
+CURVE_RELTOL = 1e-3                    # tightened tenfold, the curve moves < 1e-4 LSB
+# The step control allows about three times the default truncation error
+# (trtol 7), for a third fewer iterations. At 50, a 0.4 ns step across one
+# cell's output latch flip found the latch's old state again.
+CURVE_TRTOL = 20
+PERIOD_NS = 100.0                      # one code a period
+CLOCK_HIGH_NS = 10.0
+SAMPLE_BEFORE_NS = 0.5                 # plateau read just ahead of the next code
+SHUFFLES = 100
+SHUFFLE_SEED = 7
+
+TOP = """\
+.include {header}
+.include {netlist}
+.include kit_cells.sp
+.include {root}/spice/henna_steer.sp
+.include {stimulus}
+"""
+
+# A device quantity such as a drain track's current is a vector of a sweep
+# only when it is saved; otherwise 'let' reads its value at the last point.
+# This deck keeps the default solver, because KLU breaks .noise.
+STATIC_DECK = """\
+henna-steer model: element currents, output conductance and noise at code 64
+{top}
+vdd     vdd   0      dc {{vdd}} ac 1
+vshift  vdd   vload  0
+vsensep vload vddlp  0
+vsensen vload vddln  0
+iref    vdd   iref   10u
+
+xdut vdd 0 vddlp vddln iref clk {sel} outp outn henna_steer
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+option reltol={reltol}
+save {saves}
+dc vshift -{shift} {shift} {shift}
+{lets}
+wrdata static.dat {columns}
+
+* The reference is noiseless here, as in the noise testbench.
+noise v(outp,outn) vdd dec 20 20 20k 1
+setplot noise1
+{noise}
+wrdata noise.dat onoise_spectrum {parts}
+rusage everything
+.endc
+.end
+"""
+
+# The curve deck factors with KLU. With the default solver, factoring took
+# nine tenths of the run and 17 times as long an iteration at the slow corner.
+CURVE_DECK = """\
+henna-steer model: static transfer curve, codes 64 down to 0, one clock pulse a code
+{top}
+vdd     vdd   0      {{vdd}}
+vsensep vdd   vddlp  0
+vsensen vdd   vddln  0
+iref    vdd   iref   10u
+
+xdut vdd 0 vddlp vddln iref clk {sel} outp outn henna_steer
+
+.option klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+option reltol={reltol} trtol={trtol}
+save {saves}
+tran 1n {stop}n 0 20n
+{lets}
+wrdata curve.dat {columns}
+rusage everything
+.endc
+.end
+"""
+
+
+def top(stimulus_file):
+    return TOP.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                      root=ROOT, stimulus=stimulus_file)
+
+
+# ----------------------------------------------------------------------------
+# Static deck
+# ----------------------------------------------------------------------------
+def noise_members(netlist):
+    """{part: [noise vectors]} of the sinks, cascodes, bias block and loads."""
+    _, devices = subckt_devices(netlist, "henna_sinks")
+    members = {part: [] for part in noise.PARTS}
+    for sinks, cascodes in element_stacks(devices).values():
+        members["sinks"] += [noise.vector(f"xdut.xsinks.{name}", MOS) for name in sinks]
+        members["cascodes"] += [noise.vector(f"xdut.xsinks.{name}", MOS) for name in cascodes]
+    for instance, model in kit_instances(netlist, "henna_bias", noise.KIT_NOISE):
+        members[noise.bias_part(instance)].append(noise.vector(f"xdut.xbias.{instance}", model))
+    for instance, model in kit_instances(netlist, "henna_load", noise.KIT_NOISE):
+        members[noise.load_part(instance)].append(noise.vector(f"xdut.xload.{instance}", model))
+    return members
+
+
+def read_static(run):
+    """Elements, the operating point at the middle level, and the noise split."""
+    sweep = read_wrdata(run / "static.dat")
+    if sweep["idiff"].size != 3:
+        raise ValueError(f"static.dat: {sweep['idiff'].size} load-supply levels, not 3")
+    point = {name: float(values[1]) for name, values in sweep.items()}
+    post.check_operating_point(point, ELEMENTS, prefix="op64")
+
+    # Every element steers to OUTP, so each sees the OUTP level.
+    step = sweep["voutp"][2] - sweep["voutp"][0]
+    if not abs(step) > SHIFT_V:
+        raise ValueError(f"OUTP moved by {step * 1e3:.2f} mV over the load-supply step")
+    current = np.array([point[f"unit{k}"] for k in range(1, ELEMENTS + 1)])
+    conductance = np.array([(sweep[f"unit{k}"][2] - sweep[f"unit{k}"][0]) / step
+                            for k in range(1, ELEMENTS + 1)])
+    if not np.any(conductance):
+        raise ValueError("no element current moved with its output level")
+    elements = transfer.Elements(current, conductance, np.full(ELEMENTS, point["voutp"]))
+    load = (point["supplyp"] - point["voutp"]) / point["iload"]
+
+    spectra = read_wrdata(run / "noise.dat")
+    split = noise.split(spectra["frequency"], spectra["onoise_spectrum"],
+                        {part: spectra[part] for part in noise.PARTS}, load)
+    return elements, point, load, split
+
+
+# ----------------------------------------------------------------------------
+# Curve deck
+# ----------------------------------------------------------------------------
+def change_ns(step):
+    """Step `step` (1 to 64) of the curve is set on SEL and clocked in at this time."""
+    return step * PERIOD_NS
+
+
+def sample_ns(step):
+    return (step + 1) * PERIOD_NS - SAMPLE_BEFORE_NS
+
+
+def stimulus_lines():
+    # Code 64 - j is clocked in at step j: SEL of element 65 - j falls with
+    # the clock's rising edge, and the cells take it as the clock falls.
+    lines = ["* thermometer code 64, then stepped down, one clock pulse a code"]
+    clock = []
+    for step in range(1, ELEMENTS + 1):
+        clock += [(change_ns(step), 1), (change_ns(step) + CLOCK_HIGH_NS, 0)]
+    lines += stimulus.pwl_source("clk", "clk", clock, 0)
+    for k in range(1, ELEMENTS + 1):
+        lines += stimulus.pwl_source(f"sel{k}", f"sel{k}", [(change_ns(ELEMENTS + 1 - k), 0)], 1)
+    return lines + stimulus.cell_nodesets(ELEMENTS)
+
+
+def lets(columns):
+    return "\n".join(f"let {name} = {expression}" for name, expression in columns.items())
+
+
+def write_static(run, netlist):
+    (run / "static.inc").write_text("\n".join(stimulus.static_sources(ELEMENTS)) + "\n")
+    tracks = [f"@r.xdut.rwd{k}[i]" for k in range(1, ELEMENTS + 1)]
+    columns = {"idiff": "i(vsensep) - i(vsensen)", "iload": "i(vsensep)",
+               "supplyp": "v(vddlp)", "supplyn": "v(vddln)", "voutp": "v(outp)",
+               "voutn": "v(outn)", "vbn": "v(xdut.vbn)", "vbn_bias": "v(xdut.vbn_bias)"}
+    columns.update({f"gate{k}": f"v(xdut.gp{k}) - v(xdut.gn{k})" for k in range(1, ELEMENTS + 1)})
+    columns.update({f"unit{k}": track for k, track in enumerate(tracks, 1)})
+    # Every vector is kept, because a save list that names only some also
+    # drops the noise analysis's vector of each source.
+    (run / "static.sp").write_text(STATIC_DECK.format(
+        top=top("static.inc"), sel=SEL_PORTS, reltol=STATIC_RELTOL, shift=SHIFT_V,
+        saves=f"all {' '.join(tracks)}", lets=lets(columns), columns=" ".join(columns),
+        noise="\n".join(noise.control_lines(noise_members(netlist))),
+        parts=" ".join(noise.PARTS)))
+
+
+def write_curve(run, reltol=CURVE_RELTOL):
+    (run / "curve.inc").write_text("\n".join(stimulus_lines()) + "\n")
+    columns = {"idiff": "i(vsensep) - i(vsensen)"}
+    columns.update({f"gate{k}": f"v(xdut.gp{k}) - v(xdut.gn{k})" for k in range(1, ELEMENTS + 1)})
+    gates = " ".join(f"v(xdut.gp{k}) v(xdut.gn{k})" for k in range(1, ELEMENTS + 1))
+    (run / "curve.sp").write_text(CURVE_DECK.format(
+        top=top("curve.inc"), sel=SEL_PORTS, reltol=reltol, trtol=CURVE_TRTOL,
+        saves=f"i(vsensep) i(vsensen) {gates}", lets=lets(columns), columns=" ".join(columns),
+        stop=f"{sample_ns(ELEMENTS) + SAMPLE_BEFORE_NS:.4f}"))
+
+
+def read_curve(run, vdd):
+    """Settled differential current at codes 0 to 64, each with its cells checked."""
+    wave = read_wrdata(run / "curve.dat")
+    time = wave["time"]
+    when = np.array([sample_ns(ELEMENTS - code) for code in range(ELEMENTS + 1)]) * 1e-9
+    if time[-1] < when[-1]:
+        raise ValueError(f"the run ended at {time[-1]:.4g} s, before {when[-1]:.4g} s")
+    half_swing = (vdd - post.CELL_LOW_V) / 2
+    for code, moment in enumerate(when):
+        gates = np.array([np.interp(moment, time, wave[f"gate{k}"])
+                          for k in range(1, ELEMENTS + 1)])
+        wanted = np.where(np.arange(1, ELEMENTS + 1) <= code, 1, -1)
+        wrong = np.nonzero(gates * wanted < half_swing)[0] + 1
+        if wrong.size:
+            raise ValueError(f"code {code}: switch pairs {wrong.tolist()} not as the code asks")
+    return np.interp(when, time, wave["idiff"])
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+def model_curve(elements, point, load):
+    # OUTN carries no current at code 64, so its load is taken as equal to
+    # OUTP's. Through the output conductance, a 10 % error in it moves the
+    # curve by under 1e-5 LSB.
+    return transfer.curve(elements, point["supplyp"], point["supplyn"], load, load)
+
+
+def gaps(elements, point, load, measured):
+    """Model against transistor INL, with the real and shuffled unit currents."""
+    measured_inl = transfer.inl(measured)
+    predicted_inl = transfer.inl(model_curve(elements, point, load))
+    gap, code = transfer.largest_gap(predicted_inl, measured_inl)
+    generator = np.random.default_rng(SHUFFLE_SEED)
+    shuffled = [transfer.largest_gap(transfer.inl(model_curve(
+                    elements.shuffled(generator.permutation(ELEMENTS)), point, load)),
+                    measured_inl)[0] for _ in range(SHUFFLES)]
+    return {"measured_inl": measured_inl, "predicted_inl": predicted_inl, "gap": gap,
+            "gap_code": code, "shuffled": float(np.median(shuffled))}
+
+
+def curve_seconds(log):
+    """CPU seconds of the transient alone, as ngspice times it."""
+    found = re.findall(r"^Transient analysis time = (\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} transient analysis times in the log, not one")
+    return float(found[0])
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    (run / "kit_cells.sp").write_text(kit_cells())
+
+    write_static(run, netlist)
+    run_deck(run, "static.sp", "static.log")
+    elements, point, load, split = read_static(run)
+
+    write_curve(run)
+    log = run_deck(run, "curve.sp", "curve.log")
+    measured = read_curve(run, vdd)
+    result = gaps(elements, point, load, measured)
+
+    # Elements
+    figure("mean_ua", elements.mean * 1e6)
+    figure("sigma_pct", 100 * elements.errors.std(ddof=1))
+    figure("conductance_ns", elements.conductance.mean() * 1e9)
+    figure("rload_ohm", load)
+
+    # Static linearity
+    predicted = model_curve(elements, point, load)
+    figure("model_fs_ua", (predicted[-1] - predicted[0]) / 2 * 1e6)
+    figure("curve_fs_ua", (measured[-1] - measured[0]) / 2 * 1e6)
+    figure("model_inl_lsb", np.max(np.abs(result["predicted_inl"])))
+    figure("curve_inl_lsb", np.max(np.abs(result["measured_inl"])))
+    figure("inl_gap_lsb", result["gap"])
+    figure("inl_gap_code", result["gap_code"])
+    figure("shuffled_gap_lsb", result["shuffled"])
+    figure("gap_ratio", result["gap"] / result["shuffled"])
+
+    # DWA
+    figure("dwa_gain_db", spectrum.dwa_gain_db(elements.errors))
+
+    # Noise at code 64, and as predicted at code 32
+    for part in ("sinks", "cascodes", "bias", "reference", "filter", "bias_rest", "loads",
+                 "rest"):
+        figure(f"{part}_na", split[part] * 1e9)
+    figure("noise_total_na", split["total"] * 1e9)
+    figure("noise_code32_na", noise.at_code(split, 32) * 1e9)
+
+    figure("curve_cpu_s", curve_seconds(log))
+    child = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", child.ru_utime + child.ru_stime)
+
+
+if __name__ == "__main__":
+    main()

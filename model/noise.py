@@ -1,0 +1,118 @@
+# ============================================================================
+# noise.py   output noise split among the DAC's parts
+# ============================================================================
+
+import numpy as np
+
+BAND_HZ = (20.0, 20e3)
+
+# Noise vector of each kit device in ngspice's .noise, by its instance path.
+# The kit's devices are subcircuits around one noisy element.
+KIT_NOISE = {
+    "sg13_lv_nmos": "onoise_n.{path}.nsg13_lv_nmos",
+    "sg13_lv_pmos": "onoise_n.{path}.nsg13_lv_pmos",
+    "rppd":         "onoise_n.{path}.nr1",
+    "cap_cmim":     "onoise_r.{path}.r1",
+}
+
+# Parts of the split, in the order of the datasheet
+PARTS = ("sinks", "cascodes", "reference", "filter", "bias_rest", "loadp", "loadn")
+BIAS_PARTS = ("reference", "filter", "bias_rest")
+LOAD_PARTS = ("loadp", "loadn")
+
+
+def bias_part(instance):
+    if instance.startswith("xref"):
+        return "reference"
+    if instance.startswith(("xrfilt", "xcfilt")):
+        return "filter"
+    return "bias_rest"
+
+
+def load_part(instance):
+    if instance in ("xloadp", "xcapp"):
+        return "loadp"
+    if instance in ("xloadn", "xcapn"):
+        return "loadn"
+    raise ValueError(f"load device {instance} belongs to neither side")
+
+
+def vector(path, model):
+    return KIT_NOISE[model].format(path=path)
+
+
+def control_lines(members):
+    """ngspice lines that sum the noise power density of each part.
+
+    members is {part: [noise vector names]}. The lines run in the noise1 plot
+    and leave one power-density vector a part, named as the part.
+    """
+    lines = []
+    for part in PARTS:
+        names = members.get(part, [])
+        if not names:
+            raise ValueError(f"part {part} has no device")
+        lines.append(f"let {part} = 0 * frequency")
+        lines += [f"let {part} = {part} + {name}^2" for name in names]
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Band integration
+# ----------------------------------------------------------------------------
+def inband_power(frequency, power_density, band=BAND_HZ):
+    """Power of a density (per hertz) from band[0] to band[1].
+
+    The trapezoid rule over log frequency suits a density sampled at equal
+    steps a decade, so each point weighs f df/f.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power_density = np.asarray(power_density, dtype=float)
+    if frequency.shape != power_density.shape or frequency.size < 2:
+        raise ValueError("frequency and density differ in length or are too short")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power_density))):
+        raise ValueError("frequency or density not finite")
+    if np.any(np.diff(frequency) <= 0) or np.any(power_density < 0):
+        raise ValueError("frequency not rising, or a negative density")
+    if frequency[0] > band[0] * (1 + 1e-6) or frequency[-1] < band[1] * (1 - 1e-6):
+        raise ValueError(f"the data span {frequency[0]:g} to {frequency[-1]:g} Hz, not the band")
+    inside = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
+    f = frequency[inside]
+    return float(np.trapezoid(power_density[inside] * f, np.log(f)))
+
+
+def split(frequency, total_density, part_densities, load_ohm):
+    """In-band output noise current of each part, and of the rest, in A rms.
+
+    total_density is the output voltage density (V per root hertz) of the
+    whole circuit and part_densities the power density (V^2/Hz) of each
+    part. The rest (switches, cells, clock and array dummies) is the total
+    less the parts, and must not come out negative.
+    """
+    if not load_ohm > 0:
+        raise ValueError("load resistance is not positive")
+    total = inband_power(frequency, np.asarray(total_density, dtype=float) ** 2)
+    parts = {part: inband_power(frequency, part_densities[part]) for part in PARTS}
+    rest = total - sum(parts.values())
+    if rest < -1e-3 * total:
+        raise ValueError(f"the parts hold {sum(parts.values()) / total:.4f} of the total")
+    parts["rest"] = max(rest, 0.0)
+    currents = {part: float(np.sqrt(power)) / load_ohm for part, power in parts.items()}
+    currents["bias"] = float(np.sqrt(sum(parts[p] for p in BIAS_PARTS))) / load_ohm
+    currents["loads"] = float(np.sqrt(sum(parts[p] for p in LOAD_PARTS))) / load_ohm
+    currents["total"] = float(np.sqrt(total)) / load_ohm
+    return currents
+
+
+def at_code(currents, code, elements=64):
+    """In-band noise at another static code, from the split at code 64.
+
+    The gate lines are shared, so the bias noise reaches the output in
+    proportion to the elements on OUTP less those on OUTN, (2 code - 64) / 64,
+    and cancels at code 32. Each sink and cascode, each load and the rest are
+    seen whole at any code.
+    """
+    share = (2 * code - elements) / elements
+    power = (currents["bias"] * share) ** 2
+    power += sum(currents[part] ** 2 for part in ("sinks", "cascodes", "loads", "rest"))
+    return float(np.sqrt(power))

@@ -163,6 +163,9 @@ The commands below cover the work.
 | `make test` | Builds, runs the measurement tests (pytest), runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (17 minutes on 8 cores in the CI run above). |
 | `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (about 13 minutes on 3 cores). |
 | `make layout-png` | Renders `doc/henna_sinks.png` from the built GDS. |
+| `make flow` | Runs the PDK's stock OpenROAD flow on the select logic (`flow/henna_select/`) into `build/flow`; `make flow-png` renders `doc/henna_select.png` from it. |
+| `make records` | Runs the model records that are too long for CI from the model runs of a sign-off (`RUN_FOLDER`, default `build/signoff/henna_steer`) and writes `doc/records.rst`, failures included. |
+| `make datasheet` | Makes the datasheet's plots in `doc/` from the same sign-off run; `RUN_NAME` names the run on every plot. |
 
 `.ci/run` installs what the tests need and runs `make test`.
 
@@ -171,8 +174,10 @@ figures against the specification's limits. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed
 is on the pending list (`signoff/pending`), each with its reason. It also
 needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its OSDI models,
-Magic, KLayout, Verilator, Yosys with `read_slang`, OpenSTA, Icarus Verilog,
-GNU Make, patch, and Python 3 with NumPy and pytest.
+Magic, KLayout, Verilator, Yosys with `read_slang`, OpenSTA, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Icarus
+Verilog, GNU Make, patch, and Python 3 with NumPy, pytest and matplotlib
+(the last for `make datasheet` only).
 
 ## 6. Benches
 
