@@ -403,3 +403,12 @@ runs at typical unless an entry says otherwise.
    and 65 operating points, which cost 4 s each after a parse of 9 s and
    need a parse for each set of nodesets.
    Fix: none found. The figures are in the README.
+
+5.11 Curve run voided by a solver warning
+   What failed: in the CI run of 3479e90 the model run of fast, mismatch
+   sample 3, failed, so model_inl had no value there.
+   Cause: the curve's first operating point printed 'Warning: singular
+   matrix' and recovered by gmin stepping, and the bench counted every
+   line naming a singular matrix as an error.
+   Fix: the curve deck does not count that warning, because every switch
+   pair is checked against its code at every plateau.

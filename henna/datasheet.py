@@ -37,11 +37,13 @@ def runs(folder, bench, prefix):
 
 
 def vdd_of(run):
-    """The supply of a run, from the .param line of its header."""
-    for line in (run / "header.spice").read_text().splitlines():
-        if line.startswith(".param vdd="):
-            return float(line.split("=", 1)[1])
-    raise ValueError(f"{run}: no supply in the header")
+    """The supply of a run, from the first .param line of its header or deck."""
+    for name in ("header.spice", "run.sp"):
+        if (run / name).exists():
+            for line in (run / name).read_text().splitlines():
+                if line.startswith(".param vdd="):
+                    return float(line.split("=", 1)[1])
+    raise ValueError(f"{run}: no supply in its header or deck")
 
 
 def static_of(run):

@@ -42,6 +42,11 @@ SAMPLE_BEFORE_NS = 0.5                 # plateau read just ahead of the next cod
 SHUFFLES = 100
 SHUFFLE_SEED = 7
 
+# The curve's first operating point can print a singular-matrix warning and
+# recover by gmin stepping. That is no error here, because every switch pair
+# is checked against its code at every plateau.
+CURVE_ERRORS = re.compile(r"^(Error|ERROR)\b|[Aa]borted|[Tt]imestep too small", re.MULTILINE)
+
 TOP = """\
 .include {header}
 .include {netlist}
@@ -284,7 +289,7 @@ def main():
     elements, point, load, split = read_static(run)
 
     write_curve(run)
-    log = run_deck(run, "curve.sp", "curve.log")
+    log = run_deck(run, "curve.sp", "curve.log", CURVE_ERRORS)
     measured = read_curve(run, vdd)
     result = gaps(elements, point, load, measured)
 

@@ -11,6 +11,9 @@ select line on CLK falling and drives the element's NMOS switch pair at reduced
 swing with a high crossing point. The supply range is 1.08 V to 1.32 V and the
 temperature range -40 C to 85 C. Nothing is trimmed.
 
+The datasheet is `doc/datasheet.rst`. This file covers the results, the
+benches and their use.
+
 ## 1. Block diagram
 
 ```
@@ -41,14 +44,16 @@ apart so that a testbench can sense each side's current.
 ## 2. Results
 
 The table gives every row of the specification with the figures of the CI
-run of 2026-12-23 at commit a0d4939 (`.ci/run` on a clean clone with an empty
+run of 2026-12-23 at commit 3479e90 (`.ci/run` on a clean clone with an empty
 HOME, which runs `signoff run` on `signoff/henna_steer.toml` and
-`signoff/henna_sinks.toml`). The earlier runs of commits cbbc4f8 and 2dc2854
-gave the same figures. The unit-sink array henna_sinks is simulated from
-its drawn layout, extracted with capacitance only. Every other block is
-schematic, with junction areas and estimated wire loads. The corner runs have
-no mismatch except unit_mismatch. The corners are tt (1.20 V, 27 C), slow (ss,
-1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+`signoff/henna_sinks.toml`). The transistor rows equal those of the earlier
+CI run of a0d4939, because the circuit is unchanged. The unit-sink array
+henna_sinks is simulated from its drawn layout, extracted with capacitance
+only, in every row. Every other block is schematic, with junction areas and
+estimated wire loads. The corner runs have no mismatch except unit_mismatch
+and the model rows, which run on mismatch samples. The corners are tt
+(1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V,
+85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -65,18 +70,28 @@ no mismatch except unit_mismatch. The corners are tt (1.20 V, 27 C), slow (ss,
 | array_full_scale (array alone) | 471.04 to 552.96 uA | 512.11 | 508.60 | 514.18 | array | met, extracted array |
 | headroom_sink (project row) | at least 50 mV | 73.2 | 74.0 | 72.0 | headroom | met, extracted array |
 | headroom_cascode (project row) | at least 50 mV | 115.8 | 67.1 | 164.2 | headroom | met, extracted array |
-| dwa_gain | at least 20 dB | | | | model | not built, pending |
-| model_inl | at most 0.15 LSB | | | | model | not built, pending |
-| logic_bench, logic_reset | 0 | | | | logic | not built, pending |
-| logic_setup_slack, logic_hold_slack, logic_route | 0 ns, 0 ns, 0 | | | | flow | not built, pending |
+| dwa_gain, 5 samples | at least 20 dB in each | 51.9 to 64.7 | | | model | met, units from the extracted array |
+| model_inl, 3 samples a corner | at most 0.15 LSB in each | 0.0011 | 0.0009 | 0.0019 to 0.0020 | model | met, model against the transistors (fast sample 3: see below) |
+| model_discrimination (project row), 3 samples | at most 0.2 in each | 0.024 to 0.033 | | | model | met |
+| logic_bench (failures) | 0 | 0 | | | logic | met, RTL in Verilator |
+| logic_reset (unknown bits) | 0 | 0 | | | logic | met, RTL in Icarus |
+| logic_setup_slack | at least 0 ns | 91.47 (slow), 92.04 (fast) | | | flow | met, routed logic, 5 % derate |
+| logic_hold_slack | at least 0 ns | 0.405 (slow), 0.186 (fast) | | | flow | met, routed logic, 5 % derate |
+| logic_route (violations) | 0 | 0 | | | flow | met, routed logic |
 
 The headroom rows are the worst over four runs at each corner (-40 C and
 85 C, each at 1.08 V and 1.32 V). The worst of the ten mismatch samples is
 0.449 %, which leaves 0.051 % (about a tenth of the row) to the 0.5 % limit.
 henna_sinks ended SIGNOFF PASS with zero DRC errors and an LVS match.
-henna_steer ended with every transistor row met, and with the model's and
-the logic's rows and two planted faults on the pending list (see the table
-of planted faults below).
+henna_steer ended SIGNOFF FAIL in that run, only because the model run of
+the fast corner, mismatch sample 3, was voided: its curve deck printed a
+singular-matrix warning in its first operating point, which the bench then
+counted as an error (`doc/failures.rst`, 5.11). The next commit no longer
+counts that warning, and its `signoff sim` of the model bench at fast gave
+0.00193 LSB (ratio 0.068) for sample 3, and samples 1 and 2 equal to the CI
+run's to every digit. Every other row was met, and the two planted faults
+on the pending list are listed misses (see the table of planted faults
+below).
 
 The noise at code 64 splits as follows (noise, extracted array, same run).
 The bias reference device dominates, as planned.
@@ -107,6 +122,9 @@ sign-off run, which reruns the row that they aim at.
 | narrow_loads | loads 0.5 um wide at 600 ohm | noise | not caught, 17.65 nA at worst; listed miss |
 | inverted_nodesets | nodesets of cells 33 to 64 inverted | noise | every run voided (32 pairs unresolved), which sign-off does not count as a catch; listed miss |
 | cascode_gate_on_vbn (henna_sinks) | element 37's cascode gate strapped to VBN | lvs | caught |
+| switch_outputs_swapped | OUTP and OUTN drains of element 20's switch pair swapped | function_tt | caught |
+| model_units_reversed | the model reads the 64 unit currents in reversed order | model_discrimination | caught |
+| logic_clamp_dropped | the code's clamp to 64 left out of the select logic | logic_bench | caught, 1,739 failing cycles |
 
 ## 3. Headroom
 
@@ -138,7 +156,102 @@ passives bcs and wcs, and ff at 1.32 V, 85 C with passives wcs) are recorded
 in `doc/crossings.rst`, which `make crossings` writes. Every bench met its
 row at every crossing there.
 
-## 4. Layout
+## 4. Model
+
+The Python model in `model/` describes each element as
+I_k(V) = I_mean (1 + e_k) + g_k (V - V_k), with its current I_k and output
+conductance g_k taken from its own drain track in a static deck at code 64
+(operating points at a relative tolerance of 1e-6, the load supplies moved
+by 20 mV either way). Through the loads it predicts the static curve at all
+65 codes, and compares its end-point INL code by code with the transistors'
+own curve. That curve comes from a second deck, parsed once, whose transient
+steps the thermometer code from 64 down to 0 with one clock pulse a code and
+reads each plateau just ahead of the next code (relative tolerance 1e-3).
+Every switch pair is checked against its code at every plateau. The model
+also drives the elements with a -6 dBFS sine at OSR 128, quantised to 65
+levels by a second-order error-feedback shaper (65,536 clocks), and compares
+the in-band mismatch error with DWA against fixed thermometer selection. It
+splits the `.noise` densities of code 64 among sinks, cascodes, bias and
+loads.
+
+The table gives the model bench's figures (model, CI run of 3479e90).
+
+| Figure | tt, 5 samples | slow, 3 samples | fast, 3 samples |
+|---|---|---|---|
+| DWA gain (dB) | 51.9 to 64.7 | 52.1 to 64.7 | 51.8 to 64.8 |
+| INL gap, model against transistors (LSB) | 0.0011 | 0.0009 | 0.0019 to 0.0020 |
+| Gap with the unit currents shuffled (LSB) | 0.026 to 0.046 | 0.040 to 0.056 | 0.028 to 0.039 |
+| Ratio of the two gaps | 0.024 to 0.041 | 0.016 to 0.022 | 0.050 to 0.068 |
+| Transistor INL, largest (LSB) | 0.013 to 0.038 | 0.031 to 0.046 | 0.021 to 0.032 |
+| Curve CPU s over the ramp run's at the corner | 280 to 307 / 668 (0.42 to 0.46) | 331 to 347 / 675 (0.49 to 0.51) | 305 to 311 / 717 (0.43) |
+
+Fast sample 3 is from the `signoff sim` run named above. The model's noise
+split at tt, sample 1, is 2.94 nA for the sinks, 0.13 nA for the cascodes,
+7.84 nA for the bias, 1.49 nA for the loads and 0.10 nA for the rest, beside
+the transistors' `.noise` total of 8.51 nA. At code 32, where the shared bias
+noise cancels, the model predicts 3.30 nA.
+
+The curve misses its budget of 0.3 of a ramp run. Every code needs one clock
+pulse, and each clock edge moves the clock stages of all 64 retiming cells,
+so a code costs about half a ramp cycle. A DC sweep of the clock, a looser
+step control and 65 operating points were tried (`doc/failures.rst`, 5.1,
+5.2 and 5.10).
+
+At 0.4 % mismatch the transistors' INL is a few hundredths of an LSB, so
+a model that predicted nothing would also pass the 0.15 LSB row. The gap
+with the unit currents shuffled (median of 100 fixed-seed orders) is
+therefore printed beside it, and the project's row `model_discrimination`
+holds the real gap at a fifth of it or less on three mismatch samples at tt.
+The planted fault `model_units_reversed` reads the currents in reversed
+order, and the planted circuit fault `switch_outputs_swapped` swaps the two
+drains of element 20's switch pair. The latter cannot be seen in the unit
+currents, but raised the model's INL gap from 0.0011 LSB to 1.42 LSB and
+the ratio to 1.01 in two mismatch samples at tt. That was a `signoff sim`
+run of the model bench on a patched copy of the working tree during
+development, while the static part and the curve still shared one deck. The
+fault is aimed at function_tt, which catches it in one run.
+
+`make records` runs what is too long for CI through the model (spectra of
+2^20 clocks at three levels, 500 random element sets, and the transistor
+curve again at a tenfold tighter tolerance) and writes `doc/records.rst`.
+
+## 5. Logic and flow
+
+The element-select logic `rtl/henna_select.sv` has a self-checking Verilator
+testbench (`benches/henna_select_tb.sv`, run by the command bench logic).
+The clocked rule of `model/selection.py` writes its vectors: the sequence of
+the specification (from element 1, code 32 then 34), pointer wrap, every
+code from 0 to 127, FREEZE raised and dropped, reset in the middle of a run,
+and 2,000 random cycles with a fixed seed. The testbench compares sel and
+ptr after every rising edge, and sel and ptr while reset is low. A reset
+test in Icarus Verilog (`benches/henna_select_reset_tb.sv`) counts every
+output bit that is unknown during and after reset. The planted fault
+`logic_clamp_dropped` leaves out the clamp to 64.
+
+The flow runs the PDK's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform ihp-sg13g2) from `flow/henna_select/` through `mk/flow.mk`. The SDC
+constrains the select outputs against CLK falling, where the retiming cells
+take them, with a 5 % derate (0.95 early, 1.05 late), and the flow times the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The table gives the
+results (flow and logic, CI run of 3479e90).
+
+| Figure | slow | fast | Row |
+|---|---|---|---|
+| Worst setup slack, 5 % derate (ns) | 91.47 | 92.04 | logic_setup_slack, at least 0, met |
+| Worst hold slack, 5 % derate (ns) | 0.405 | 0.186 | logic_hold_slack, at least 0, met |
+| Detailed-route violations | 0 | | logic_route, 0, met |
+| Standard cells (without fill) | 833 | | |
+| Core area (um2) | 26,995 | | |
+| Testbench failures (2,150 cycles) | 0 | | logic_bench, 0, met |
+| Unknown output bits in the reset test | 0 | | logic_reset, 0, met |
+
+The worst setup and hold endpoints are the reset pins of the select
+registers (recovery and removal of rst_n); the sel data paths have more
+margin. The routed logic is shown below (`make flow flow-png`).
+
+![henna_select layout](doc/henna_select.png)
+
+## 6. Layout
 
 The unit-sink array is drawn by `layout/henna_sinks.tcl` from the PDK's Magic
 device generators. The 64 units sit in an 8 x 8 grid inside a ring of 36
@@ -153,14 +266,14 @@ edge. The cell is 117.0 um by 170.0 um (19,894 um2), and its extraction adds
 
 ![henna_sinks layout](doc/henna_sinks.png)
 
-## 5. Use
+## 7. Use
 
 The commands below cover the work.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the logic library, the stimulus and the array's GDS, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures. |
-| `make test` | Builds, runs the measurement tests (pytest), runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (17 minutes on 8 cores in the CI run above). |
+| `make test` | Builds, runs the measurement tests (pytest), runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (39 minutes on 8 cores in the CI run above). |
 | `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (about 13 minutes on 3 cores). |
 | `make layout-png` | Renders `doc/henna_sinks.png` from the built GDS. |
 | `make flow` | Runs the PDK's stock OpenROAD flow on the select logic (`flow/henna_select/`) into `build/flow`; `make flow-png` renders `doc/henna_select.png` from it. |
@@ -179,37 +292,46 @@ OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Icarus
 Verilog, GNU Make, patch, and Python 3 with NumPy, pytest and matplotlib
 (the last for `make datasheet` only).
 
-## 6. Benches
+## 8. Benches
 
-Every bench is a plain ngspice deck in `benches/`, except power, headroom and
-array, which are commands that write and run their own decks. The figures of
-a deck are read by `python3 -m henna.post BENCH`. Clock, reset, freeze and
-code lines come from `build/stimulus/`, written by `henna/stimulus.py`, and
-each line has a 100 ohm source resistance and 0.25 ns edges. In the
-transient benches the 10 uA reference has a 100 fF output capacitance.
-headroom and array find each element's sink and cascode by their connections
-in the netlist that they are given, because the extracted array renames its
-devices.
+Every bench is a plain ngspice deck in `benches/`, except power, headroom,
+array, model, logic and flow, which are commands that write and run their
+own decks or tools. The figures of a deck are read by
+`python3 -m henna.post BENCH`. Clock, reset, freeze and code lines come from
+`build/stimulus/`, written by `henna/stimulus.py`, and each line has a
+100 ohm source resistance and 0.25 ns edges. In the transient benches the
+10 uA reference has a 100 fF output capacitance. headroom, array and model
+find each element's sink and cascode by their connections in the netlist
+that they are given, because the extracted array renames its devices.
 
 The table gives each bench's runs in a sign-off and their CPU time, from the
-`cpu_s` figure that every run prints, as `make test` printed them in the CI
-run above (8 cores, 17 minutes). The whole sign-off took 5,411 CPU seconds,
-2.63 times the three ramp runs (2,057 s). Run time is budgeted as this ratio,
-at most 3, because machines of the same kind differ by a factor of 2 in
-speed. The run of commit cbbc4f8 took 4,497 CPU seconds at the same ratio.
+`cpu_s` figure that every run prints, in the CI run of 3479e90 (8 cores,
+39 minutes). `make test` could not print the table in that run, because the
+voided model run printed no time, and refused to count without it. The
+table is that count without the voided run. The whole sign-off took
+10,729 CPU seconds without it (about 11,180 s with it, taking the 451 s of
+the same sample's later run), 5.2 (about 5.4) times the three ramp runs
+(2,059 s). The budget is 4.5 times, so it is missed, mostly by the model's
+transistor curve (section 4). The run of commit a0d4939, before the model,
+took 5,411 CPU seconds, 2.63 times its ramp runs.
 
 | Bench | What it does | Runs | CPU s, all runs | CPU s, longest run |
 |---|---|---|---|---|
-| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 2057 | 713 |
-| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 498 | 257 |
-| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 905 | 315 |
-| dwa, planted fault | latch_clock_inverted | 1 | 235 | 235 |
-| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 687 | 687 |
-| units | static code 32, 64 element currents, mismatch | 10 | 151 | 17 |
-| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 126 | 80 |
-| noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 356 | 76 |
-| headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 394 | 75 |
-| array | henna_sinks alone, 64 drain currents | 3 | 4 | 1.4 |
+| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 2059 | 717 |
+| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 526 | 268 |
+| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 847 | 306 |
+| dwa, planted faults | latch_clock_inverted, switch_outputs_swapped | 2 | 556 | 290 |
+| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 671 | 671 |
+| model | static deck (elements, noise) and curve deck, 5 samples at tt and 3 at slow and fast | 10 of 11 | 3801 | 433 |
+| model, planted fault | model_units_reversed | 3 | 936 | 324 |
+| units | static code 32, 64 element currents, mismatch | 10 | 162 | 18 |
+| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 176 | 121 |
+| noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 345 | 83 |
+| headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 394 | 76 |
+| flow | the stock OpenROAD flow on the select logic, slow and fast corners | 1 | 234 | 234 |
+| logic | Verilator testbench and Icarus reset test | 1 | 8 | 8 |
+| logic, planted fault | logic_clamp_dropped | 1 | 8 | 8 |
+| array | henna_sinks alone, 64 drain currents | 3 | 4 | 1.3 |
 | cell_timing | one retiming cell and switch pair | by `make` only | | |
 | bias_noise | the bias with one unit, noise split and the gate line's pole | by `make` only | | |
 
@@ -218,7 +340,7 @@ bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
 Every bench takes its LSB as (I(64) - I(0)) / 64 of I(OUTP) - I(OUTN) from
 its own run.
 
-## 7. Notes
+## 9. Notes
 
 - The noise figure is a `.noise` estimate of a static code (64) and says so.
   ngspice has no periodic noise analysis, and its devices are silent in a
