@@ -10,6 +10,7 @@ BENCHES  := units noise bias_noise cell_timing ramp step dwa power
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/ground.mk
 include mk/crossings.mk
 include mk/flow.mk
 
@@ -31,7 +32,7 @@ typical: build
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: build pytest signoff
+test: build pytest ground signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -3,27 +3,57 @@ henna-steer cell_timing: one retiming cell driving one switch pair
 * cell_timing.sp   retiming cell and switch pair characterisation
 * ============================================================================
 
+.include spice/henna_steer.sp
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* The cell has its own source for its power figure. Fed straight from that
-* source, the run stops at the first CLK rising edge at ss, -40 C with
-* "timestep too small" on its branch, so a 1 ohm strap sits between them.
+* The cell and the clock driver have their own sources for their power
+* figures. Fed straight from a source, the run stops at the first CLK rising
+* edge at ss, -40 C with "timestep too small" on its branch, so a 1 ohm strap
+* sits between each and its supply node.
 vdd     vdd     0        {vdd}
 vcell   vcell   0        {vdd}
 rcell   vcell   vdd_cell 1
+vdrv    vdrv    0        {vdd}
+rdrv    vdrv    vdd_drv  1
 
 * ----------------------------------------------------------------------------
-* Clock and select
+* Clock
 * ----------------------------------------------------------------------------
-* CLK through 50 ohm with 100 ps edges, 5.12 MHz. It falls at 10 ns, and the
-* four falling edges from 205 ns on each move the state.
-vclk    clk_src 0 pulse({vdd} 0 10n 0.1n 0.1n 97.55n 195.3n)
+* CLK through 50 ohm with 100 ps edges, 5.12 MHz, into the driver of the
+* analog top. It falls at 10 ns and rises at 107.7 ns + k * 195.3 ns.
+vclk    clk_src 0 pulse({vdd} 0 10n 0.1n 0.1n 97.55n 195.3125n)
 rclk    clk_src clk 50
+xclock  vdd_drv 0 clk p_drv henna_clock
 
-* SEL toggles about 5 ns after each CLK rising edge, through a kit buffer
-vsel    sel_src 0 pwl(0 0 112.5n 0 112.6n {vdd} 307.8n {vdd} 307.9n 0
-+                     503.1n 0 503.2n {vdd} 698.4n {vdd} 698.5n 0)
+* Write-pulse wire as placed in the analog top. The cell under test sits at
+* the far end of branch d, and each branch carries the write stacks of 16
+* cells, lumped here as one device (15 on branch d).
+rwp_a   p_drv p_a 20
+cwp_a   p_a   0   50f
+rwp_b   p_drv p_b 20
+cwp_b   p_b   0   50f
+rwp_c   p_drv p_c 20
+cwp_c   p_c   0   50f
+rwp_d   p_drv p_d 20
+cwp_d   p_d   0   50f
+xldp_a  0 p_a 0 0 sg13_lv_nmos w=12.8u l=0.13u ng=32 as=4.35p ad=4.35p ps=44.5u pd=44.5u
+xldp_b  0 p_b 0 0 sg13_lv_nmos w=12.8u l=0.13u ng=32 as=4.35p ad=4.35p ps=44.5u pd=44.5u
+xldp_c  0 p_c 0 0 sg13_lv_nmos w=12.8u l=0.13u ng=32 as=4.35p ad=4.35p ps=44.5u pd=44.5u
+xldp_d  0 p_d 0 0 sg13_lv_nmos w=12u   l=0.13u ng=30 as=4.08p ad=4.08p ps=41.7u pd=41.7u
+
+* ----------------------------------------------------------------------------
+* Select
+* ----------------------------------------------------------------------------
+* SEL toggles after each CLK rising edge through a kit buffer, from 0 to
+* 0.49 ns after the driver's input crosses half supply at the source, 70 ps
+* later each cycle.
+vsel    sel_src 0 pwl(0 0
++  107.700n 0 107.720n {vdd}  303.082n {vdd} 303.102n 0
++  498.465n 0 498.485n {vdd}  693.848n {vdd} 693.868n 0
++  889.230n 0 889.250n {vdd}  1084.612n {vdd} 1084.632n 0
++  1279.995n 0 1280.015n {vdd}  1475.378n {vdd} 1475.398n 0)
 rsel    sel_src sel_in 50
 xbuf    sel sel_in vdd 0 sg13g2_buf_1
 cwsel   sel 0 20f
@@ -32,10 +62,10 @@ cwsel   sel 0 20f
 * Cell under test
 * ----------------------------------------------------------------------------
 * Wire loads as placed in the analog top
-xlat    vdd_cell 0 clk sel gp gn henna_latch
+xlat    vdd_cell 0 p_d sel gp gn henna_latch
 cwgp    gp 0 5f
 cwgn    gn 0 5f
-rwd     d ds 20
+rwd     ds d1 20
 cwd     ds 0 20f
 xsw     ds gp gn outp_sw outn 0 henna_switch
 
@@ -44,19 +74,19 @@ vsp     outp_sw outp_x 0
 rsp     outp_x outp 1m
 
 * ----------------------------------------------------------------------------
-* Cascoded 8 uA sink and its bias
+* Bias and the element's own unit
 * ----------------------------------------------------------------------------
-* 10 uA mirror: the reference runs at 1.25 times the unit W/L, and a
-* 21.7 kohm rppd lifts the cascode gate 0.22 V above the sink gate.
-iref    vdd vbc 10u
-xrsh    vbc refg 0 rppd w=1u l=84u b=0
-xcrep   refg vbc refd 0 sg13_lv_nmos w=7.5u  l=2u ng=1 as=2.55p  ad=2.55p  ps=15.68u pd=15.68u
-xref    refd refg 0 0   sg13_lv_nmos w=8.75u l=9u ng=1 as=2.975p ad=2.975p ps=18.18u pd=18.18u
-xcbn    refg 0 cap_cmim w=25.77u l=25.77u
-xcbc    vbc  0 cap_cmim w=25.77u l=25.77u
-
-xsink   mid refg 0 0    sg13_lv_nmos w=7u l=9u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-xcasc   d vbc mid 0     sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Element 1 of the array is the cell's sink. The other 63 units sink into
+* VDD, so VBN and VBC carry the whole array's gate load.
+iref    vdd iref 10u
+ciref   iref 0 100f
+xbias   vdd 0 iref vbn vbc henna_bias
+xsinks  0 vbn vbc d1
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ henna_sinks
+.include $ROOT/build/stimulus/bias.inc
 
 * ----------------------------------------------------------------------------
 * Outputs
@@ -64,46 +94,75 @@ xcasc   d vbc mid 0     sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u 
 * Each side also carries the other 63 elements (504 uA from one wide kit
 * device on the same gate line), so whichever side is on sits at the
 * full-scale level, 0.74 V at the slow corner.
-xfillp  outp refg 0 0   sg13_lv_nmos w=441u l=9u ng=63 as=149.9p ad=149.9p ps=925u pd=925u
-xfilln  outn refg 0 0   sg13_lv_nmos w=441u l=9u ng=63 as=149.9p ad=149.9p ps=925u pd=925u
+xfillp  outp vbn 0 0    sg13_lv_nmos w=441u l=9u ng=63 as=149.9p ad=149.9p ps=925u pd=925u
+xfilln  outn vbn 0 0    sg13_lv_nmos w=441u l=9u ng=63 as=149.9p ad=149.9p ps=925u pd=925u
+xload   vdd vdd outp outn 0 henna_load
 
-xrlp    vdd outp 0 rppd w=10u l=22.84u b=0
-xrln    vdd outn 0 rppd w=10u l=22.84u b=0
-xclp    outp 0 cap_cmim w=25.77u l=25.77u
-xcln    outn 0 cap_cmim w=25.77u l=25.77u
-
-* CLK starts high, so the master follows SEL = 0 and the output latch is
-* given the same state until the first falling edge
-.nodeset v(xlat.m)=0 v(xlat.mb)={vdd} v(gp)=0 v(gn)={vdd}
+* The cell starts on OUTN, as SEL = 0 asks at the first falling edge
+.nodeset v(xlat.sp)={vdd} v(xlat.sn)=0 v(gp)=0 v(gn)={vdd}
 
 .control
 set num_threads=1
-save v(clk) v(sel) v(gp) v(gn) v(ds) v(vdd) i(vsp) i(vcell) i(vclk)
-tran 20p 990n
+save v(clk) v(sel) v(gp) v(gn) v(ds) v(vdd) v(p_d) v(xlat.sp) v(xlat.sn)
++ i(vsp) i(vcell) i(vdrv)
+tran 20p 1770n
 
 * ----------------------------------------------------------------------------
 * Per transition
 * ----------------------------------------------------------------------------
 meas tran vsup find v(vdd) at=1n
 let half = vsup / 2
+let low20 = 0.2 * vsup
+let high80 = 0.8 * vsup
 let dgp = v(gp) - v(gn)
 let cross_max = 0
 let cross_vmin = 10
 let dip_max = 0
 let early_max = 0
-let sel_max = 0
+let early_on_max = 0
 let low_max = 0
 let margin_min = 10
 let settle_max = 0
 let rise_max = 0
 let drop_max = 0
+let sel_min = 10
+let sel_max = -10
+let pulse_min = 10
+let pulse_max = 0
+let pdelay_max = 0
+let write_max = 0
 meas tran low_ref find v(gp) at=200n
 
-foreach k 2 3 4 5
+foreach k 2 3 4 5 6 7 8 9
   let kr = $k - 1
   meas tran tfall when v(clk)=$&half fall=$k
   meas tran trise when v(clk)=$&half rise=$&kr
   meas tran tsel when v(sel)=$&half cross=$&kr
+
+  * SEL against the driver's input
+  let after = tsel - trise
+  if after < sel_min
+    let sel_min = after
+  end
+  if after > sel_max
+    let sel_max = after
+  end
+
+  * write pulse at the cell
+  let tf1 = tfall - 1n
+  meas tran tpon when v(p_d)=$&half rise=1 td=$&tf1
+  meas tran tpoff when v(p_d)=$&half fall=1 td=$&tf1
+  let width = tpoff - tpon
+  if width < pulse_min
+    let pulse_min = width
+  end
+  if width > pulse_max
+    let pulse_max = width
+  end
+  if tpon - tfall > pdelay_max
+    let pdelay_max = tpon - tfall
+  end
+
 
   * crossing after CLK falling
   let tend = tfall + 40n
@@ -127,6 +186,16 @@ foreach k 2 3 4 5
     let rising = v(gn)
     let falling = v(gp)
   end
+  * slave written: sp falls for GP, sn for GN
+  if gpend > half
+    meas tran twrite when v(xlat.sp)=$&half fall=1 td=$&tf1
+  else
+    meas tran twrite when v(xlat.sn)=$&half fall=1 td=$&tf1
+  end
+  if twrite - tpon > write_max
+    let write_max = twrite - tpon
+  end
+
   let lo10 = low_ref + 0.1 * (vsup - low_ref)
   let hi90 = low_ref + 0.9 * (vsup - low_ref)
   let top = vsup - 0.2
@@ -150,7 +219,7 @@ foreach k 2 3 4 5
     let dip_max = dip
   end
 
-  * movement before CLK falling, from CLK rising and from the SEL edge
+  * movement of either gate from CLK rising to CLK falling
   foreach node gp gn
     meas tran hi max v($node) from=$&trise to=$&tfall
     meas tran lo min v($node) from=$&trise to=$&tfall
@@ -158,11 +227,10 @@ foreach k 2 3 4 5
     if move > early_max
       let early_max = move
     end
-    meas tran hi max v($node) from=$&tsel to=$&tfall
-    meas tran lo min v($node) from=$&tsel to=$&tfall
-    let move = hi - lo
-    if move > sel_max
-      let sel_max = move
+    if lo > half
+      if move > early_on_max
+        let early_on_max = move
+      end
     end
   end
 
@@ -194,11 +262,12 @@ foreach k 2 3 4 5
 end
 
 * ----------------------------------------------------------------------------
-* Power and clock pin
+* Power
 * ----------------------------------------------------------------------------
-* Four whole cycles from just before the first moving edge
-meas tran icell avg i(vcell) from=105n to=886.2n
-meas tran qclk integ i(vclk) from=302n to=306n
+* Eight whole cycles from just before the first moving edge. The driver
+* serves 64 cells, the cell only itself.
+meas tran icell avg i(vcell) from=105n to=1667.5n
+meas tran idrv avg i(vdrv) from=105n to=1667.5n
 
 let cross_ns = cross_max * 1e9
 let cross_v = cross_vmin
@@ -206,24 +275,36 @@ let low_v = low_max
 let off_margin_v = margin_min
 let d_dip_mv = dip_max * 1e3
 let early_mv = early_max * 1e3
-let sel_mv = sel_max * 1e3
+let early_on_mv = early_on_max * 1e3
+let sel_after_min_ns = sel_min * 1e9
+let sel_after_max_ns = sel_max * 1e9
+let pulse_min_ns = pulse_min * 1e9
+let pulse_max_ns = pulse_max * 1e9
+let pulse_delay_ns = pdelay_max * 1e9
+let write_ns = write_max * 1e9
 let settle_ns = settle_max * 1e9
 let rise_ns = rise_max * 1e9
 let drop_ns = drop_max * 1e9
 let cell_uw = -icell * vsup * 1e6
-let clk_ff = -qclk / vsup * 1e15
+let driver_uw = -idrv * vsup * 1e6
 echo "cross_ns = $&cross_ns"
 echo "cross_v = $&cross_v"
 echo "low_v = $&low_v"
 echo "off_margin_v = $&off_margin_v"
 echo "d_dip_mv = $&d_dip_mv"
 echo "early_mv = $&early_mv"
-echo "sel_mv = $&sel_mv"
+echo "early_on_mv = $&early_on_mv"
+echo "sel_after_min_ns = $&sel_after_min_ns"
+echo "sel_after_max_ns = $&sel_after_max_ns"
+echo "pulse_min_ns = $&pulse_min_ns"
+echo "pulse_max_ns = $&pulse_max_ns"
+echo "pulse_delay_ns = $&pulse_delay_ns"
+echo "write_ns = $&write_ns"
 echo "settle_ns = $&settle_ns"
 echo "rise_ns = $&rise_ns"
 echo "drop_ns = $&drop_ns"
 echo "cell_uw = $&cell_uw"
-echo "clk_ff = $&clk_ff"
+echo "driver_uw = $&driver_uw"
 rusage everything
 .endc
 .end

@@ -27,14 +27,16 @@ work, that part is named and the item stands in ``signoff/pending``.
        that launches SEL on CLK rising, and settling measured from CLK falling
        would read about zero.
      - High
-     - The retiming cell (henna_latch) is edge-triggered on CLK falling: a
-       master latch, transparent while CLK is high, ahead of a cross-coupled
-       slave that drives the switches.
+     - The retiming cell (henna_latch) is edge-triggered on CLK falling. It
+       was first a master latch ahead of a cross-coupled slave, and is now a
+       static latch written only during a short pulse that the clock driver
+       makes after CLK falling (section 4).
      - ``step`` fails its run when the output moves more than 0.5 LSB before
        CLK falling. ``dwa`` counts a wrong cycle for any switch crossing
        outside CLK falling to CLK falling + 5 ns. ``cell_timing`` (run by
-       ``make``) prints how far the switch gates move before CLK falling. The planted fault
-       ``latch_clock_inverted`` must fail ``function_tt``. The flow's SDC
+       ``make``) prints how far the switch gates move before CLK falling. The
+       planted fault ``latch_clock_inverted`` (the cells' write pulse
+       inverted) is aimed at ``function_tt``. The flow's SDC
        constrains ``sel`` against CLK falling with an output delay, and
        ``logic_setup_slack`` and ``logic_hold_slack`` hold its slack at the
        slow and fast corners with a 5 % derate.
@@ -98,8 +100,8 @@ work, that part is named and the item stands in ``signoff/pending``.
        ``model_units_reversed`` must fail that row. ``tests/test_model.py``
        checks the INL and spectrum code on ideal ladders with a +1 and a -1
        LSB step. The planted circuit fault ``switch_outputs_swapped`` is
-       aimed at ``function_tt``, its cheapest catching row, and its effect
-       on the model's gap is recorded in the README.
+       aimed at ``model_discrimination`` too, so that a circuit slip moves a
+       figure of the model in CI.
    * - F7
      - The locked rows imply about 32 whole-circuit transients, most of the
        CI time.
@@ -193,3 +195,216 @@ below lists its findings in the same form.
      - The planted layout fault ``cascode_gate_on_vbn`` of henna_sinks is
        caught by ``lvs``. ``array`` prints ``deviation_pct`` and
        ``sink_margin_mv`` at every corner.
+
+3. Review of the drawn array, the model and the logic
+-----------------------------------------------------
+
+The drawn unit array, the model, the logic's benches and flow, and the
+datasheet were reviewed as netlists, layout script, decks, model code and
+tests, with a repeated CI run. The table below lists the findings and the
+changes to the plan that came with them (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - The array's VSS was a ladder of 0.26 um Metal1 rails with one pin,
+       which spread the 64 sink sources by about 2 mV, a systematic unit
+       error as large as the random one. Capacitance-only extraction hides
+       it, and Magic's resistance extraction joins every p+ tap into one
+       substrate node, so a tapped rail reads as a perfect conductor.
+     - High
+     - VSS is a mesh: 3 um Metal1 rails strapped on Metal2 along every row
+       boundary, 24 cuts beside each unit's source drop, 8 um Metal3 spines
+       on both sides, each pinned at the top and the bottom.
+     - ``make ground`` (``henna/ground.py``), run by ``make test``: the built
+       array is copied without its tap contacts, extracted with resistance
+       and solved at every corner. The ladder layout of 3e001b3 read 1.98,
+       2.27 and 1.64 mV of spread (tt, slow, fast), which shows that the
+       check sees the metal. The mesh reads at most 0.072 mV and 0.045 %
+       against 0.15 mV and 0.1 %. ``tests/test_ground.py`` holds a
+       two-unit case with an exact answer and the failing inputs. The item
+       stands in ``signoff/pending`` with a reason that starts with
+       'tool:', because sign-off cannot judge it.
+   * - R8
+     - The reference device and the VBN capacitors return to the bias
+       block's VSS and the sinks to the array's, and each millivolt between
+       the two moves full scale by about 1 %.
+     - Medium
+     - When the core is assembled, the reference's source and the VBN
+       capacitors return to the array's mesh at its centre on their own
+       line, and the digital return is kept apart.
+     - Not yet covered. The assembled core and its extracted full-scale row
+       are later work.
+   * - R9
+     - The measurement tests could not see a factor of 2 in the model: a
+       DWA gain computed with 20 log10 passed every test, and nothing read
+       the model bench's own readers.
+     - High
+     - A known-answer DWA gain, exact by construction, and synthetic static,
+       noise and curve files with known conductance, load resistance and
+       INL, each also missing and garbled.
+     - ``tests/test_model.py`` (pulse pairs whose gain is exactly
+       20 log10 of a cotangent), ``tests/test_model_bench.py`` and the
+       noise-split sum tests. A copy of the tree with 20 log10 in place of
+       10 log10 failed four of these tests. Sixteen further mutations of
+       the model bench (conductance halved or negated, units reversed,
+       curve sampled early or late, flicker scaled linearly and others)
+       were each caught.
+   * - R10
+     - The flow's corner report named the first path of the asynchronous
+       group, so the README gave the reset pins as the worst endpoints.
+     - Medium
+     - The report lists every group's worst path sorted by slack, beside
+       the worst slack, and the flow bench fails when the named path's
+       slack differs from it.
+     - ``tests/test_flow.py``, with a report that lists the asynchronous
+       group first and one whose only path is not the worst. The README
+       gives the endpoints of the CI run.
+   * - R11
+     - model/records.py held its own copies of limits and passed a miss,
+       and henna/post.py held the full-scale limits.
+     - Medium
+     - The records and the noise bench's operating-point check read their
+       limits from the limits file. The records list every miss and exit
+       non-zero after writing the record. The operating-point check takes
+       the supply as an argument.
+     - ``tests/test_records.py`` (a missing row, every miss listed, a
+       non-zero exit) and ``tests/test_post.py`` (the full-scale check
+       follows a changed row). The curve-tolerance bound of the records
+       (0.002 LSB) has no row in a limits file and stays a named constant
+       in ``model/records.py``.
+   * - R12
+     - The model kept each load's flicker noise fixed at every code, so its
+       noise at code 32 read 3.30 nA where about 3.21 nA is right.
+     - Low
+     - Each load's noise is split into thermal and flicker parts, and the
+       flicker power follows the square of the load's current.
+     - ``tests/test_model.py`` at codes 0, 32 and 64 in both orders. The
+       model bench gave 3.21 nA at code 32 at tt.
+   * - R13
+     - Planted patches claimed catches that sign-off did not make, and the
+       circuit fault aimed at a transistor row never showed a model figure
+       move in CI.
+     - Medium
+     - Each patch states its slip and the row it is aimed at, and nothing
+       more. ``switch_outputs_swapped`` is aimed at
+       ``model_discrimination``, and ``latch_clock_inverted`` is rewritten
+       for the new cell.
+     - The sign-off's faults check in CI.
+   * - R14
+     - The 38-device retiming cell, 12 devices gated by the clock, made up
+       about 80 % of the DAC's transistors and most of CI's time, and it
+       kept a window at CLK rising in which its master was open while its
+       set was enabled.
+     - Medium
+     - The cell is a pulsed static latch of 16 devices, one of them gated
+       by a write pulse that the clock driver makes after CLK falling
+       (section 4). The model's transistor curve runs only in the samples
+       whose rows need it.
+     - A ramp at tt side by side with 3e001b3, and the CPU table of the CI
+       run (README, section 8). ``cell_timing`` biases the cell from
+       henna_bias through one cascoded unit of the drawn array.
+       ``tests/test_model_bench.py`` covers the choice of curve samples.
+   * - R15
+     - The bench's reference is noiseless, though the DAC multiplies its
+       noise by 51.2, and the unit sigma is larger when cold than at the
+       typical corner where its row is judged.
+     - Low
+     - The datasheet states the reference noise density allowed for a
+       given added output noise, and the unit sigma at the slow corner.
+     - The datasheet, sections 5 and 6.
+   * - P1
+     - With a complementary clock pair, the master could open before the
+       set is disabled at CLK rising, a window that the bridges' delay in
+       simulation hides.
+     - High
+     - No write path of the cell is enabled near CLK rising: the write
+       pulse starts at CLK falling. The flow's SDC gives sel a minimum
+       output delay against CLK rising as well as its delays against CLK
+       falling.
+     - ``cell_timing`` moves SEL through a kit buffer 0.08 to 0.65 ns after
+       CLK rising, with no bridge, at every corner. The switch gates move
+       less than 0.02 mV from CLK rising to CLK falling.
+   * - P2
+     - A ratio to the ramp runs cannot show a cell that makes the ramp
+       itself cheaper.
+     - High
+     - The whole sign-off is reckoned against 3e001b3 as its ratio to its
+       ramp runs over 5.61, times the side-by-side ramp ratio.
+     - The README's CPU table gives both factors with their runs.
+   * - P3
+     - A 24-device cell could not reach 0.65 of the old ramp by count.
+     - Medium
+     - At most 20 devices and 6 gated by a clock. The cell has 16 and 1.
+     - The side-by-side ramp at tt.
+   * - P4
+     - The two ground rows contradicted each other: a 0.2 mV spread gives
+       0.134 % at the slow corner.
+     - Medium
+     - The 0.1 % row binds, the spread row is 0.15 mV, and the spines are at
+       least 5 um wide (8 um drawn).
+     - ``make ground`` holds both at every corner.
+   * - P5
+     - Resistance extraction splits nets into pieces, so a bench that
+       matches net names exactly would fail, and a spread over every VSS
+       piece would read the pins too.
+     - Medium
+     - Moot for sign-off, which keeps capacitance-only extraction. The
+       ground check matches a net by its name less the piece suffix and
+       takes each sink's source from its own piece.
+     - ``tests/test_ground.py`` (sources found by connections, a source on
+       the pin node fails). The ladder read 1.98 mV at tt, not the 5.1 mV
+       that a spread over every piece would give.
+
+4. Review of the pulsed retiming cell
+-------------------------------------
+
+The change from the planned master-slave cell to a pulsed latch (a
+20-device master-slave cell was built first and cost 0.72 of the old ramp,
+``doc/failures.rst`` 6.1) was reviewed by reading and arithmetic from the
+specification, the plan and a description of the change. The table below
+lists its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - No DC analysis can write the cell, because the pulse is off with
+       CLK held either way, so a static bench takes the cell's state from
+       its nodesets and a quasi-static DC sweep of the code would leave
+       every cell where it started.
+     - High
+     - None in the cell. The static benches take each cell's state from
+       nodesets and check every switch pair against the code before any
+       figure is printed, as they did with the earlier cell, whose master
+       was closed with CLK held. The model's transistor curve is a
+       transient with one real clock edge a code, not a DC sweep.
+     - ``units``, ``noise`` and ``headroom`` void their run on any pair
+       that does not match the code. The model's curve checks every pair
+       against its code at every plateau.
+   * - C2
+     - The pulse shrinks on a slow clock edge, because the delay gate and
+       the NOR switch at different thresholds of the same edge.
+     - Medium
+     - The CLK pin is buffered by a kit buffer before it splits. The
+       datasheet states the clock edge that the cell was shown with.
+     - ``cell_timing`` prints the pulse width and the write time at every
+       corner.
+   * - C3
+     - The run-time claim rested on a short probe.
+     - Low
+     - The full ramp at tt is run side by side with 3e001b3.
+     - README, section 8.

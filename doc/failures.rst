@@ -412,3 +412,101 @@ runs at typical unless an entry says otherwise.
    line naming a singular matrix as an error.
    Fix: the curve deck does not count that warning, because every switch
    pair is checked against its code at every plateau.
+
+6. Retiming cell, ground and repairs
+------------------------------------
+
+6.1 Master-slave cell over its run-time budget
+   What failed: a 20-device master-slave cell (transmission-gate master with
+   a keeper, slave written through stacks, output latch) cost 0.72 of the
+   38-device cell's ramp at tt, 424.7 against 588.4 CPU s side by side
+   (ramp, schematic array).
+   Cause: the device evaluations per solver iteration fell to 0.61, as the
+   device count says, but the iterations rose by 17 %. Its three clock
+   wires E, M and MB were kept apart by feedback from the far end of each
+   wire, so every clock edge became two events some 0.4 ns apart in all 64
+   cells, each with its own cluster of time steps.
+   Attempts: a driver that skews the wires by fixed stages instead of
+   feedback cut the extra iterations to 6 %, still about 0.69 of the old
+   ramp in a 2.5 us probe. Larger wire drivers (buf_16) added iterations.
+   Fix: a pulsed static latch (17 devices, 2 clocked by one pulse wire that
+   moves only after CLK falling), 0.5 of the old ramp in the same probe.
+
+6.2 Low level leaked away at the fast corner
+   What failed: without a bleed, the low switch gate fell to 0.025 V one
+   cycle after a transition at ff, 1.32 V, 85 C (cell_timing, schematic), so
+   the reduced swing was lost there.
+   Cause: the long NMOS that holds the low output is a diode with nothing
+   feeding it, and it leaks the node down in subthreshold.
+   Fix: one long PMOS between GP and GN feeds the low output about 0.5 uA.
+   The low level one cycle on is 0.20 V at fast and 0.38 V at slow.
+
+6.3 Crossing point lower than the earlier cell's
+   What failed: the first output latch crossed at 0.90 V at the slow corner
+   (1.08 V), against 0.98 V for the 38-device cell, and the common node
+   dipped by 41 mV.
+   Cause: the falling output's 0.5 um stack fell fast enough to pass the
+   rising one early, because nothing cuts the rising output's own
+   pull-down during the transition.
+   Fix: 0.3 um stack devices. The crossing is 0.94 V at slow, 1.01 V at tt
+   and 1.11 V at fast, and the dip 35 mV at slow.
+
+6.4 Cell lost its state in the model's static deck
+   What failed: during the redesign, the model's static deck voided tt
+   samples 1, 3 and 5 with every switch pair at code 0 (signoff sim of the
+   model bench).
+   Cause: the static nodesets still named the old cell's nodes and none of
+   the clock wires, so the operating point needed gmin stepping, which
+   released the cells.
+   Fix: the nodesets name the new cell's latch nodes and the pulse wire.
+
+6.5 Ramp INL from a settling cascode bias
+   What failed: a ramp at tt read 0.051 LSB of INL where earlier runs read
+   0.001 LSB. The first twenty codes stepped by 0.28, 0.19, 0.14 uA and so
+   on above 16 uA.
+   Cause: the transient's first operating point needed gmin stepping and
+   left VBC 21 mV above its level, and VBC then settled over the first
+   microseconds of the run.
+   Fix: the transient benches start from nodesets of the bias, the pulse
+   wire and every cell on OUTN, the state that reset asks for.
+
+6.6 Testbench slips on the way
+   What failed: cell_timing stopped on an empty PWL source, written by a
+   faulty edit, and later on a measurement of the slave node that does not
+   fall in that transition.
+   Fix: the PWL lists every SEL edge, and the bench measures sp or sn by
+   the direction of the transition.
+
+6.7 Array extraction without taps shorted the drains
+   What failed: the first tap-free copy of the array extracted with every
+   sink drain shorted into VSS and two drain tracks merged (ground check).
+   Cause: flattening kept the device generator's terminal labels, which
+   joined every device's terminals by name.
+   Fix: labels inside child cells are dropped before flattening.
+
+6.8 Ground check read the wrong kit
+   What failed: the ground check's ngspice run found no models.
+   Cause: the environment had another PDK named in PDK, and the kit's
+   .spiceinit finds its models through PDK_ROOT and PDK.
+   Fix: the check sets PDK from the kit named in the limits file.
+
+6.9 Floating substrate network
+   What failed: with every device bulk moved to its own sink's source, the
+   extracted substrate resistors were left floating.
+   Fix: resistors on nets that no device terminal or port uses are dropped.
+
+6.10 Flow path group not reachable
+   What failed: the corner report's first version asked OpenROAD for each
+   path's group, which it cannot give ("Invalid method").
+   Fix: the report gives slack and endpoint, sorted by slack, and the
+   worst slack from its own command beside them.
+
+6.11 Model testbench slips
+   What failed: a scratch deck gave zeros for a vector named lt, and the
+   rppd flicker vector was not found by its bare name. Two mutations of
+   the model bench (curve sampled 50 ns early, median of the shuffled gaps
+   taken as their maximum) survived the first synthetic curve.
+   Cause: lt is a comparison operator in ngspice, the rppd flicker vector
+   name holds spaces, and the first synthetic plateaus settled too early.
+   Fix: the vector is renamed, the flicker vector is quoted, and the
+   synthetic plateaus now settle late in each period with a positive bump.

@@ -21,7 +21,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("slow", "fast")
 STAGE = Path("ihp-sg13g2") / "henna_select" / "base"
-FIELDS = ("setup_slack_ns", "setup_endpoint", "hold_slack_ns", "hold_endpoint")
+CHECKS = ("setup", "hold")
+
+# The report prints slack to four decimals, so two figures of one path may
+# differ by a unit in the last place, and never by two.
+SAME_SLACK_NS = 1.5e-4
 
 
 class FlowError(Exception):
@@ -31,42 +35,78 @@ class FlowError(Exception):
 # ----------------------------------------------------------------------------
 # Corner report
 # ----------------------------------------------------------------------------
+def read_slack(key, value):
+    if value == "none":
+        raise FlowError(f"{key} is none: the corner has no timed path")
+    try:
+        slack = float(value)
+    except ValueError:
+        raise FlowError(f"{key} of {value!r} is not a number") from None
+    if not math.isfinite(slack):
+        raise FlowError(f"{key} is {value}: the corner has no timed path")
+    return slack
+
+
 def read_corners(text, corners=CORNERS):
-    """{corner: {field: value}} from the report that corners.tcl writes."""
+    """{corner: {field: value}} from the report that corners.tcl writes.
+
+    Each corner gives the worst slack of each check and the worst path of
+    every path group. The path with the least slack is named, whatever the
+    order of the groups, and its slack must be the worst slack.
+    """
     found = {}
     current = None
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
-        parts = line.split()
-        if len(parts) != 2:
-            raise FlowError(f"line {number} of the corner report is garbled: {line!r}")
-        key, value = parts
+        key, *values = line.split()
+        garbled = FlowError(f"line {number} of the corner report is garbled: {line!r}")
         if key == "corner":
-            if value in found:
-                raise FlowError(f"corner {value} is reported twice")
-            current = found[value] = {}
-        elif current is None or key not in FIELDS:
-            raise FlowError(f"line {number} of the corner report is garbled: {line!r}")
-        elif key.endswith("_ns"):
-            try:
-                current[key] = float(value)
-            except ValueError:
-                raise FlowError(f"{key} of {value!r} is not a number") from None
-            if not math.isfinite(current[key]):
-                raise FlowError(f"{key} is {value}: the corner has no timed path")
-        elif value == "none":
-            raise FlowError(f"{key} is none: the corner has no timed path")
+            if len(values) != 1:
+                raise garbled
+            if values[0] in found:
+                raise FlowError(f"corner {values[0]} is reported twice")
+            current = found[values[0]] = {"paths": {check: [] for check in CHECKS}}
+        elif current is None:
+            raise garbled
+        elif key in (f"{check}_worst_slack_ns" for check in CHECKS):
+            if len(values) != 1:
+                raise garbled
+            if key in current:
+                raise FlowError(f"line {number} repeats {key}")
+            current[key] = read_slack(key, values[0])
+        elif key in (f"{check}_path" for check in CHECKS):
+            if len(values) != 2:
+                raise garbled
+            slack, endpoint = values
+            current["paths"][key[:-len("_path")]].append((read_slack(key, slack), endpoint))
         else:
-            current[key] = value
+            raise garbled
 
-    for corner in corners:
-        if corner not in found:
-            raise FlowError(f"the {corner} corner is missing from the report")
-        missing = [field for field in FIELDS if field not in found[corner]]
-        if missing:
-            raise FlowError(f"the {corner} corner has no {', '.join(missing)}")
-    return {corner: found[corner] for corner in corners}
+    return {corner: name_worst(found, corner) for corner in corners}
+
+
+def name_worst(found, corner):
+    """Slack and endpoint of the worst setup and hold path at one corner."""
+    if corner not in found:
+        raise FlowError(f"the {corner} corner is missing from the report")
+    figures = {}
+    for check in CHECKS:
+        paths = found[corner]["paths"][check]
+        if not paths:
+            raise FlowError(f"the {corner} corner has no {check} path")
+        key = f"{check}_worst_slack_ns"
+        if key not in found[corner]:
+            raise FlowError(f"the {corner} corner has no {key}")
+        slack, endpoint = min(paths, key=lambda path: path[0])
+        worst_slack = found[corner][key]
+        if abs(slack - worst_slack) > SAME_SLACK_NS:
+            raise FlowError(f"the worst {check} path at {corner} ({endpoint}) has "
+                            f"{slack:.4f} ns of slack, but the worst {check} slack "
+                            f"is {worst_slack:.4f} ns")
+        figures[f"{check}_slack_ns"] = slack
+        figures[f"{check}_endpoint"] = endpoint
+    return figures
 
 
 def worst(corners, field):
@@ -139,8 +179,8 @@ def main():
     cells = read_metric(final, "finish__design__instance__count__stdcell", "the final metrics")
     core = read_metric(final, "finish__design__core__area", "the final metrics")
 
-    setup, setup_corner = worst(corners, "setup_slack_ns")
-    hold, hold_corner = worst(corners, "hold_slack_ns")
+    setup, _ = worst(corners, "setup_slack_ns")
+    hold, _ = worst(corners, "hold_slack_ns")
     print(f"setup_slack_ns = {setup:.6g}")
     print(f"hold_slack_ns = {hold:.6g}")
     print(f"route_violations = {violations}")
@@ -149,8 +189,10 @@ def main():
         print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.6g}")
     print(f"cell_count = {int(cells)}")
     print(f"core_area_um2 = {core:.6g}")
-    print(f"worst setup endpoint ({setup_corner}): {corners[setup_corner]['setup_endpoint']}")
-    print(f"worst hold endpoint ({hold_corner}): {corners[hold_corner]['hold_endpoint']}")
+    for corner, figures in corners.items():
+        for check in CHECKS:
+            print(f"worst {check} path at {corner}: {figures[check + '_slack_ns']:.4f} ns "
+                  f"at {figures[check + '_endpoint']}")
     child = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {child.ru_utime + child.ru_stime:.6g}")
 

@@ -11,13 +11,12 @@ PSP device's own Vds less its vdss.
 """
 
 import os
-import resource
 from pathlib import Path
 
 from henna import post, stimulus
 from henna.netlist import MOS, element_stacks, subckt_devices
 from henna.power import kit_cells
-from henna.waves import operating_point_control, read_point, run_deck
+from henna.waves import operating_point_control, print_cpu_seconds, read_point, run_deck
 from model import selection
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -108,6 +107,7 @@ def margins(points, stacks):
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     _, devices = subckt_devices(netlist, "henna_sinks")
     stacks = element_stacks(devices)
@@ -117,7 +117,7 @@ def main():
     for code in (selection.ELEMENTS, 0):
         write_deck(run, stacks, code)
         points[code] = simulate(run, code)
-        post.check_operating_point(points[code], code, prefix=f"op{code}")
+        post.check_operating_point(points[code], code, vdd, prefix=f"op{code}")
 
     names = {"sink": "sink_margin", "cascode": "cascode_margin",
              "switch": "switch_margin", "offvgs": "off_switch_vgs"}
@@ -125,8 +125,7 @@ def main():
         print(f"{names[kind]}_mv = {value * 1e3:.6g}")
         print(f"{names[kind]}_element = {element}")
         print(f"{names[kind]}_code = {code}")
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {child.ru_utime + child.ru_stime:.6g}")
+    print_cpu_seconds()
 
 
 if __name__ == "__main__":

@@ -12,12 +12,12 @@ reset_unknowns (output bits that are x or z in the reset test).
 import os
 import random
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+from henna.waves import print_cpu_seconds
 from model.selection import ELEMENTS, Selector
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -189,8 +189,7 @@ def main():
 
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {child.ru_utime + child.ru_stime:.6g}")
+    print_cpu_seconds()
 
 
 if __name__ == "__main__":

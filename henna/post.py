@@ -10,6 +10,7 @@ so the run fails instead of reading a figure that was never measured.
 
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,10 @@ import numpy as np
 from henna import measure, netlist, stimulus
 from henna.waves import ngspice_cpu_seconds, read_point, read_wrdata
 from model import selection
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "henna_steer.toml"
+LIMITS = ROOT / "signoff" / "henna_steer.limits.toml"
 
 PERIOD = stimulus.PERIOD_NS * 1e-9
 SAMPLE = 0.45 * PERIOD                 # settled level, before the next rising edge
@@ -52,6 +57,38 @@ def falling_edges(wave, vdd, count):
             raise ValueError(f"no CLK falling edge near {planned * 1e9:.1f} ns")
         edges.append(nearest)
     return np.array(edges)
+
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+def spec_rows(path=None):
+    """Every [[spec]] row of a configuration and of the files that it includes."""
+    path = Path(path or CONFIG)
+    data = tomllib.loads(path.read_text())
+    included = data.get("include", [])
+    rows = list(data.get("spec", []))
+    for name in [included] if isinstance(included, str) else included:
+        rows += spec_rows(ROOT / name)
+    return rows
+
+
+def limit_row(name, path=None):
+    """The one row called `name` of the limits file."""
+    path = Path(path or LIMITS)
+    rows = [row for row in spec_rows(path) if row.get("name") == name]
+    if len(rows) != 1:
+        raise ValueError(f"{path}: {len(rows)} rows named {name}, not one")
+    return rows[0]
+
+
+def check_full_scale(current_ua):
+    """Voids a static run whose differential current lies outside the full-scale row."""
+    row = limit_row("full_scale")
+    if row.get("unit") != "uA" or "min" not in row or "max" not in row:
+        raise ValueError("the full-scale row has no limits in uA")
+    if not row["min"] <= current_ua <= row["max"]:
+        raise ValueError(f"differential current {current_ua:.1f} uA is outside full scale")
 
 
 # ----------------------------------------------------------------------------
@@ -123,7 +160,6 @@ def function():
 # ----------------------------------------------------------------------------
 # Static operating points
 # ----------------------------------------------------------------------------
-FULL_SCALE_UA = (471.04, 552.96)       # the full-scale row's limits
 CELL_LOW_V = 0.35                      # switch gate low level of the cell
 VBN_RANGE = (0.25, 0.75)
 VBN_FILTER_MV = 1.0                    # no current flows in the filter at DC
@@ -145,9 +181,8 @@ def read_operating_point(name):
     return read_point(run_dir() / name)
 
 
-def check_operating_point(point, code, prefix="op"):
+def check_operating_point(point, code, vdd, prefix="op"):
     """Cells resolved as the code asks, VBN settled at the bias level."""
-    vdd = supply()
     half_swing = (vdd - CELL_LOW_V) / 2
     wrong = [k for k in range(1, selection.ELEMENTS + 1)
              if (point[f"gate{k}"] if k <= code else -point[f"gate{k}"]) < half_swing]
@@ -164,7 +199,7 @@ def check_operating_point(point, code, prefix="op"):
 def units():
     code = stimulus.STATIC["units"]
     point = read_operating_point("units.dat")
-    check_operating_point(point, code)
+    check_operating_point(point, code, supply())
     currents = np.array([point[f"unit{k}"] for k in range(1, selection.ELEMENTS + 1)])
     figure("mean_ua", currents.mean() * 1e6)
     figure("sigma_pct", measure.sigma_pct(currents))
@@ -189,9 +224,8 @@ def noise():
     point = read_operating_point("operating.dat")
     current = point["idiff"] * 1e6
     figure("op_idiff_ua", current)
-    check_operating_point(point, code)
-    if not FULL_SCALE_UA[0] <= current <= FULL_SCALE_UA[1]:
-        raise ValueError(f"differential current {current:.1f} uA is outside full scale")
+    check_operating_point(point, code, supply())
+    check_full_scale(current)
 
     rload = point["rload"]
     spectrum = read_wrdata(run_dir() / "spectrum.dat")

@@ -10,7 +10,6 @@ The logic's own share comes from Yosys and OpenSTA on the same sequence.
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -18,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from henna import stimulus
-from henna.waves import read_wrdata, run_deck
+from henna.waves import print_cpu_seconds, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE_LINES = " ".join(f"code{bit}" for bit in range(stimulus.CODE_BITS))
@@ -61,7 +60,7 @@ rusage everything
 
 
 def kit_cells():
-    """The kit's standard cells that the two tops instantiate, as SPICE.
+    """The kit's standard cells that the project's subcircuits instantiate, as SPICE.
 
     The sign-off tool adds kit cells to decks only, so a command bench takes
     them from the kit's own cell netlist.
@@ -69,8 +68,8 @@ def kit_cells():
     library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
     text = (library / "sg13g2_stdcell.spice").read_text()
     names = set()
-    for top in ("henna_steer.sp", "henna_dac.sp"):
-        names |= set(re.findall(r"^x\S*\s.*\s(sg13g2_\w+)\s*$", (ROOT / "spice" / top).read_text(),
+    for path in sorted((ROOT / "spice").glob("*.sp")):
+        names |= set(re.findall(r"^x\S*\s.*\s(sg13g2_\w+)\s*$", path.read_text(),
                                 re.MULTILINE | re.IGNORECASE))
     cells = []
     for name in sorted(names):
@@ -79,7 +78,7 @@ def kit_cells():
             raise RuntimeError(f"the kit has no cell {name}")
         cells.append(found[0])
     if not cells:
-        raise RuntimeError("the tops instantiate no kit cell")
+        raise RuntimeError("no subcircuit instantiates a kit cell")
     return "\n\n".join(cells) + "\n"
 
 
@@ -122,11 +121,10 @@ def main():
     codes = stimulus.SEQUENCES["power"]["codes"]()
     analog = simulate(run, codes)
     logic = logic_power(run, codes)
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"analog_mw = {analog * 1e3:.6g}")
     print(f"logic_mw = {logic * 1e3:.6g}")
     print(f"total_mw = {(analog + logic) * 1e3:.6g}")
-    print(f"cpu_s = {child.ru_utime + child.ru_stime:.6g}")
+    print_cpu_seconds()
 
 
 if __name__ == "__main__":

@@ -111,7 +111,11 @@ def sources(codes, freeze):
         events = [(change_ns(n), (code >> bit) & 1) for n, code in enumerate(codes)]
         lines += pwl_source(f"code{bit}", f"code{bit}", events, 0)
     lines.append(f".csparam stop_time={stop:.4f}e-9")
-    return lines
+
+    # The run starts in reset, every cell on OUTN. Without nodesets the first
+    # operating point needed gmin stepping and once left VBC 21 mV off its
+    # level, which then settled over the first microseconds of the ramp.
+    return lines + cell_nodesets(0, instance=TOP_WITH_LOGIC)
 
 
 # ----------------------------------------------------------------------------
@@ -119,16 +123,26 @@ def sources(codes, freeze):
 # ----------------------------------------------------------------------------
 STATIC = {"units": 32, "noise": 64}
 
-# State of a retiming cell that steers its element to OUTP, with CLK held low:
-# internal nodes of henna_latch, then its outputs in the analog top. A
-# complete set lets the operating point converge without gmin stepping, which
-# would otherwise release the cells to fall either way. The clock nodes, and
-# the set inputs, which are high in either settled state, are the same in
-# every cell.
-CELL_ON = {"xlat{k}.m": 1, "xlat{k}.mb": 0, "xlat{k}.sp": 1, "xlat{k}.sn": 1,
-           "xlat{k}.ck": 0, "xlat{k}.ckb": 1, "gp{k}": 1, "gn{k}": 0}
-FIXED_NODES = ("ck", "ckb", "sp", "sn")
-NODESET_HIGH = "{vdd}"
+# The analog top inside the top with logic, as the transient benches name it
+TOP_WITH_LOGIC = "xdut.xsteer"
+
+# State of a retiming cell on OUTP and on OUTN, with CLK held: nodes of
+# henna_latch, then its outputs in the analog top. A complete set lets the
+# operating point converge without gmin stepping, which would otherwise
+# release the cells to fall either way. With CLK held the write pulse is
+# off, so the nodesets, not the static SEL level, decide the cell.
+#
+# The low output and the inner node of its pull-down stack start at 0.4 V,
+# near the held low level. From 0 V, and from 0.25 V at -40 C, the first
+# Newton pass failed on the long NMOS's exponential turn-on, and the gmin
+# stepping that followed left every cell half way. From 0.45 V it failed at
+# the fast corner, hot.
+HIGH = "{vdd}"
+LOW = 0.4
+CELL_ON = {"xlat{k}.selb": 0, "xlat{k}.sp": 0, "xlat{k}.sn": HIGH,
+           "xlat{k}.gpx": 0, "xlat{k}.gnx": LOW, "gp{k}": HIGH, "gn{k}": LOW}
+CELL_OFF = {"xlat{k}.selb": HIGH, "xlat{k}.sp": HIGH, "xlat{k}.sn": 0,
+            "xlat{k}.gpx": LOW, "xlat{k}.gnx": 0, "gp{k}": LOW, "gn{k}": HIGH}
 
 # Start values near the bias point, an aid to the operating point only. The
 # inner nodes of the series reference device matter most: without them the
@@ -146,16 +160,28 @@ def bias_nodesets(instance="xdut"):
     return [f".nodeset v({prefix}{node})={volts}" for node, volts in BIAS_NODESETS.items()]
 
 
+# Write-pulse driver and wire with CLK held low: no pulse. The inner nodes
+# of the kit's delay gate and buffer are named as in the kit's netlist.
+CLOCK_LOW = {"p_drv": 0, "p_a": 0, "p_b": 0, "p_c": 0, "p_d": 0,
+             "xclock.clki": 0, "xclock.xclkin.net1": HIGH,
+             "xclock.clkd": 0, "xclock.clkdb": HIGH, "xclock.pulseb": 0,
+             "xclock.xdly.net1": HIGH, "xclock.xdly.net2": 0, "xclock.xdly.net3": HIGH,
+             "xclock.xdrive.net1": HIGH}
+
+
+def clock_nodesets(instance="xdut"):
+    values = [f"v({instance}.{node})={volts}" for node, volts in CLOCK_LOW.items()]
+    return [".nodeset " + " ".join(values)]
+
+
 def cell_nodesets(code, instance="xdut"):
-    """Nodesets of the bias nodes and of cells 1 to `code` on OUTP, the rest on OUTN."""
-    lines = bias_nodesets(instance)
+    """Nodesets of the bias nodes, the clock wires, and of cells 1 to `code`
+    on OUTP, the rest on OUTN."""
+    lines = bias_nodesets(instance) + clock_nodesets(instance)
     for element in range(1, 65):
         on = element <= code
-        values = []
-        for node, level in CELL_ON.items():
-            fixed = node.rsplit(".", 1)[-1] in FIXED_NODES
-            high = level if (fixed or on) else 1 - level
-            values.append(f"v({instance}.{node.format(k=element)})={NODESET_HIGH if high else 0}")
+        state = CELL_ON if on else CELL_OFF
+        values = [f"v({instance}.{node.format(k=element)})={volts}" for node, volts in state.items()]
         lines.append(".nodeset " + " ".join(values))
     return lines
 

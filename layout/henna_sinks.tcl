@@ -23,9 +23,23 @@ set map {
 # Pitches and heights (um)
 # ----------------------------------------------------------------------------
 set pitch_x      10.8
-set pitch_y      16.9
+set pitch_y      18.7
 set units        10
-set array_x      5.0
+
+# Ground rail about each row boundary, 0.3 clear of the units' first metal.
+# The rows are 1.8 further apart than the units alone need, so that each row's
+# 64 uA returns on a 3 um rail (about 2 ohm end to end with its strap).
+set rail_below   2.15
+set rail_above   0.85
+
+# Spines, outermost first on each side. Each ground spine carries half the
+# array's current over the whole height, so it is 8 um wide, which holds the
+# spread between rows to about 50 uV at typical with pins at both ends.
+set spine_x      {VBN 0.5 VBC 2.0 VSS 3.5}
+set spine_width  {VBN 1.0 VBC 1.0 VSS 8.0}
+
+set array_x      [expr {[dict get $spine_x VSS] + [dict get $spine_width VSS] + 0.5}]
+set bottom       [expr {-$rail_below}]
 set top          [expr {$units * $pitch_y + 1.0}]
 set width        [expr {2 * $array_x + $units * $pitch_x}]
 
@@ -41,9 +55,6 @@ set source_x     10.09
 set drain_x      3.09
 set lane_y       {VBN 8.8 VBC 9.5}
 set track_pitch  1.2
-
-# Spines, outermost first on each side
-set spine_x      {VBN 0.5 VBC 2.0 VSS 3.5}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -117,29 +128,51 @@ rect m1 [expr {$drain_x - 0.13}] [expr {$cascode_pad - 0.08}] [expr {$drain_x + 
 cellname create henna_sinks
 load henna_sinks
 
-pin VSS m3 [expr {[dict get $spine_x VSS] + 0.5}] [expr {$top - 0.3}]
+# Ground pins at both ends of both ground spines, signal pins on the top edge
+set vss_left  [expr {[dict get $spine_x VSS] + [dict get $spine_width VSS] / 2.0}]
+set vss_right [expr {$width - $vss_left}]
+foreach x [list $vss_left $vss_right] {
+    pin VSS m3 $x [expr {$top - 0.3}]
+    pin VSS m3 $x [expr {$bottom + 0.3}]
+}
 pin VBN m3 [expr {[dict get $spine_x VBN] + 0.5}] [expr {$top - 0.3}]
 pin VBC m3 [expr {[dict get $spine_x VBC] + 0.5}] [expr {$top - 0.3}]
 
-# Rails: substrate taps under first metal, one at every row boundary
+# Ground rails, one at every row boundary: a substrate tap strip under a
+# first-metal rail with its second-metal strap, from spine to spine
+set rail_left  [dict get $spine_x VSS]
+set rail_right [expr {$width - $rail_left}]
 for {set row 0} {$row <= $units} {incr row} {
     set y [expr {$row * $pitch_y}]
+    set low [expr {$y - $rail_below}]
+    set high [expr {$y + $rail_above}]
     rect psd [expr {$array_x - 1.5}] $y [expr {$width - $array_x + 1.5}] [expr {$y + 0.48}]
     rect psc [expr {$array_x - 1.4}] [expr {$y + 0.16}] [expr {$width - $array_x + 1.4}] [expr {$y + 0.32}]
-    rect m1 [expr {$array_x - 1.45}] [expr {$y + 0.11}] [expr {$width - $array_x + 1.45}] [expr {$y + 0.37}]
+    rect m1 $rail_left $low $rail_right $high
+    rect m2 $rail_left $low $rail_right $high
+
+    # Strap cuts beside each unit's source drop, kept below the tap strip.
+    # 24 cuts a unit make under 0.4 ohm, small beside the rail itself.
+    for {set column 0} {$column < $units} {incr column} {
+        set x [expr {$array_x + $column * $pitch_x + $source_x}]
+        rect via1 [expr {$x - 2.3}] [expr {$low + 0.15}] [expr {$x + 0.7}] [expr {$y - 0.15}]
+    }
+
+    # Stacked cuts into both ground spines: 64 first-to-second and 96
+    # second-to-third metal cuts at each rail end
+    foreach left [list $rail_left [expr {$rail_right - [dict get $spine_width VSS]}]] {
+        set right [expr {$left + [dict get $spine_width VSS] - 0.3}]
+        set left [expr {$left + 0.3}]
+        rect via1 $left [expr {$low + 0.15}] $right [expr {$y - 0.15}]
+        rect via2 $left [expr {$low + 0.15}] $right [expr {$high - 0.15}]
+    }
 }
 
 # Spines on both sides
 foreach {net x} $spine_x {
-    foreach left [list $x [expr {$width - $x - 1.0}]] {
-        rect m3 $left 0 [expr {$left + 1.0}] $top
-        if {$net eq "VSS"} {
-            for {set row 0} {$row <= $units} {incr row} {
-                set y [expr {$row * $pitch_y + 0.24}]
-                via 1 [expr {$left + 0.5}] $y
-                via 2 [expr {$left + 0.5}] $y
-            }
-        }
+    set size [dict get $spine_width $net]
+    foreach left [list $x [expr {$width - $x - $size}]] {
+        rect m3 $left $bottom [expr {$left + $size}] $top
     }
 }
 

@@ -9,12 +9,12 @@ three load-supply levels (current and output conductance), then runs .noise.
 The curve deck, parsed once, steps the thermometer code down from 64 to 0 in
 one transient, a clock pulse a code, and reads the settled differential
 current of each code. The model predicts that curve from the element data
-and is compared with it.
+and is compared with it. The curve deck runs only in the samples from which
+a row reads one of its figures.
 """
 
 import os
 import re
-import resource
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +22,7 @@ import numpy as np
 from henna import post, stimulus
 from henna.netlist import MOS, element_stacks, kit_instances, subckt_devices
 from henna.power import kit_cells
-from henna.waves import read_wrdata, run_deck
+from henna.waves import print_cpu_seconds, read_wrdata, run_deck
 from model import noise, spectrum, transfer
 from model.selection import ELEMENTS
 
@@ -41,6 +41,11 @@ CLOCK_HIGH_NS = 10.0
 SAMPLE_BEFORE_NS = 0.5                 # plateau read just ahead of the next code
 SHUFFLES = 100
 SHUFFLE_SEED = 7
+
+# Figures of the curve deck, as the rows name them after "model."
+CURVE_FIGURES = ("model_fs_ua", "curve_fs_ua", "model_inl_lsb", "curve_inl_lsb", "inl_gap_lsb",
+                 "inl_gap_code", "shuffled_gap_lsb", "gap_ratio", "curve_cpu_s")
+SEEDS_A_DRAW = 10000
 
 # The curve's first operating point can print a singular-matrix warning and
 # recover by gmin stepping. That is no error here, because every switch pair
@@ -131,24 +136,43 @@ def top(stimulus_file):
 def noise_members(netlist):
     """{part: [noise vectors]} of the sinks, cascodes, bias block and loads."""
     _, devices = subckt_devices(netlist, "henna_sinks")
-    members = {part: [] for part in noise.PARTS}
+    members = {part: [] for part in noise.DENSITIES}
     for sinks, cascodes in element_stacks(devices).values():
         members["sinks"] += [noise.vector(f"xdut.xsinks.{name}", MOS) for name in sinks]
         members["cascodes"] += [noise.vector(f"xdut.xsinks.{name}", MOS) for name in cascodes]
     for instance, model in kit_instances(netlist, "henna_bias", noise.KIT_NOISE):
         members[noise.bias_part(instance)].append(noise.vector(f"xdut.xbias.{instance}", model))
     for instance, model in kit_instances(netlist, "henna_load", noise.KIT_NOISE):
-        members[noise.load_part(instance)].append(noise.vector(f"xdut.xload.{instance}", model))
+        path = f"xdut.xload.{instance}"
+        part = noise.load_part(instance)
+        members[part].append(noise.vector(path, model))
+        flicker = noise.flicker_vector(path, model)
+        if flicker:
+            members[noise.FLICKER_PARTS[part]].append(flicker)
     return members
 
 
-def read_static(run):
+def require_columns(data, names, path):
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing[:4])}"
+                         + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+
+
+STATIC_COLUMNS = (["idiff", "iload", "supplyp", "supplyn", "voutp", "voutn", "vbn", "vbn_bias"]
+                  + [f"gate{k}" for k in range(1, ELEMENTS + 1)]
+                  + [f"unit{k}" for k in range(1, ELEMENTS + 1)])
+
+
+def read_static(run, vdd):
     """Elements, the operating point at the middle level, and the noise split."""
     sweep = read_wrdata(run / "static.dat")
+    require_columns(sweep, STATIC_COLUMNS, run / "static.dat")
     if sweep["idiff"].size != 3:
         raise ValueError(f"static.dat: {sweep['idiff'].size} load-supply levels, not 3")
     point = {name: float(values[1]) for name, values in sweep.items()}
-    post.check_operating_point(point, ELEMENTS, prefix="op64")
+    post.check_operating_point(point, ELEMENTS, vdd, prefix="op64")
+    post.check_full_scale(point["idiff"] * 1e6)
 
     # Every element steers to OUTP, so each sees the OUTP level.
     step = sweep["voutp"][2] - sweep["voutp"][0]
@@ -163,9 +187,25 @@ def read_static(run):
     load = (point["supplyp"] - point["voutp"]) / point["iload"]
 
     spectra = read_wrdata(run / "noise.dat")
+    require_columns(spectra, ("frequency", "onoise_spectrum") + noise.DENSITIES, run / "noise.dat")
     split = noise.split(spectra["frequency"], spectra["onoise_spectrum"],
-                        {part: spectra[part] for part in noise.PARTS}, load)
+                        {part: spectra[part] for part in noise.DENSITIES}, load)
     return elements, point, load, split
+
+
+def vdd_of(run):
+    """The supply of a run, from the first .param line of its header or deck."""
+    for name in ("header.spice", "run.sp"):
+        if (run / name).exists():
+            for line in (run / name).read_text().splitlines():
+                if line.startswith(".param vdd="):
+                    return float(line.split("=", 1)[1])
+    raise ValueError(f"{run}: no supply in its header or deck")
+
+
+def static_of(run):
+    """The model's element data of a finished run, checked at that run's own supply."""
+    return read_static(run, vdd_of(run))
 
 
 # ----------------------------------------------------------------------------
@@ -211,7 +251,7 @@ def write_static(run, netlist):
         top=top("static.inc"), sel=SEL_PORTS, reltol=STATIC_RELTOL, shift=SHIFT_V,
         saves=f"all {' '.join(tracks)}", lets=lets(columns), columns=" ".join(columns),
         noise="\n".join(noise.control_lines(noise_members(netlist))),
-        parts=" ".join(noise.PARTS)))
+        parts=" ".join(noise.DENSITIES)))
 
 
 def write_curve(run, reltol=CURVE_RELTOL):
@@ -228,10 +268,14 @@ def write_curve(run, reltol=CURVE_RELTOL):
 def read_curve(run, vdd):
     """Settled differential current at codes 0 to 64, each with its cells checked."""
     wave = read_wrdata(run / "curve.dat")
+    require_columns(wave, ["time", "idiff"] + [f"gate{k}" for k in range(1, ELEMENTS + 1)],
+             run / "curve.dat")
     time = wave["time"]
     when = np.array([sample_ns(ELEMENTS - code) for code in range(ELEMENTS + 1)]) * 1e-9
-    if time[-1] < when[-1]:
-        raise ValueError(f"the run ended at {time[-1]:.4g} s, before {when[-1]:.4g} s")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("curve.dat: time does not rise")
+    if time[0] > when.min() or time[-1] < when.max():
+        raise ValueError(f"the run spans {time[0]:.4g} s to {time[-1]:.4g} s, not every plateau")
     half_swing = (vdd - post.CELL_LOW_V) / 2
     for code, moment in enumerate(when):
         gates = np.array([np.interp(moment, time, wave[f"gate{k}"])
@@ -274,6 +318,50 @@ def curve_seconds(log):
     return float(found[0])
 
 
+# ----------------------------------------------------------------------------
+# Samples that need the curve
+# ----------------------------------------------------------------------------
+def sample_number(environment):
+    """The run's place in its draw of mismatch samples, or None without mismatch.
+
+    Sign-off gives sample n (from 1) of draw d the seed 10000 d + n, and an
+    empty seed to a run without mismatch.
+    """
+    if "SIGNOFF_SEED" not in environment:
+        raise ValueError("SIGNOFF_SEED is not set, so the sample is unknown")
+    seed = environment["SIGNOFF_SEED"].strip()
+    if not seed:
+        return None
+    if not re.fullmatch(r"\d+", seed) or int(seed) % SEEDS_A_DRAW == 0:
+        raise ValueError(f"SIGNOFF_SEED '{seed}' is not the seed of a sample")
+    return int(seed) % SEEDS_A_DRAW
+
+
+def curve_wanted(rows, sample):
+    """Whether any row reads a figure of the curve deck from this sample.
+
+    A row with samples = n reads samples 1 to n, and a row without it the run
+    without mismatch. The rows' corners are not consulted, because a
+    designer's run may put any corner in place of a row's own.
+    """
+    for row in rows:
+        bench, _, name = str(row.get("figure", "")).partition(".")
+        if bench != "model" or name not in CURVE_FIGURES:
+            continue
+        samples = row.get("samples")
+        if samples is not None and not (isinstance(samples, int) and samples > 0):
+            raise ValueError(f"row {row.get('name')}: samples = {samples!r}")
+        if sample is None:
+            if samples is None:
+                return True
+        elif samples is not None and sample <= samples:
+            return True
+    return False
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -281,17 +369,13 @@ def figure(name, value):
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    with_curve = curve_wanted(post.spec_rows(), sample_number(os.environ))
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     (run / "kit_cells.sp").write_text(kit_cells())
 
     write_static(run, netlist)
     run_deck(run, "static.sp", "static.log")
-    elements, point, load, split = read_static(run)
-
-    write_curve(run)
-    log = run_deck(run, "curve.sp", "curve.log", CURVE_ERRORS)
-    measured = read_curve(run, vdd)
-    result = gaps(elements, point, load, measured)
+    elements, point, load, split = read_static(run, vdd)
 
     # Elements
     figure("mean_ua", elements.mean * 1e6)
@@ -300,29 +384,34 @@ def main():
     figure("rload_ohm", load)
 
     # Static linearity
-    predicted = model_curve(elements, point, load)
-    figure("model_fs_ua", (predicted[-1] - predicted[0]) / 2 * 1e6)
-    figure("curve_fs_ua", (measured[-1] - measured[0]) / 2 * 1e6)
-    figure("model_inl_lsb", np.max(np.abs(result["predicted_inl"])))
-    figure("curve_inl_lsb", np.max(np.abs(result["measured_inl"])))
-    figure("inl_gap_lsb", result["gap"])
-    figure("inl_gap_code", result["gap_code"])
-    figure("shuffled_gap_lsb", result["shuffled"])
-    figure("gap_ratio", result["gap"] / result["shuffled"])
+    if with_curve:
+        write_curve(run)
+        log = run_deck(run, "curve.sp", "curve.log", CURVE_ERRORS)
+        measured = read_curve(run, vdd)
+        result = gaps(elements, point, load, measured)
+        predicted = model_curve(elements, point, load)
+        figure("model_fs_ua", (predicted[-1] - predicted[0]) / 2 * 1e6)
+        figure("curve_fs_ua", (measured[-1] - measured[0]) / 2 * 1e6)
+        figure("model_inl_lsb", np.max(np.abs(result["predicted_inl"])))
+        figure("curve_inl_lsb", np.max(np.abs(result["measured_inl"])))
+        figure("inl_gap_lsb", result["gap"])
+        figure("inl_gap_code", result["gap_code"])
+        figure("shuffled_gap_lsb", result["shuffled"])
+        figure("gap_ratio", result["gap"] / result["shuffled"])
+        figure("curve_cpu_s", curve_seconds(log))
 
     # DWA
     figure("dwa_gain_db", spectrum.dwa_gain_db(elements.errors))
 
-    # Noise at code 64, and as predicted at code 32
+    # Noise split at code 64, and the model at codes 0, 32 and 64
     for part in ("sinks", "cascodes", "bias", "reference", "filter", "bias_rest", "loads",
-                 "rest"):
+                 "loadp_thermal", "loadp_flicker", "loadn_thermal", "loadn_flicker", "rest"):
         figure(f"{part}_na", split[part] * 1e9)
     figure("noise_total_na", split["total"] * 1e9)
-    figure("noise_code32_na", noise.at_code(split, 32) * 1e9)
+    for code in (0, 32, ELEMENTS):
+        figure(f"noise_code{code}_na", noise.at_code(split, code) * 1e9)
 
-    figure("curve_cpu_s", curve_seconds(log))
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", child.ru_utime + child.ru_stime)
+    print_cpu_seconds()
 
 
 if __name__ == "__main__":

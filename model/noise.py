@@ -15,10 +15,18 @@ KIT_NOISE = {
     "cap_cmim":     "onoise_r.{path}.r1",
 }
 
-# Parts of the split, in the order of the datasheet
+# Flicker source of a kit device, quoted because ngspice names it with spaces
+KIT_FLICKER = {
+    "rppd": '"onoise_n.{path}.nr1_body 1/f noise"',
+}
+
+# Parts of the split, in the order of the datasheet. The flicker of each load
+# is a share of that load's part, not a part of its own.
 PARTS = ("sinks", "cascodes", "reference", "filter", "bias_rest", "loadp", "loadn")
 BIAS_PARTS = ("reference", "filter", "bias_rest")
 LOAD_PARTS = ("loadp", "loadn")
+FLICKER_PARTS = {"loadp": "loadp_flicker", "loadn": "loadn_flicker"}
+DENSITIES = PARTS + tuple(FLICKER_PARTS.values())
 
 
 def bias_part(instance):
@@ -41,14 +49,21 @@ def vector(path, model):
     return KIT_NOISE[model].format(path=path)
 
 
+def flicker_vector(path, model):
+    """The device's flicker source, or None for a device that has none."""
+    pattern = KIT_FLICKER.get(model)
+    return pattern.format(path=path) if pattern else None
+
+
 def control_lines(members):
     """ngspice lines that sum the noise power density of each part.
 
-    members is {part: [noise vector names]}. The lines run in the noise1 plot
-    and leave one power-density vector a part, named as the part.
+    members is {part: [noise vector names]} for every name in DENSITIES. The
+    lines run in the noise1 plot and leave one power-density vector a part,
+    named as the part.
     """
     lines = []
-    for part in PARTS:
+    for part in DENSITIES:
         names = members.get(part, [])
         if not names:
             raise ValueError(f"part {part} has no device")
@@ -85,9 +100,10 @@ def split(frequency, total_density, part_densities, load_ohm):
     """In-band output noise current of each part, and of the rest, in A rms.
 
     total_density is the output voltage density (V per root hertz) of the
-    whole circuit and part_densities the power density (V^2/Hz) of each
-    part. The rest (switches, cells, clock and array dummies) is the total
-    less the parts, and must not come out negative.
+    whole circuit and part_densities the power density (V^2/Hz) of each name
+    in DENSITIES. The rest (switches, cells, clock and array dummies) is the
+    total less the parts, and must not come out negative. Each load is also
+    split into its flicker and the remainder, which is thermal.
     """
     if not load_ohm > 0:
         raise ValueError("load resistance is not positive")
@@ -97,6 +113,14 @@ def split(frequency, total_density, part_densities, load_ohm):
     if rest < -1e-3 * total:
         raise ValueError(f"the parts hold {sum(parts.values()) / total:.4f} of the total")
     parts["rest"] = max(rest, 0.0)
+
+    for load, name in FLICKER_PARTS.items():
+        flicker = inband_power(frequency, part_densities[name])
+        if flicker > parts[load] * (1 + 1e-6):
+            raise ValueError(f"{load} has more flicker noise than noise")
+        parts[name] = min(flicker, parts[load])
+        parts[f"{load}_thermal"] = parts[load] - parts[name]
+
     currents = {part: float(np.sqrt(power)) / load_ohm for part, power in parts.items()}
     currents["bias"] = float(np.sqrt(sum(parts[p] for p in BIAS_PARTS))) / load_ohm
     currents["loads"] = float(np.sqrt(sum(parts[p] for p in LOAD_PARTS))) / load_ohm
@@ -104,15 +128,26 @@ def split(frequency, total_density, part_densities, load_ohm):
     return currents
 
 
+# ----------------------------------------------------------------------------
+# Other codes
+# ----------------------------------------------------------------------------
 def at_code(currents, code, elements=64):
     """In-band noise at another static code, from the split at code 64.
 
     The gate lines are shared, so the bias noise reaches the output in
     proportion to the elements on OUTP less those on OUTN, (2 code - 64) / 64,
-    and cancels at code 32. Each sink and cascode, each load and the rest are
-    seen whole at any code.
+    and cancels at code 32. Each sink and cascode and the rest are seen whole
+    at any code, as is each load's thermal noise. A load's flicker power
+    follows the square of its current, code / 64 of full scale on OUTP and
+    (64 - code) / 64 on OUTN. OUTN carries no current at code 64, so both
+    loads take the flicker of the OUTP load there.
     """
+    if not 0 <= code <= elements:
+        raise ValueError(f"code {code} outside 0 to {elements}")
     share = (2 * code - elements) / elements
     power = (currents["bias"] * share) ** 2
-    power += sum(currents[part] ** 2 for part in ("sinks", "cascodes", "loads", "rest"))
+    power += sum(currents[part] ** 2 for part in ("sinks", "cascodes", "rest",
+                                                   "loadp_thermal", "loadn_thermal"))
+    carried = (code / elements) ** 2 + ((elements - code) / elements) ** 2
+    power += currents["loadp_flicker"] ** 2 * carried
     return float(np.sqrt(power))

@@ -5,7 +5,8 @@
 
 SIGNOFF_FOLDER is a sign-off output folder of henna_steer (for example
 build/signoff/henna_steer), whose model runs give the element data. The
-record is written to OUTPUT as reStructuredText, with failures listed.
+record is written to OUTPUT as reStructuredText with every miss listed, and
+the command then fails if there is one.
 """
 
 import os
@@ -17,8 +18,9 @@ from pathlib import Path
 
 import numpy as np
 
+from henna import post
 from model import spectrum, transfer
-from model.bench import read_curve, read_static
+from model.bench import read_curve, static_of, vdd_of
 from model.selection import ELEMENTS
 
 LONG_LENGTH = 1 << 20
@@ -26,9 +28,18 @@ AMPLITUDES_DBFS = (-6.0, -20.0, -40.0)
 LONG_CYCLES = 205                      # 1.0 kHz at 2^20 points
 DRAWS = 500
 DRAW_SEED = 11
-DWA_GAIN_LIMIT_DB = 20.0
-TOLERANCE_LIMIT_LSB = 0.002
 TIGHTER = 10
+# Largest INL change of the transistor curve allowed when its tolerance is
+# made ten times tighter. No row of the limits file holds it.
+TOLERANCE_LIMIT_LSB = 0.002
+
+
+def dwa_gain_limit():
+    """The least DWA gain in dB, from the row dwa_gain of the limits file."""
+    row = post.limit_row("dwa_gain")
+    if row.get("unit") != "dB" or not isinstance(row.get("min"), (int, float)):
+        raise ValueError("the row dwa_gain has no least value in dB")
+    return float(row["min"])
 
 
 def model_runs(folder):
@@ -38,30 +49,17 @@ def model_runs(folder):
     return runs
 
 
-def vdd_of(run):
-    for line in (run / "header.spice").read_text().splitlines():
-        if line.startswith(".param vdd="):
-            return float(line.split("=", 1)[1])
-    raise ValueError(f"{run}: no supply in the header")
-
-
-def static_of(run):
-    """The model's element data of a run, checked at that run's own supply."""
-    os.environ["SIGNOFF_VDD"] = str(vdd_of(run))
-    return read_static(run)
-
-
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
-def long_spectra(runs):
+def long_spectra(runs, limit_db):
     """DWA gain of each sample's elements at 2^20 points and three levels."""
     rows = []
     for run in runs:
         errors = static_of(run)[0].errors
         for level in AMPLITUDES_DBFS:
             gain = spectrum.dwa_gain_db(errors, LONG_LENGTH, LONG_CYCLES, level)
-            rows.append((run.name, level, gain, gain >= DWA_GAIN_LIMIT_DB))
+            rows.append((run.name, level, gain, gain >= limit_db))
     return rows
 
 
@@ -105,12 +103,12 @@ def tolerance(run, work):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-def report(name, spectra, sigma, inl, gain, tolerance_run, reltol, change):
+def report(name, limit_db, spectra, sigma, inl, gain, tolerance_run, reltol, change):
     failures = [f"{run} at {level:g} dBFS: DWA gain {value:.1f} dB"
                 for run, level, value, met in spectra if not met]
-    below = int(np.sum(gain < DWA_GAIN_LIMIT_DB))
+    below = int(np.sum(gain < limit_db))
     if below:
-        failures.append(f"{below} of {DRAWS} random element sets below {DWA_GAIN_LIMIT_DB:g} dB")
+        failures.append(f"{below} of {gain.size} random element sets below {limit_db:g} dB")
     if change >= TOLERANCE_LIMIT_LSB:
         failures.append(f"the curve moved {change:.2g} LSB with a tighter tolerance")
 
@@ -125,8 +123,9 @@ def report(name, spectra, sigma, inl, gain, tolerance_run, reltol, change):
         "---------------",
         "",
         f"The DWA gain of each sample's elements, from {LONG_LENGTH:,} clocks of a",
-        "noise-shaped 1.0 kHz sine, against the 20 dB row (the sign-off uses 65,536 clocks",
-        "at -6 dBFS).",
+        f"noise-shaped {spectrum.CLOCK_HZ * LONG_CYCLES / LONG_LENGTH / 1e3:.1f} kHz sine, "
+        f"against the {limit_db:g} dB row (the sign-off uses",
+        "65,536 clocks at -6 dBFS).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -144,7 +143,7 @@ def report(name, spectra, sigma, inl, gain, tolerance_run, reltol, change):
         "2. Random element sets",
         "----------------------",
         "",
-        f"{DRAWS} sets of 64 element errors drawn at the samples' mean sigma of",
+        f"{gain.size} sets of 64 element errors drawn at the samples' mean sigma of",
         f"{100 * sigma:.3f} % (seed {DRAW_SEED}), through the model with no output conductance.",
         "",
         ".. list-table::",
@@ -182,15 +181,21 @@ def main(argv):
     if len(argv) != 4:
         sys.exit("usage: python3 -m model.records SIGNOFF_FOLDER RUN_NAME OUTPUT")
     folder, name, output = Path(argv[1]), argv[2], Path(argv[3])
+    try:
+        limit_db = dwa_gain_limit()
+    except (OSError, ValueError) as error:
+        sys.exit(f"records: {error}")
+
     runs = model_runs(folder)
-    spectra = long_spectra(runs)
+    spectra = long_spectra(runs, limit_db)
     sigma, inl, gain = monte_carlo(runs)
     reltol, change = tolerance(runs[0], Path("build") / "records")
-    text, failures = report(name, spectra, sigma, inl, gain, runs[0].name, reltol, change)
+    text, failures = report(name, limit_db, spectra, sigma, inl, gain, runs[0].name, reltol,
+                            change)
     output.write_text(text)
     print(text)
     if failures:
-        print(f"{len(failures)} records missed their limits; they are listed in {output}")
+        sys.exit(f"{len(failures)} records missed their limits; they are listed in {output}")
 
 
 if __name__ == "__main__":

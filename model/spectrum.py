@@ -85,11 +85,16 @@ def inband_power(signal, clock_hz=CLOCK_HZ, band=BAND_HZ):
     return float(np.sum(power[inside]))
 
 
-def dwa_gain_db(errors, length=1 << 16, cycles=13, amplitude_dbfs=-6.0):
+def selection_gain_db(codes, errors):
     """In-band mismatch error power of thermometer selection over that with DWA."""
-    codes = noise_shaped(coherent_sine(length, cycles, amplitude_dbfs))
     fixed = inband_power(mismatch_error(codes, errors, rotate=False))
     rotated = inband_power(mismatch_error(codes, errors, rotate=True))
-    if not rotated > 0:
-        raise ValueError("no in-band error with DWA, so no ratio")
+    if not (fixed > 0 and rotated > 0):
+        raise ValueError("no in-band error with or without DWA, so no ratio")
     return float(10 * np.log10(fixed / rotated))
+
+
+def dwa_gain_db(errors, length=1 << 16, cycles=13, amplitude_dbfs=-6.0):
+    """The DWA gain on a noise-shaped sine of `cycles` periods over `length` clocks."""
+    codes = noise_shaped(coherent_sine(length, cycles, amplitude_dbfs))
+    return selection_gain_db(codes, errors)

@@ -167,6 +167,47 @@ def test_dwa_gain_of_random_and_one_step_ladders():
     assert spectrum.dwa_gain_db(step, length=16384, cycles=3) > 40
 
 
+def pulse_pairs(length, period, spacing):
+    """Code 32 at clocks 0 and `spacing` of every period, code 0 elsewhere."""
+    codes = np.zeros(length, dtype=int)
+    codes[0::period] = 32
+    codes[spacing::period] = 32
+    return codes
+
+
+@pytest.mark.parametrize("spacing", [1, 100, 75, 20])
+def test_selection_gain_of_pulse_pairs_in_closed_form(spacing):
+    # Elements 1 and 33 are +d and -d, so code 32 gives 2d from the fixed
+    # thermometer. With DWA the pointer sits at element 1 or 33 and each
+    # code 32 moves it to the other, so the pair gives +2d then -2d. Over a
+    # period P the errors are pulses g_n with g_n + g_(n-s) fixed and
+    # g_n - g_(n-s) with DWA, whose powers at the fundamental, the only
+    # harmonic in band, differ by cot^2(pi s / P) exactly.
+    length, period = 19200, 300        # fundamental 17.07 kHz, bin 64 of 19,200
+    errors = np.zeros(64)
+    errors[0], errors[32] = 0.01, -0.01
+    gain = spectrum.selection_gain_db(pulse_pairs(length, period, spacing), errors)
+    expected = 20 * np.log10(abs(1 / np.tan(np.pi * spacing / period)))
+    assert gain == pytest.approx(expected, abs=1e-6)
+
+
+def test_selection_gain_known_values():
+    # Adjacent pulses: 39.6 dB. A third of a period apart: DWA 4.8 dB worse.
+    errors = np.zeros(64)
+    errors[0], errors[32] = 0.01, -0.01
+    assert spectrum.selection_gain_db(pulse_pairs(19200, 300, 1), errors) == \
+        pytest.approx(39.60, abs=0.01)
+    assert spectrum.selection_gain_db(pulse_pairs(19200, 300, 100), errors) == \
+        pytest.approx(-4.77, abs=0.01)
+
+
+def test_selection_gain_needs_error_in_band():
+    errors = np.zeros(64)
+    errors[0], errors[32] = 0.01, -0.01
+    with pytest.raises(ValueError):
+        spectrum.selection_gain_db(np.zeros(4096, dtype=int), errors)
+
+
 def test_dwa_gain_refuses_an_ideal_ladder():
     with pytest.raises(ValueError):
         spectrum.dwa_gain_db(np.zeros(64), length=4096, cycles=3)
@@ -191,43 +232,118 @@ def test_spectrum_refuses_bad_input(call):
 FREQUENCY = np.logspace(np.log10(20), np.log10(20e3), 61)
 
 
+def white(value, count=61):
+    return np.full(count, value)
+
+
 def test_split_of_white_parts():
-    # Each part white at 1e-16 V^2/Hz over 19,980 Hz, through 500 ohm
-    parts = {part: np.full(61, 1e-16) for part in noise.PARTS}
-    total = np.sqrt(np.full(61, 1e-16 * (len(noise.PARTS) + 1)))
+    # Each part white at 1e-16 V^2/Hz over 19,980 Hz, through 500 ohm, and
+    # a quarter of the OUTP load's power is flicker.
+    parts = {part: white(1e-16) for part in noise.PARTS}
+    parts["loadp_flicker"], parts["loadn_flicker"] = white(0.25e-16), white(0.0)
+    total = np.sqrt(white(1e-16 * (len(noise.PARTS) + 1)))
     split = noise.split(FREQUENCY, total, parts, 500)
     one = np.sqrt(1e-16 * 19980) / 500
     assert split["sinks"] == pytest.approx(one, rel=2e-3)
     assert split["rest"] == pytest.approx(one, rel=2e-3)
     assert split["bias"] == pytest.approx(one * np.sqrt(3), rel=2e-3)
+    assert split["loads"] == pytest.approx(one * np.sqrt(2), rel=2e-3)
+    assert split["loadp_flicker"] == pytest.approx(one / 2, rel=2e-3)
+    assert split["loadp_thermal"] == pytest.approx(one * np.sqrt(3) / 2, rel=2e-3)
+    assert split["loadn_thermal"] == pytest.approx(one, rel=2e-3)
     assert split["total"] == pytest.approx(one * np.sqrt(8), rel=2e-3)
 
 
+def test_split_groups_add_up_to_the_total():
+    generator = np.random.default_rng(3)
+    parts = {part: white(value) for part, value in
+             zip(noise.PARTS, generator.uniform(1e-17, 1e-16, len(noise.PARTS)))}
+    parts["loadp_flicker"], parts["loadn_flicker"] = parts["loadp"] / 3, parts["loadn"] / 5
+    total = np.sqrt(sum(parts[part] for part in noise.PARTS) * 1.5)
+    split = noise.split(FREQUENCY, total, parts, 600)
+    groups = ("sinks", "cascodes", "bias", "loads", "rest")
+    assert np.sqrt(sum(split[g] ** 2 for g in groups)) == pytest.approx(split["total"], rel=1e-12)
+    sides = ("loadp_thermal", "loadp_flicker", "loadn_thermal", "loadn_flicker")
+    assert np.sqrt(sum(split[s] ** 2 for s in sides)) == pytest.approx(split["loads"], rel=1e-12)
+
+
 def test_split_refuses_parts_above_the_total():
-    parts = {part: np.full(61, 1e-16) for part in noise.PARTS}
+    parts = {part: white(1e-16) for part in noise.DENSITIES}
     with pytest.raises(ValueError):
-        noise.split(FREQUENCY, np.sqrt(np.full(61, 1e-16)), parts, 500)
+        noise.split(FREQUENCY, np.sqrt(white(1e-16)), parts, 500)
+
+
+def test_split_refuses_flicker_above_its_load():
+    parts = {part: white(1e-16) for part in noise.DENSITIES}
+    parts["loadn_flicker"] = white(2e-16)
+    with pytest.raises(ValueError, match="loadn"):
+        noise.split(FREQUENCY, np.sqrt(white(1e-15)), parts, 500)
 
 
 def test_split_refuses_a_band_that_is_not_covered():
-    parts = {part: np.full(30, 1e-16) for part in noise.PARTS}
+    parts = {part: white(1e-16, 30) for part in noise.DENSITIES}
     with pytest.raises(ValueError):
-        noise.split(FREQUENCY[:30], np.full(30, 1e-7), parts, 500)
+        noise.split(FREQUENCY[:30], white(1e-7, 30), parts, 500)
 
 
-def test_bias_noise_cancels_at_midscale():
-    split = {"bias": 4.0, "sinks": 3.0, "cascodes": 0.0, "loads": 0.0, "rest": 0.0}
-    assert noise.at_code(split, 32) == pytest.approx(3.0)
-    assert noise.at_code(split, 64) == pytest.approx(5.0)
-    assert noise.at_code(split, 0) == pytest.approx(5.0)
+def split_of(bias=0.0, sinks=0.0, cascodes=0.0, rest=0.0, thermal=(0.0, 0.0), flicker=0.0):
+    return {"bias": bias, "sinks": sinks, "cascodes": cascodes, "rest": rest,
+            "loadp_thermal": thermal[0], "loadn_thermal": thermal[1],
+            "loadp_flicker": flicker, "loadn_flicker": 0.0}
+
+
+def test_noise_at_codes_0_32_64():
+    # Bias 4 cancels at code 32. Each load's flicker power follows the square
+    # of its current: 1 at code 64 on OUTP, at code 0 on OUTN, and a quarter
+    # on each side at code 32.
+    split = split_of(bias=4, sinks=2, cascodes=1, rest=1, thermal=(0.5, 0.5), flicker=1)
+    assert noise.at_code(split, 64) == pytest.approx(np.sqrt(16 + 4 + 1 + 1 + 0.5 + 1))
+    assert noise.at_code(split, 0) == pytest.approx(np.sqrt(23.5))
+    assert noise.at_code(split, 32) == pytest.approx(np.sqrt(4 + 1 + 1 + 0.5 + 0.5))
+
+
+def test_noise_at_codes_in_both_orders():
+    # Codes 16 and 48 mirror each other: bias share 1/2, flicker 1/16 + 9/16.
+    split = split_of(bias=2, thermal=(0.3, 0.4), flicker=4)
+    expected = np.sqrt(1 + 0.25 + 16 * 10 / 16)
+    assert noise.at_code(split, 16) == pytest.approx(expected)
+    assert noise.at_code(split, 48) == pytest.approx(expected)
+    unequal = split_of(thermal=(0.0, 3.0), flicker=0.0)
+    assert noise.at_code(unequal, 0) == noise.at_code(unequal, 64) == pytest.approx(3.0)
+
+
+def test_noise_at_code_32_from_the_load_figures():
+    # OUTP load at 512 uA: 1.29 nA, of which 0.74 nA thermal and 1.06 nA
+    # flicker; the OUTN load 0.74 nA thermal. A model that held the loads
+    # fixed gave 3.30 nA at code 32; with the flicker power at a quarter on
+    # each side it is 3.21 nA.
+    fixed_loads = 0.74 ** 2 + 1.06 ** 2 + 0.74 ** 2
+    others = np.sqrt(3.30 ** 2 - fixed_loads)
+    split = split_of(sinks=others, thermal=(0.74, 0.74), flicker=1.06)
+    assert noise.at_code(split, 32) == pytest.approx(3.21, abs=0.01)
+    assert noise.at_code(split, 64) == pytest.approx(3.30, abs=1e-9)
+
+
+def test_noise_at_a_code_outside_the_range_fails():
+    with pytest.raises(ValueError):
+        noise.at_code(split_of(), 65)
 
 
 def test_control_lines_need_every_part():
-    members = {part: [f"onoise_{part}"] for part in noise.PARTS}
-    assert f"let loadn = loadn + onoise_loadn^2" in noise.control_lines(members)
-    members["filter"] = []
-    with pytest.raises(ValueError):
-        noise.control_lines(members)
+    members = {part: [f"onoise_{part}"] for part in noise.DENSITIES}
+    lines = noise.control_lines(members)
+    assert "let loadn = loadn + onoise_loadn^2" in lines
+    assert "let loadp_flicker = loadp_flicker + onoise_loadp_flicker^2" in lines
+    for part in ("filter", "loadn_flicker"):
+        broken = dict(members, **{part: []})
+        with pytest.raises(ValueError, match=part):
+            noise.control_lines(broken)
+
+
+def test_flicker_vector_of_the_load_resistor_only():
+    assert noise.flicker_vector("xdut.xload.xloadp", "rppd") == \
+        '"onoise_n.xdut.xload.xloadp.nr1_body 1/f noise"'
+    assert noise.flicker_vector("xdut.xload.xcapp", "cap_cmim") is None
 
 
 # ----------------------------------------------------------------------------

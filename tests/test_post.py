@@ -2,10 +2,14 @@
 # test_post.py   bench figures from synthetic deck output
 # ============================================================================
 
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
-from henna import post, stimulus
+from conftest import ROOT
+from henna import post, stimulus, waves
 from model import selection
 from test_cputime import RUSAGE
 
@@ -160,3 +164,128 @@ def test_dwa_swapped_element(tmp_path, monkeypatch, capsys):
     post.main(["post", "dwa"])
     found = figures(capsys.readouterr().out)
     assert found["wrong_cycles"] == 1
+
+
+# ----------------------------------------------------------------------------
+# Static operating points
+# ----------------------------------------------------------------------------
+def operating_point(idiff=512e-6, gate=0.6):
+    point = {"idiff": idiff, "vbn": 0.45, "vbn_bias": 0.4502, "rload": 600.0}
+    point.update({f"gate{k}": gate for k in range(1, 65)})
+    return point
+
+
+def test_operating_point_takes_its_supply(capsys):
+    # Half the cell's swing is 0.425 V at 1.2 V and 0.585 V at 1.52 V.
+    post.check_operating_point(operating_point(gate=0.5), 64, 1.2)
+    with pytest.raises(ValueError, match="not resolved"):
+        post.check_operating_point(operating_point(gate=0.5), 64, 1.52)
+    assert figures(capsys.readouterr().out)["op_unresolved"] == 64
+
+
+def test_operating_point_at_code_0_wants_every_pair_low():
+    post.check_operating_point(operating_point(gate=-0.6), 0, 1.2)
+    with pytest.raises(ValueError, match=r"\[1, 2, 3"):
+        post.check_operating_point(operating_point(gate=0.6), 0, 1.2)
+
+
+@pytest.mark.parametrize("current, fails", [(471.0, True), (471.1, False), (552.9, False),
+                                            (553.0, True), (-512.0, True)])
+def test_full_scale_limits_from_the_limits_file(current, fails):
+    if fails:
+        with pytest.raises(ValueError, match="outside full scale"):
+            post.check_full_scale(current)
+    else:
+        post.check_full_scale(current)
+
+
+def limits_file(folder, text):
+    path = folder / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def test_full_scale_follows_a_changed_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(post, "LIMITS", limits_file(tmp_path, (
+        '[[spec]]\nname = "full_scale"\nfigure = "ramp.fs_ua"\nmin = 520\nmax = 530\n'
+        'unit = "uA"\n')))
+    post.check_full_scale(525.0)
+    with pytest.raises(ValueError, match="outside full scale"):
+        post.check_full_scale(512.0)
+
+
+@pytest.mark.parametrize("text, match", [
+    ('[[spec]]\nname = "inl"\nfigure = "ramp.inl_lsb"\nmax = 0.5\n', "0 rows named full_scale"),
+    ('[[spec]]\nname = "full_scale"\nfigure = "ramp.fs_ua"\nmin = 471.04\nunit = "uA"\n',
+     "no limits"),
+    ('[[spec]]\nname = "full_scale"\nfigure = "ramp.fs_ua"\nmin = 0.471\nmax = 0.553\n'
+     'unit = "mA"\n', "no limits"),
+    ('[[spec]]\nname = "full_scale"\nmin = 1\n\n[[spec]]\nname = "full_scale"\nmin = 2\n',
+     "2 rows"),
+    ('[[spec]\nname = "full_scale"\n', None),
+])
+def test_full_scale_without_a_good_row_fails(tmp_path, monkeypatch, text, match):
+    monkeypatch.setattr(post, "LIMITS", limits_file(tmp_path, text))
+    with pytest.raises(ValueError, match=match):
+        post.check_full_scale(512.0)
+
+
+def test_full_scale_without_the_limits_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(post, "LIMITS", tmp_path / "none.toml")
+    with pytest.raises(FileNotFoundError):
+        post.check_full_scale(512.0)
+
+
+# ----------------------------------------------------------------------------
+# Noise testbench
+# ----------------------------------------------------------------------------
+SOURCES = """\
+onoise_total = {total:.10e}
+onoise_total_n.xdut.xsinks.xsink1.nsg13_lv_nmos_idid = 1.0000000000e-06
+onoise_total_n.xdut.xload.xloadp.nr1_body thermal noise = 4.5000000000e-07
+onoise_total_n.xdut.xload.xloadn.nr1_body thermal noise = 4.5000000000e-07
+"""
+
+
+def noise_run(folder, monkeypatch, idiff):
+    total = np.sqrt(1e-12 + 2 * 4.5e-7 ** 2)
+    frequency = np.logspace(np.log10(20), np.log10(20e3), 61)
+    density = np.full(61, total / np.sqrt(20e3 - 20))
+    write(folder, "spectrum.dat", {"frequency": frequency, "onoise_spectrum": density},
+          monkeypatch)
+    point = operating_point(idiff)
+    write(folder, "operating.dat", {name: [value] for name, value in point.items()},
+          monkeypatch)
+    (folder / "sources.txt").write_text(SOURCES.format(total=total))
+    (folder / "cells.spice").write_text((ROOT / "spice" / "henna_sinks.sp").read_text())
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return total / 600
+
+
+def test_noise_of_a_checked_point(tmp_path, monkeypatch, capsys):
+    inband = noise_run(tmp_path, monkeypatch, 512e-6)
+    post.main(["post", "noise"])
+    found = figures(capsys.readouterr().out)
+    assert found["inband_na"] == pytest.approx(inband * 1e9, rel=2e-3)
+    assert found["sinks_na"] == pytest.approx(1e-6 / 600 * 1e9, rel=1e-5)
+    assert found["loadp_na"] == pytest.approx(4.5e-7 / 600 * 1e9, rel=1e-5)
+
+
+@pytest.mark.parametrize("idiff", [470e-6, 560e-6])
+def test_noise_outside_full_scale_prints_no_noise(tmp_path, monkeypatch, capsys, idiff):
+    noise_run(tmp_path, monkeypatch, idiff)
+    with pytest.raises(ValueError, match="outside full scale"):
+        post.main(["post", "noise"])
+    found = figures(capsys.readouterr().out)
+    assert found["op_idiff_ua"] == pytest.approx(idiff * 1e6)
+    assert "inband_na" not in found
+
+
+# ----------------------------------------------------------------------------
+# CPU time of a command bench
+# ----------------------------------------------------------------------------
+def test_cpu_seconds_of_the_children(capsys):
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    waves.print_cpu_seconds()
+    values = waves.cpu_figures(capsys.readouterr().out)
+    assert len(values) == 1 and values[0] > 0

@@ -42,10 +42,17 @@ set_input_delay -min 0.5                        -clock clk $inputs
 # ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------
-# The retiming cells take sel on the falling edge of clk, half a period
-# after it leaves the registers.
+# The retiming cells take sel during a write pulse that starts as clk falls
+# and has ended 1 ns later at every corner, half a period after sel leaves
+# the registers. sel must be there 5 ns ahead and hold until the pulse ends.
+set retime_pulse_end 1.0
+
 set_output_delay -max 5.0 -clock clk -clock_fall [get_ports {sel[*]}]
-set_output_delay -min 0.0 -clock clk -clock_fall [get_ports {sel[*]}]
+set_output_delay -min [expr {-$retime_pulse_end}] -clock clk -clock_fall [get_ports {sel[*]}]
+
+# The cells' testbench moves sel from clk rising on, so no sel may change
+# before clk rises.
+set_output_delay -min 0.0 -clock clk -add_delay [get_ports {sel[*]}]
 
 set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {ptr[*]}]
 set_output_delay -min 0.0                        -clock clk [get_ports {ptr[*]}]

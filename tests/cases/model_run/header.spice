@@ -1,0 +1,2 @@
+* tt sample 1
+.param vdd=1.2
