@@ -402,7 +402,10 @@ lists its findings.
      - The CLK pin is buffered by a kit buffer before it splits. The
        datasheet states the clock edge that the cell was shown with.
      - ``cell_timing`` prints the pulse width and the write time at every
-       corner.
+       corner. A copy of its deck with 3 ns and 10 ns clock edges, run once
+       outside CI on d556770, gave pulses of 0.47 and 0.48 ns at slow and
+       0.32 and 0.33 ns at fast, against writes of 0.17 and 0.05 ns, the
+       same as with 0.1 ns edges.
    * - C3
      - The run-time claim rested on a short probe.
      - Low

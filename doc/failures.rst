@@ -429,8 +429,9 @@ runs at typical unless an entry says otherwise.
    Attempts: a driver that skews the wires by fixed stages instead of
    feedback cut the extra iterations to 6 %, still about 0.69 of the old
    ramp in a 2.5 us probe. Larger wire drivers (buf_16) added iterations.
-   Fix: a pulsed static latch (17 devices, 2 clocked by one pulse wire that
-   moves only after CLK falling), 0.5 of the old ramp in the same probe.
+   Fix: a pulsed static latch (16 devices, one of them clocked by a single
+   pulse wire that moves only after CLK falling), about 0.5 of the old ramp
+   in the same probe.
 
 6.2 Low level leaked away at the fast corner
    What failed: without a bleed, the low switch gate fell to 0.025 V one
@@ -461,47 +462,65 @@ runs at typical unless an entry says otherwise.
    Fix: the nodesets name the new cell's latch nodes and the pulse wire.
 
 6.5 Ramp INL from a settling cascode bias
-   What failed: a ramp at tt read 0.051 LSB of INL where earlier runs read
+   What failed: a ramp at tt read 0.050 LSB of INL where earlier runs read
    0.001 LSB. The first twenty codes stepped by 0.28, 0.19, 0.14 uA and so
-   on above 16 uA.
-   Cause: the transient's first operating point needed gmin stepping and
-   left VBC 21 mV above its level, and VBC then settled over the first
-   microseconds of the run.
-   Fix: the transient benches start from nodesets of the bias, the pulse
-   wire and every cell on OUTN, the state that reset asks for.
+   on above 16 uA, and VBC fell from 0.707 V to 0.685 V over the first
+   microseconds.
+   Cause: the cell's clocked write devices sat on the latch nodes sp and
+   sn, so each write pulse kicked both nodes in all 64 cells, and the kicks
+   reached VBC through the switch gates and common nodes. Nodesets of the
+   reset state, tried first, changed nothing. Short probes with the
+   clocked device at a shared foot read the earlier steps, with either
+   stack width.
+   Fix: one clocked device at the foot of both write stacks. The ramp at
+   tt reads 0.0007 LSB. The transient benches still start from nodesets
+   of the reset state (every cell on OUTN), so their first operating point
+   needs no gmin stepping.
 
-6.6 Testbench slips on the way
+6.6 Static operating points left every cell half way
+   What failed: with the pulsed cell, units, noise and headroom at -40 C
+   voided their runs with every switch pair unresolved (GP and GN equal
+   at 0.78 V, tt).
+   Cause: the nodesets started the low outputs at 0 V, and at -40 C at
+   0.25 V. The long NMOS that holds a low output is then far below its
+   turn-on, the first Newton pass did not converge in 1,000 iterations,
+   and gmin stepping settled every latch at its midpoint.
+   Fix: the low output and the inner node of its stack start at 0.4 V,
+   near the held level. The first pass converges at tt, at slow and fast
+   hot and cold, and at ss and ff cold (from 0.45 V it failed at ff hot).
+
+6.7 Testbench slips on the way
    What failed: cell_timing stopped on an empty PWL source, written by a
    faulty edit, and later on a measurement of the slave node that does not
    fall in that transition.
    Fix: the PWL lists every SEL edge, and the bench measures sp or sn by
    the direction of the transition.
 
-6.7 Array extraction without taps shorted the drains
+6.8 Array extraction without taps shorted the drains
    What failed: the first tap-free copy of the array extracted with every
    sink drain shorted into VSS and two drain tracks merged (ground check).
    Cause: flattening kept the device generator's terminal labels, which
    joined every device's terminals by name.
    Fix: labels inside child cells are dropped before flattening.
 
-6.8 Ground check read the wrong kit
+6.9 Ground check read the wrong kit
    What failed: the ground check's ngspice run found no models.
    Cause: the environment had another PDK named in PDK, and the kit's
    .spiceinit finds its models through PDK_ROOT and PDK.
    Fix: the check sets PDK from the kit named in the limits file.
 
-6.9 Floating substrate network
+6.10 Floating substrate network
    What failed: with every device bulk moved to its own sink's source, the
    extracted substrate resistors were left floating.
    Fix: resistors on nets that no device terminal or port uses are dropped.
 
-6.10 Flow path group not reachable
+6.11 Flow path group not reachable
    What failed: the corner report's first version asked OpenROAD for each
    path's group, which it cannot give ("Invalid method").
    Fix: the report gives slack and endpoint, sorted by slack, and the
    worst slack from its own command beside them.
 
-6.11 Model testbench slips
+6.12 Model testbench slips
    What failed: a scratch deck gave zeros for a vector named lt, and the
    rppd flicker vector was not found by its bare name. Two mutations of
    the model bench (curve sampled 50 ns early, median of the shuffled gaps

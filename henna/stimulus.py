@@ -112,9 +112,8 @@ def sources(codes, freeze):
         lines += pwl_source(f"code{bit}", f"code{bit}", events, 0)
     lines.append(f".csparam stop_time={stop:.4f}e-9")
 
-    # The run starts in reset, every cell on OUTN. Without nodesets the first
-    # operating point needed gmin stepping and once left VBC 21 mV off its
-    # level, which then settled over the first microseconds of the ramp.
+    # The run starts in reset, every cell on OUTN, so that its first operating
+    # point needs no gmin stepping.
     return lines + cell_nodesets(0, instance=TOP_WITH_LOGIC)
 
 

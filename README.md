@@ -6,9 +6,10 @@ converter. A code from 0 to 64 arrives at 5.12 MHz (OSR 128 for a 20 kHz band)
 and leaves as a differential current of -512 uA to +512 uA into two on-chip
 600 ohm rppd loads. Sixty-four cascoded 8 uA NMOS sinks make the levels. DWA
 logic chooses which elements carry each code, so element mismatch is shaped
-out of the audio band. Each element has its own retiming cell, which takes its
-select line on CLK falling and drives the element's NMOS switch pair at reduced
-swing with a high crossing point. The supply range is 1.08 V to 1.32 V and the
+out of the audio band. Each element has its own retiming cell, a static latch
+that takes its select line during a short write pulse made at CLK falling and
+drives the element's NMOS switch pair at reduced swing with a high crossing
+point. The supply range is 1.08 V to 1.32 V and the
 temperature range -40 C to 85 C. Nothing is trimmed.
 
 The datasheet is `doc/datasheet.rst`. This file covers the results, the
@@ -19,8 +20,8 @@ benches and their use.
 ```
  CODE[6:0] FREEZE RST_N         SEL1..64              GP/GN 1..64
  ----------------> henna_select --------> 64 x henna_latch --------> 64 x henna_switch ==> OUTP, OUTN
- CLK ------------> (CLK rising)   kit      (CLK falling)                 | D1..64          |
-                                  buffers                                v                 v
+ CLK ------------> (CLK rising)   kit      (write pulse P from          | D1..64          |
+                                  buffers   henna_clock at CLK falling)  v                 v
  IREF 10 uA --> henna_bias --VBN (RC filter), VBC--> henna_sinks (64 x 8 uA)    henna_load (2 x 600 ohm, 2 x 1 pF)
 ```
 
@@ -32,7 +33,8 @@ SystemVerilog in `rtl/` and runs in ngspice through `d_cosim` (Verilator).
 | henna_bias | spice/henna_bias.sp | VDD VSS IREF VBN VBC |
 | henna_sinks | spice/henna_sinks.sp | VSS VBN VBC D1 ... D64 |
 | henna_switch | spice/henna_switch.sp | D GP GN OUTP OUTN VSS |
-| henna_latch | spice/henna_latch.sp | VDD VSS CLK SEL GP GN |
+| henna_latch | spice/henna_latch.sp | VDD VSS P SEL GP GN |
+| henna_clock | spice/henna_clock.sp | VDD VSS CLK P |
 | henna_load | spice/henna_load.sp | VDDLP VDDLN OUTP OUTN VSS |
 | henna_steer (analog top) | spice/henna_steer.sp | VDD VSS VDDLP VDDLN IREF CLK SEL1 ... SEL64 OUTP OUTN |
 | henna_dac (top with logic) | spice/henna_dac.sp | VDD VSS VDDLP VDDLN IREF CLK RST_N FREEZE CODE0 ... CODE6 OUTP OUTN |
