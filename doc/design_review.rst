@@ -304,7 +304,7 @@ changes to the plan that came with them (P1 to P5).
        kept a window at CLK rising in which its master was open while its
        set was enabled.
      - Medium
-     - The cell is a pulsed static latch of 16 devices, one of them gated
+     - The cell is a pulsed static latch of 17 devices, one of them gated
        by a write pulse that the clock driver makes after CLK falling
        (section 4). The model's transistor curve runs only in the samples
        whose rows need it.
@@ -342,7 +342,7 @@ changes to the plan that came with them (P1 to P5).
    * - P3
      - A 24-device cell could not reach 0.65 of the old ramp by count.
      - Medium
-     - At most 20 devices and 6 gated by a clock. The cell has 16 and 1.
+     - At most 20 devices and 6 gated by a clock. The cell has 17 and 1.
      - The side-by-side ramp at tt.
    * - P4
      - The two ground rows contradicted each other: a 0.2 mV spread gives

@@ -429,7 +429,7 @@ runs at typical unless an entry says otherwise.
    Attempts: a driver that skews the wires by fixed stages instead of
    feedback cut the extra iterations to 6 %, still about 0.69 of the old
    ramp in a 2.5 us probe. Larger wire drivers (buf_16) added iterations.
-   Fix: a pulsed static latch (16 devices, one of them clocked by a single
+   Fix: a pulsed static latch (17 devices, one of them clocked by a single
    pulse wire that moves only after CLK falling), about 0.5 of the old ramp
    in the same probe.
 
@@ -439,8 +439,8 @@ runs at typical unless an entry says otherwise.
    the reduced swing was lost there.
    Cause: the long NMOS that holds the low output is a diode with nothing
    feeding it, and it leaks the node down in subthreshold.
-   Fix: one long PMOS between GP and GN feeds the low output about 0.5 uA.
-   The low level one cycle on is 0.20 V at fast and 0.38 V at slow.
+   Fix: a long PMOS feeds the low output a fraction of a microamp, first one
+   between GP and GN, then a diode from VDD on each output (6.6).
 
 6.3 Crossing point lower than the earlier cell's
    What failed: the first output latch crossed at 0.90 V at the slow corner
@@ -479,48 +479,65 @@ runs at typical unless an entry says otherwise.
 
 6.6 Static operating points left every cell half way
    What failed: with the pulsed cell, units, noise and headroom at -40 C
-   voided their runs with every switch pair unresolved (GP and GN equal
-   at 0.78 V, tt).
-   Cause: the nodesets started the low outputs at 0 V, and at -40 C at
-   0.25 V. The long NMOS that holds a low output is then far below its
-   turn-on, the first Newton pass did not converge in 1,000 iterations,
-   and gmin stepping settled every latch at its midpoint.
-   Fix: the low output and the inner node of its stack start at 0.4 V,
-   near the held level. The first pass converges at tt, at slow and fast
-   hot and cold, and at ss and ff cold (from 0.45 V it failed at ff hot).
+   voided their runs with every switch pair unresolved (GP and GN equal at
+   0.78 V, tt). Nodesets that started the low outputs at 0.4 V mended
+   those runs, but in the CI run of bec6f4f the model's static deck at
+   fast, mismatch sample 1, and headroom at fast, 85 C, 1.32 V, code 0,
+   voided theirs in the same way.
+   Cause: the cell then held its low level with one long PMOS between the
+   two outputs, a near-constant current into the long NMOS diode. From a
+   start far from the solution, the first Newton pass stepped across the
+   diode's exponential turn-on and did not converge in 1,000 iterations,
+   and the gmin stepping that followed settled every latch at its
+   midpoint. Each nodeset level served some corners and failed others.
+   Fix: each output has its own diode-connected long PMOS to VDD, as in the
+   38-device cell, whose current falls as the low output rises. With the
+   nodesets at 0 V the first pass converges at codes 0 and 64 at tt, at ss
+   and ff cold, at ss hot and at ff hot at 1.08 V and 1.32 V. The model's
+   static deck at fast with mismatch still needed more than the default
+   100 iterations (sample 1 converged in 676), so the decks allow 1,000
+   (itl1 and itl2), which changes no converged figure.
 
-6.7 Testbench slips on the way
+6.7 Planted clock fault voided by a nodeset
+   What failed: in the same CI run, latch_clock_inverted voided function_tt
+   with a '.nodeset syntax error' instead of moving its figure.
+   Cause: the nodesets named an inner node of the kit buffer that drives
+   the write pulse, and the fault puts a kit inverter there, which has no
+   such node.
+   Fix: the nodesets name no node inside a kit cell.
+
+6.8 Testbench slips on the way
    What failed: cell_timing stopped on an empty PWL source, written by a
    faulty edit, and later on a measurement of the slave node that does not
    fall in that transition.
    Fix: the PWL lists every SEL edge, and the bench measures sp or sn by
    the direction of the transition.
 
-6.8 Array extraction without taps shorted the drains
+6.9 Array extraction without taps shorted the drains
    What failed: the first tap-free copy of the array extracted with every
    sink drain shorted into VSS and two drain tracks merged (ground check).
    Cause: flattening kept the device generator's terminal labels, which
    joined every device's terminals by name.
    Fix: labels inside child cells are dropped before flattening.
 
-6.9 Ground check read the wrong kit
+6.10 Ground check read the wrong kit
    What failed: the ground check's ngspice run found no models.
    Cause: the environment had another PDK named in PDK, and the kit's
    .spiceinit finds its models through PDK_ROOT and PDK.
    Fix: the check sets PDK from the kit named in the limits file.
 
-6.10 Floating substrate network
+6.11 Floating substrate network
    What failed: with every device bulk moved to its own sink's source, the
    extracted substrate resistors were left floating.
    Fix: resistors on nets that no device terminal or port uses are dropped.
 
-6.11 Flow path group not reachable
+6.12 Flow path group not reachable
    What failed: the corner report's first version asked OpenROAD for each
    path's group, which it cannot give ("Invalid method").
    Fix: the report gives slack and endpoint, sorted by slack, and the
    worst slack from its own command beside them.
 
-6.12 Model testbench slips
+6.13 Model testbench slips
    What failed: a scratch deck gave zeros for a vector named lt, and the
    rppd flicker vector was not found by its bare name. Two mutations of
    the model bench (curve sampled 50 ns early, median of the shuffled gaps

@@ -130,18 +130,11 @@ TOP_WITH_LOGIC = "xdut.xsteer"
 # operating point converge without gmin stepping, which would otherwise
 # release the cells to fall either way. With CLK held the write pulse is
 # off, so the nodesets, not the static SEL level, decide the cell.
-#
-# The low output and the inner node of its pull-down stack start at 0.4 V,
-# near the held low level. From 0 V, and from 0.25 V at -40 C, the first
-# Newton pass failed on the long NMOS's exponential turn-on, and the gmin
-# stepping that followed left every cell half way. From 0.45 V it failed at
-# the fast corner, hot.
 HIGH = "{vdd}"
-LOW = 0.4
 CELL_ON = {"xlat{k}.selb": 0, "xlat{k}.sp": 0, "xlat{k}.sn": HIGH,
-           "xlat{k}.gpx": 0, "xlat{k}.gnx": LOW, "gp{k}": HIGH, "gn{k}": LOW}
+           "xlat{k}.gpx": 0, "xlat{k}.gnx": 0, "gp{k}": HIGH, "gn{k}": 0}
 CELL_OFF = {"xlat{k}.selb": HIGH, "xlat{k}.sp": HIGH, "xlat{k}.sn": 0,
-            "xlat{k}.gpx": LOW, "xlat{k}.gnx": 0, "gp{k}": LOW, "gn{k}": HIGH}
+            "xlat{k}.gpx": 0, "xlat{k}.gnx": 0, "gp{k}": 0, "gn{k}": HIGH}
 
 # Start values near the bias point, an aid to the operating point only. The
 # inner nodes of the series reference device matter most: without them the
@@ -159,13 +152,11 @@ def bias_nodesets(instance="xdut"):
     return [f".nodeset v({prefix}{node})={volts}" for node, volts in BIAS_NODESETS.items()]
 
 
-# Write-pulse driver and wire with CLK held low: no pulse. The inner nodes
-# of the kit's delay gate and buffer are named as in the kit's netlist.
+# Write-pulse driver and wire with CLK held low: no pulse. Nodes inside the
+# kit's cells are left out, because a planted fault that swaps a cell
+# removes them and ngspice stops on a nodeset of a missing node.
 CLOCK_LOW = {"p_drv": 0, "p_a": 0, "p_b": 0, "p_c": 0, "p_d": 0,
-             "xclock.clki": 0, "xclock.xclkin.net1": HIGH,
-             "xclock.clkd": 0, "xclock.clkdb": HIGH, "xclock.pulseb": 0,
-             "xclock.xdly.net1": HIGH, "xclock.xdly.net2": 0, "xclock.xdly.net3": HIGH,
-             "xclock.xdrive.net1": HIGH}
+             "xclock.clki": 0, "xclock.clkd": 0, "xclock.clkdb": HIGH, "xclock.pulseb": 0}
 
 
 def clock_nodesets(instance="xdut"):

@@ -44,18 +44,18 @@ xslnn sn  sp   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 * only fall through a stack gated by the rising one, so the crossing lies
 * near VDD and both switches conduct through every transition. The bottom
 * device of each stack is gated by the output it pulls down, so its drive
-* fades near one threshold. A long PMOS from the high output feeds the low
-* one a fraction of a microamp against it, which holds the low level over
-* the cycle instead of letting it leak away.
+* fades near one threshold. A long PMOS diode from VDD feeds the low output
+* a fraction of a microamp against it, which holds the low level over the
+* cycle instead of letting it leak away. The high output turns its own
+* diode off.
 xgpp  GP  sp   VDD VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xgpn  GP  GN   gpx VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgpl  gpx GP   VSS VSS sg13_lv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xgpb  GP  GP   VDD VDD sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 xgnp  GN  sn   VDD VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xgnn  GN  GP   gnx VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgnl  gnx GN   VSS VSS sg13_lv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-
-* low-level bleed, about 0.5 uA at typical
-xgbl  GN  VSS  GP  VDD sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xgnb  GN  GN   VDD VDD sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends henna_latch
