@@ -16,9 +16,10 @@ audio converter, clocked at 5.12 MHz for an oversampling ratio of 128 over a
 -512 uA to +512 uA into two on-chip 600 ohm rppd loads. Sixty-four cascoded
 8 uA NMOS sinks make the levels, and the DWA logic rotates the elements that
 carry each code, so element mismatch is shaped out of the audio band. Each
-element has its own retiming cell, edge-triggered on CLK falling, whose
-cross-coupled output latch drives the element's NMOS switch pair at reduced
-swing with a high crossing point, so both switches are never off together.
+element has its own retiming cell, a static latch written only during a
+short pulse made at CLK falling, whose cross-coupled output latch drives the
+element's NMOS switch pair at reduced swing with a high crossing point, so
+both switches are never off together.
 The supply range is 1.08 V to 1.32 V and the temperature range -40 C to
 85 C. Nothing is trimmed.
 
@@ -37,7 +38,7 @@ on sg13_lv devices, rppd and cap_cmim.
 
    CODE[6:0] FREEZE RST_N        SEL1..64             GP/GN 1..64
    ----------------> henna_select -------> 64 x henna_latch -------> 64 x henna_switch ==> OUTP, OUTN
-   CLK ------------> (CLK rising)          (CLK falling)                 | D1..64          |
+   CLK ------------> (CLK rising)          (pulse P at CLK falling)      | D1..64          |
                                                                          v                 v
    IREF 10 uA --> henna_bias --VBN (RC filter), VBC--> henna_sinks (64 x 8 uA)   henna_load (2 x 600 ohm, 2 x 1 pF)
 
@@ -53,8 +54,12 @@ henna_sinks   64 cascoded NMOS unit sinks of 8 uA (7 / 9 um sink,
               6 / 2 um cascode) in an 8 x 8 common-centroid grid with a
               ring of dummies; drawn and extracted
 henna_switch  differential NMOS switch pair, one an element
-henna_latch   retiming cell: master latch, then a cross-coupled output
-              latch driving the switch gates, one an element
+henna_latch   retiming cell: static latch written during the pulse P,
+              then a cross-coupled output latch driving the switch gates
+              at reduced swing, one an element (17 devices)
+henna_clock   write-pulse driver: CLK buffered, delayed by one kit delay
+              gate and combined into a pulse P after CLK falling, one
+              kit buffer for the 64 cells
 henna_load    two 600 ohm rppd loads, 10 um wide, and 1 pF cap_cmim on
               each side
 henna_select  binary-to-thermometer stage, 64-wide rotator, pointer
@@ -104,14 +109,30 @@ Process corners        tt (1.20 V, 27 C); slow: ss, 1.08 V, -40 C,
 
 The output current full scale follows the reference. The reference is
 noiseless in every testbench, and its own noise reaches the output
-multiplied by 51.2 (512 uA of full scale over 10 uA).
+multiplied by 51.2 (512 uA of full scale over 10 uA). Added in band, it adds
+to the DAC's own noise in quadrature. The table gives the white noise density
+that the reference may carry for a given added output noise from 20 Hz to
+20 kHz, i_ref = i_out / (51.2 sqrt(19,980 Hz)). With the DAC's own 8.5 nA,
+the 20 nA limit leaves 18.1 nA for the reference, so its density must stay
+under 2.5 pA per root Hz. A plain PMOS mirror of about 1.5 pA per root Hz
+would add about 10.9 nA.
+
+======================  ==============================
+Added output noise      Reference density
+(nA rms, in band)       (pA per root Hz)
+======================  ==============================
+1                       0.14
+5                       0.69
+10                      1.38
+18.1                    2.50
+======================  ==============================
 
 5. Characteristics
 ==================
 
 The table gives every row of the specification and the project's own rows,
 with the least and greatest figure over the corners and samples, from the
-CI run of 3479e90 (``bash .ci/run`` on a clean clone, ``signoff run`` of both
+CI run of e25af69 (``bash .ci/run`` on a clean clone, ``signoff run`` of both
 configurations). The unit-sink array is simulated from its drawn layout,
 extracted with capacitance only, in every row. The other analog blocks are
 schematic, with junction areas and estimated wire loads. Model figures come
@@ -123,14 +144,14 @@ Row                             Limit                Least    Greatest  Where   
 full_scale (uA)                 471.04 to 552.96     508.59   514.17    every corner                ramp, extracted array
 inl (LSB)                       at most 0.5          0.0006   0.0014    every corner                ramp, extracted array
 monotonic, smallest step (LSB)  at least 0           0.9992   0.9996    every corner                ramp, extracted array
-unit_mismatch (%)               at most 0.5 each     0.322    0.449     tt, 10 samples              units, extracted array
-settling (ns)                   at most 15           5.42     5.78      slow, -40 C and 85 C        step, extracted array
+unit_mismatch (%)               at most 0.5 each     0.349    0.418     tt, 10 samples              units, extracted array
+settling (ns)                   at most 15           5.41     5.83      slow, -40 C and 85 C        step, extracted array
 noise (nA rms)                  at most 20           8.39     8.50      every corner                noise, extracted array, .noise estimate
 noise_stretch (nA rms)          at most 12, stretch  8.50     8.50      tt                          noise, extracted array, .noise estimate
-dwa_gain (dB)                   at least 20 each     51.9     64.7      tt, 5 samples               model, units from the extracted array
-model_inl (LSB)                 at most 0.15 each    0.00086  0.00198   every corner, 3 samples     model against transistors, extracted array
-model_discrimination            at most 0.2 each     0.024    0.033     tt, 3 samples               model against transistors, extracted array
-power (mW)                      at most 1.5          0.731    0.731     tt                          power, extracted array, logic included
+dwa_gain (dB)                   at least 20 each     53.1     60.7      tt, 5 samples               model, units from the extracted array
+model_inl (LSB)                 at most 0.15 each    0.00089  0.00196   every corner, 3 samples     model against transistors, extracted array
+model_discrimination            at most 0.2 each     0.030    0.038     tt, 3 samples               model against transistors, extracted array
+power (mW)                      at most 1.5          0.730    0.730     tt                          power, extracted array, logic included
 function_tt (wrong cycles)      0                    0        0         tt                          dwa, extracted array
 function (wrong cycles)         0                    0        0         every corner                dwa, extracted array
 array_full_scale (uA)           471.04 to 552.96     508.60   514.18    every corner                array, extracted array alone
@@ -163,7 +184,7 @@ The noise at code 64 is a ``.noise`` estimate of a static code, because
 ngspice has no periodic noise analysis and its devices are silent in a
 transient. It is V(OUTP, OUTN) divided by the load resistance of the same
 operating point. The table gives the split among the parts of the DAC
-(noise bench, CI run of 3479e90).
+(noise bench, CI run of e25af69).
 
 ==================================================  =====  =====  =====
 Part (nA rms, 20 Hz to 20 kHz)                      tt     slow   fast
@@ -172,15 +193,17 @@ Reference device and mirror                         7.53   7.38   7.52
 VBN filter resistor                                 1.65   1.86   1.46
 Rest of the bias (cascode gate branch, replica)     1.38   1.45   1.16
 64 sinks                                            2.94   3.14   2.77
-Cascodes                                            0.13   0.15   0.11
-Load on OUTP (carries 512 uA at code 64)            1.29   1.23   1.36
+Cascodes                                            0.13   0.15   0.12
+Load on OUTP (carries 512 uA at code 64)            1.30   1.23   1.36
 Load on OUTN                                        0.74   0.63   0.85
-Switches, retiming cells, wires                     0.11   0.12   0.10
+Switches, retiming cells, wires                     0.10   0.11   0.09
 Total                                               8.50   8.48   8.39
 ==================================================  =====  =====  =====
 
-The model predicts 3.30 nA at code 32, where the shared bias noise
-cancels between the two outputs (model, tt, mismatch sample 1). The output
+The model predicts 3.21 nA at code 32, where the shared bias noise
+cancels between the two outputs (model, tt, mismatch sample 1). It splits
+each load's noise into its thermal part and its flicker part and scales the
+flicker power with the square of that load's current. The output
 noise density at code 64 is plotted below by part.
 
 .. image:: noise.png
@@ -192,37 +215,40 @@ VBC comes from a diode at about 13 times the cascode's current density, fed
 through a PMOS mirror, so the sink drains follow their own Vdsat over
 process and temperature. The table gives the worst of the 64 element
 stacks at codes 64 and 0, as Vds less the device's own Vdsat (headroom
-bench, CI run of 3479e90). The on switch runs in triode when hot, which is tolerable
+bench, CI run of e25af69). The on switch runs in triode when hot, which is tolerable
 because the cascode below it sets the current.
 
 ======  ==================  ========  ========  ==========  ==============
 Corner  Temperature, VDD    Sink      Cascode   On switch   Off switch Vgs
                             (mV)      (mV)      (mV)        (mV)
 ======  ==================  ========  ========  ==========  ==============
-tt      -40 C, 1.08 V       73.2      237.0     39.4        -326.7
+tt      -40 C, 1.08 V       73.2      237.0     39.4        -326.8
 tt      -40 C, 1.32 V       85.1      447.9     59.1        -522.3
-tt      85 C, 1.08 V        96.1      115.8     -67.7       -476.1
-tt      85 C, 1.32 V        110.7     326.4     -48.4       -671.6
+tt      85 C, 1.08 V        96.1      115.9     -67.7       -476.2
+tt      85 C, 1.32 V        110.7     326.4     -48.4       -671.7
 slow    -40 C, 1.08 V       74.0      187.0     57.0        -243.8
 slow    -40 C, 1.32 V       86.8      397.0     76.9        -434.9
 slow    85 C, 1.08 V        95.6      67.1      -51.3       -395.0
 slow    85 C, 1.32 V        111.7     275.1     -31.3       -585.9
-fast    -40 C, 1.08 V       72.0      287.2     24.0        -408.4
+fast    -40 C, 1.08 V       72.0      287.3     24.0        -408.4
 fast    -40 C, 1.32 V       83.2      499.1     43.3        -608.2
-fast    85 C, 1.08 V        95.6      164.2     -80.5       -552.8
-fast    85 C, 1.32 V        109.1     377.2     -62.2       -753.2
+fast    85 C, 1.08 V        95.6      164.3     -80.6       -553.2
+fast    85 C, 1.32 V        109.1     377.2     -62.3       -753.5
 ======  ==================  ========  ========  ==========  ==============
 
 8. Timing
 =========
 
-The code is registered on CLK rising, and each retiming cell takes its
-select line on the following CLK falling edge, about 97 ns later. The
+The code is registered on CLK rising. The clock driver makes a write pulse P
+of 0.31 to 0.47 ns that starts 0.22 to 0.46 ns after CLK falls, and each
+retiming cell takes its select line during that pulse, about 97 ns after the
+logic launched it. No write path of the cell is open near CLK rising. The
 output changes once a cycle, just after CLK falls, and settles to 0.5 LSB of
-a 0 to 64 step within the time given in section 5. RST_N clears the pointer
-and the selection at once (every element steered to OUTN, code 0), and must
-be released clear of CLK rising, because the logic has no reset
-synchroniser.
+a 0 to 64 step within the time given in section 5. The cell was shown with
+clock edges of 0.1 ns, 3 ns and 10 ns, which give the same pulse, because the
+driver buffers CLK before it forms the pulse. RST_N clears the pointer and
+the selection at once (every element steered to OUTN, code 0), and must be
+released clear of CLK rising, because the logic has no reset synchroniser.
 
 9. Element-select logic
 =======================
@@ -247,7 +273,10 @@ wrap, every code from 0 to 127, FREEZE raised and dropped, reset in the
 middle of a run, and random codes), and by a reset test in Icarus Verilog
 that counts every unknown output bit. It is laid out by the PDK's stock
 OpenROAD flow (``make flow``) with the select outputs constrained against CLK
-falling. The table gives the flow's results (flow bench, CI run of 3479e90).
+falling, when the cells take them, and against CLK rising. The table gives
+the flow's results (flow bench, CI run of e25af69). The worst setup path
+ends at sel[20] and the worst hold path at the pointer register ptr[5], at
+both corners.
 
 ========================================  ==========  ==========  =========
 Figure                                    slow        fast        Row
@@ -276,28 +305,29 @@ It predicts the curve as I_k = I_mean (1 + e_k) + g_k (V - V_k) through the
 loads, and compares the INL code by code. The gap with the unit currents
 shuffled is printed beside it, because the INL at 0.4 % mismatch is small
 enough that a model predicting nothing would also pass 0.15 LSB. The table
-gives the model's figures (model bench, CI run of 3479e90).
+gives the model's figures (model bench, CI run of e25af69). The transistor
+curve runs only in the samples whose rows read it (tt samples 1 to 3, slow
+and fast).
 
 =========================================  ==============  ===============  ================
 Figure                                     tt, 5 samples   slow, 3 samples  fast, 3 samples
 =========================================  ==============  ===============  ================
-DWA gain (dB)                              51.9 to 64.7    52.1 to 64.7     51.8 to 64.8
-INL gap, model against transistors (LSB)   0.0011          0.0009           0.0019 to 0.0020
-Gap with the unit currents shuffled (LSB)  0.026 to 0.046  0.040 to 0.056   0.028 to 0.039
-Ratio of the two gaps                      0.024 to 0.041  0.016 to 0.022   0.050 to 0.068
-Transistor INL, largest (LSB)              0.013 to 0.038  0.031 to 0.046   0.021 to 0.032
-Unit sigma seen by the model (%)           0.36 to 0.45    0.44 to 0.55     0.31 to 0.39
+DWA gain (dB)                              53.1 to 60.7    54.7 to 60.5     54.3 to 60.8
+INL gap, model against transistors (LSB)   0.0011          0.0009 to 0.0010 0.0019 to 0.0020
+Gap with the unit currents shuffled (LSB)  0.029 to 0.039  0.036 to 0.047   0.024 to 0.034
+Ratio of the two gaps                      0.030 to 0.038  0.020 to 0.025   0.058 to 0.079
+Transistor INL, largest (LSB)              0.019 to 0.034  0.025 to 0.042   0.015 to 0.030
+Unit sigma seen by the model (%)           0.36 to 0.41    0.49 to 0.50     0.34 to 0.35
 Output conductance, mean (nS)              3.7             2.9              6.9
 =========================================  ==============  ===============  ================
 
-Sample 3 of the fast corner comes from a ``signoff sim`` run of the model
-bench at fast on the working tree of the next commit, because its run in the
-CI run of 3479e90 was voided (``doc/failures.rst``, 5.11). Samples 1 and 2
-of that run gave the same figures to every digit. The unit sigma at the slow
-corner is not a row (unit_mismatch is judged at typical). The model's noise
-split at tt sample 1 is 2.94 nA for the sinks, 0.13 nA for the cascodes,
-7.84 nA for the bias, 1.49 nA for the loads and 0.10 nA for the rest, against
-a ``.noise`` total of 8.51 nA.
+The unit sigma is larger when cold, where gm/Id is higher, and reaches
+0.50 % in one of the three samples at the slow corner, although
+unit_mismatch, judged at typical as the specification states, is at most
+0.418 % there. Sink area is the lever for the cold figure. The model's
+noise split at tt sample 1 is 2.94 nA for the sinks, 7.84 nA for the bias,
+1.49 nA for the loads and under 0.2 nA for the rest, against a ``.noise``
+total of 8.50 nA.
 
 The model's INL is plotted against the transistors' below.
 
@@ -312,11 +342,11 @@ high-pass, so its in-band part falls by the DWA gain in section 5.
 
 Records too long for the sign-off (spectra of 2^20 clocks at three levels,
 500 random element sets, and the curve's tolerance check) are in
-``doc/records.rst``, written by ``make records``. At -6 dBFS every
-sample keeps more than 50 dB. At -40 dBFS the DWA gain of tt sample 3 falls
-to 17.7 dB, which the record lists as a failure, although the row is stated
-at -6 dBFS. Tightening the curve's tolerance tenfold moved its INL by
-1.1e-05 LSB.
+``doc/records.rst``, written by ``make records`` from the CI run of
+e25af69. Over the five samples at tt the DWA gain is 53.5 to 60.5 dB at
+-6 dBFS, 50.3 to 58.6 dB at -20 dBFS and 23.8 to 38.0 dB at -40 dBFS, all
+above the 20 dB row, which is stated at -6 dBFS. Tightening the curve's
+tolerance tenfold moved its INL by 3.5e-06 LSB.
 
 11. Crossings
 =============
@@ -324,8 +354,9 @@ at -6 dBFS. Tightening the curve's tolerance tenfold moved its INL by
 Each block's shortest bench ran once outside CI at the crossings that the
 ranges allow (ss at 1.08 V cold and hot, ff at 1.08 V hot, each with
 passives bcs and wcs, and ff at 1.32 V, 85 C with passives wcs). Every bench
-met every row there. The record is ``doc/crossings.rst`` (``make
-crossings``, commit 04e0393).
+met every row there. The retiming cell crossed at 0.918 V or higher and held
+its low level at 0.335 V or lower. The record is ``doc/crossings.rst``
+(``make crossings``, commit e25af69).
 
 12. Layout
 ==========
@@ -334,27 +365,31 @@ The unit-sink array is drawn by ``layout/henna_sinks.tcl`` from the PDK's
 Magic device generators. The 64 units sit in an 8 x 8 grid inside a ring of
 36 dummy units, elements 2k-1 and 2k point-symmetric about the centre. VBN
 and VBC run along every row from both sides, and each drain leaves on its
-own track to a pin on the top edge. The cell is 117.0 um by 170.0 um
-(19,894 um2), DRC clean and LVS matched.
+own track to a pin on the top edge. VSS is a mesh of 3 um Metal1 rails
+strapped on Metal2 at every row boundary, ending in 8 um Metal3 spines on
+both sides that are pinned at the top and the bottom. The cell is 131.0 um
+by 190.15 um (24,910 um2), DRC clean and LVS matched. The ground check
+(``make ground``) extracts the array with resistance and without its tap
+contacts, and puts the 64 sink sources within 0.072 mV of each other and
+every unit within 0.045 % of the mean at every corner (limits 0.15 mV and
+0.1 %), where the earlier ladder ground read up to 2.27 mV and 1.57 %.
 
 .. image:: henna_sinks.png
 
 13. Verification status
 =======================
 
-The sign-off's verdicts of the CI run of 3479e90 are given below.
+The sign-off's verdicts of the CI run of e25af69 are given below.
 
 The last lines of the two sign-offs were these.
 
 - ``SIGNOFF PASS henna_sinks: 6 passed; not applicable: lef, rebuilt, goals``
-- ``SIGNOFF FAIL henna_steer (not signed off): 1 passed; failed: spec; open:
-  faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals``
+- ``SIGNOFF OPEN henna_steer (not signed off): 2 passed; open: faults; not
+  applicable: logic, liberty, arcs, reference, rebuilt, goals``
 
-The henna_steer run failed only because of the voided model run of fast,
-sample 3. Every other row was met.
-
-Every item that is not met stands in ``signoff/pending`` with its reason,
-which CI prints. They are listed in the table below.
+Every row was met at every corner. Every item that is not met stands in
+``signoff/pending`` with its reason, which CI prints. They are listed in the
+table below.
 
 =================================  ==================================================
 Item                               Reason
@@ -363,20 +398,25 @@ faults: narrow_loads               listed miss; loads 0.5 um wide read 17.65 nA 
                                    worst, under the 20 nA noise row
 faults: inverted_nodesets          listed miss; every noise run is voided, which
                                    sign-off does not count as a catch
+ground_check                       tool: sign-off extracts capacitance only, so the
+                                   array's ground is judged by ``make ground``,
+                                   which CI runs and which passed
 =================================  ==================================================
 
-Two budgets of the project are missed and are not sign-off items. The
-model's transistor curve costs 0.42 to 0.51 of a ramp run at the same
-corner, against 0.3, and the whole sign-off took about 5.4 times the three
-ramp runs' CPU time, against 4.5 (``doc/failures.rst``, 5.10).
+The whole sign-off took 4.16 times its three ramp runs' CPU time, and its
+ramp at tt costs 0.587 of the earlier 38-device cell's, measured side by
+side, so the sign-off costs about 0.44 of the earlier one's. The model's
+transistor curve is not timed on its own. The whole model run with its
+curve costs 0.32 to 0.45 of the ramp run at the same corner, against 0.3
+for the curve alone (``doc/failures.rst``, 5.10).
 
 The planted faults are listed in the table below with their results.
 
 ======================  ==========================================  ====================  ==========
 Fault                   Slip                                        Row aimed at          Result
 ======================  ==========================================  ====================  ==========
-latch_clock_inverted    retiming cell's local clock inverted        function_tt           caught
-switch_outputs_swapped  element 20's switch drains swapped          function_tt           caught
+latch_clock_inverted    the cells' write pulse inverted             function_tt           caught
+switch_outputs_swapped  element 20's switch drains swapped          model_discrimination  caught
 small_reference         reference device of 1.25 units              noise                 caught
 narrow_loads            loads 0.5 um wide at 600 ohm                noise                 not caught
 inverted_nodesets       nodesets of cells 33 to 64 inverted         noise                 not caught

@@ -156,12 +156,13 @@ below lists its findings in the same form.
        CPU time, at most 3 before the model and 4.5 with it. Faults aim at
        the shortest bench that catches them.
      - ``make test`` prints the CPU table and the ratio to the ramp runs.
-       The model bench prints ``curve_cpu_s``, the transient's own time, and
-       the README sets it against the ramp run of the same corner. Both
-       budgets are missed: the curve costs about 0.4 of a ramp run (0.3
-       asked) and the whole sign-off more than 4.5 times the ramps. The
-       attempts are in ``doc/failures.rst`` (5.1, 5.2, 5.9) and the figures
-       in the README.
+       With the 38-device cell both budgets were missed: the curve cost
+       about 0.4 of a ramp run (0.3 asked) and the whole sign-off 5.61 times
+       the ramps (``doc/failures.rst``, 5.1, 5.2, 5.10). With the pulsed
+       cell the CI run of e25af69 took 4.16 times the ramps, within 4.5.
+       The curve is not timed alone, because ``curve_cpu_s`` is ngspice's
+       elapsed analysis time; the whole model run with its curve costs 0.32
+       to 0.45 of the ramp run at its corner (README, section 5).
    * - R4
      - The three planned noise faults were not written, although the noise
        bench had landed.
@@ -297,7 +298,11 @@ changes to the plan that came with them (P1 to P5).
        more. ``switch_outputs_swapped`` is aimed at
        ``model_discrimination``, and ``latch_clock_inverted`` is rewritten
        for the new cell.
-     - The sign-off's faults check in CI.
+     - The sign-off's faults check in the CI run of e25af69:
+       ``switch_outputs_swapped`` moved the gap ratio from 0.030 to 0.038
+       up to 0.99 to 1.00 and failed ``model_discrimination``, and
+       ``latch_clock_inverted`` gave 26 wrong cycles in ``function_tt``.
+       ``narrow_loads`` and ``inverted_nodesets`` stay listed misses.
    * - R14
      - The 38-device retiming cell, 12 devices gated by the clock, made up
        about 80 % of the DAC's transistors and most of CI's time, and it
@@ -308,10 +313,13 @@ changes to the plan that came with them (P1 to P5).
        by a write pulse that the clock driver makes after CLK falling
        (section 4). The model's transistor curve runs only in the samples
        whose rows need it.
-     - A ramp at tt side by side with 3e001b3, and the CPU table of the CI
-       run (README, section 8). ``cell_timing`` biases the cell from
-       henna_bias through one cascoded unit of the drawn array.
-       ``tests/test_model_bench.py`` covers the choice of curve samples.
+     - A ramp at tt side by side with 3e001b3: 0.587 of its CPU time at
+       e25af69. The CI run of e25af69 took 4.16 times its ramp runs, so the
+       whole sign-off costs about 0.44 of 3e001b3's (README, section 9).
+       ``cell_timing`` biases the cell from henna_bias through one cascoded
+       unit of the drawn array. ``tests/test_model_bench.py`` covers the
+       choice of curve samples, and the CI run's model skipped the curve in
+       tt samples 4 and 5.
    * - R15
      - The bench's reference is noiseless, though the DAC multiplies its
        noise by 51.2, and the unit sigma is larger when cold than at the
@@ -319,7 +327,9 @@ changes to the plan that came with them (P1 to P5).
      - Low
      - The datasheet states the reference noise density allowed for a
        given added output noise, and the unit sigma at the slow corner.
-     - The datasheet, sections 5 and 6.
+     - The datasheet, section 4 (reference noise density for 1 to 18.1 nA
+       of added output noise) and section 10 (unit sigma of 0.49 % to
+       0.50 % at the slow corner in the model's samples).
    * - P1
      - With a complementary clock pair, the master could open before the
        set is disabled at CLK rising, a window that the bridges' delay in
@@ -330,20 +340,22 @@ changes to the plan that came with them (P1 to P5).
        output delay against CLK rising as well as its delays against CLK
        falling.
      - ``cell_timing`` moves SEL through a kit buffer 0.08 to 0.65 ns after
-       CLK rising, with no bridge, at every corner. The switch gates move
-       less than 0.02 mV from CLK rising to CLK falling.
+       CLK rising, with no bridge, at tt, slow and fast. Neither switch gate
+       moves by more than 6.2 mV from CLK rising to CLK falling (the high
+       one by less than 0.9 mV), against 50 mV allowed.
    * - P2
      - A ratio to the ramp runs cannot show a cell that makes the ramp
        itself cheaper.
      - High
      - The whole sign-off is reckoned against 3e001b3 as its ratio to its
        ramp runs over 5.61, times the side-by-side ramp ratio.
-     - The README's CPU table gives both factors with their runs.
+     - The README's CPU table gives both factors with their runs: 4.16 over
+       5.61, times 0.587, is 0.435.
    * - P3
      - A 24-device cell could not reach 0.65 of the old ramp by count.
      - Medium
      - At most 20 devices and 6 gated by a clock. The cell has 17 and 1.
-     - The side-by-side ramp at tt.
+     - The side-by-side ramp at tt, 0.587.
    * - P4
      - The two ground rows contradicted each other: a 0.2 mV spread gives
        0.134 % at the slow corner.
@@ -369,8 +381,11 @@ changes to the plan that came with them (P1 to P5).
 The change from the planned master-slave cell to a pulsed latch (a
 20-device master-slave cell was built first and cost 0.72 of the old ramp,
 ``doc/failures.rst`` 6.1) was reviewed by reading and arithmetic from the
-specification, the plan and a description of the change. The table below
-lists its findings.
+specification, the plan and a description of the change. The description
+was of an earlier form of the cell, with the clocked write devices on the
+latch nodes and one PMOS between the outputs to hold the low level, both
+changed later (``doc/failures.rst`` 6.5 and 6.6). The table below lists the
+findings.
 
 .. list-table::
    :header-rows: 1
@@ -410,4 +425,4 @@ lists its findings.
      - The run-time claim rested on a short probe.
      - Low
      - The full ramp at tt is run side by side with 3e001b3.
-     - README, section 8.
+     - README, section 9: 0.587.

@@ -546,3 +546,11 @@ runs at typical unless an entry says otherwise.
    name holds spaces, and the first synthetic plateaus settled too early.
    Fix: the vector is renamed, the flicker vector is quoted, and the
    synthetic plateaus now settle late in each period with a positive bump.
+
+6.14 Records run lost its ngspice set-up
+   What failed: make records stopped on '.nodeset syntax error' in the
+   transistor curve that it reruns at a tighter tolerance.
+   Cause: it named the sign-off's ngspice start-up folder by a path
+   relative to the project root, while ngspice ran in the records folder,
+   so the kit's models and the expression settings were never loaded.
+   Fix: the sign-off folder is made absolute before the run.

@@ -180,7 +180,9 @@ def report(name, limit_db, spectra, sigma, inl, gain, tolerance_run, reltol, cha
 def main(argv):
     if len(argv) != 4:
         sys.exit("usage: python3 -m model.records SIGNOFF_FOLDER RUN_NAME OUTPUT")
-    folder, name, output = Path(argv[1]), argv[2], Path(argv[3])
+    # The runs' own paths go into the tolerance deck's environment, which
+    # runs in another folder, so the sign-off folder is made absolute.
+    folder, name, output = Path(argv[1]).resolve(), argv[2], Path(argv[3])
     try:
         limit_db = dwa_gain_limit()
     except (OSError, ValueError) as error:

@@ -46,35 +46,33 @@ apart so that a testbench can sense each side's current.
 ## 2. Results
 
 The table gives every row of the specification with the figures of the CI
-run of 2026-12-23 at commit 3479e90 (`.ci/run` on a clean clone with an empty
+run of 2026-12-24 at commit e25af69 (`.ci/run` on a clean clone with an empty
 HOME, which runs `signoff run` on `signoff/henna_steer.toml` and
-`signoff/henna_sinks.toml`). The transistor rows equal those of the earlier
-CI run of a0d4939, because the circuit is unchanged. The unit-sink array
-henna_sinks is simulated from its drawn layout, extracted with capacitance
-only, in every row. Every other block is schematic, with junction areas and
-estimated wire loads. The corner runs have no mismatch except unit_mismatch
-and the model rows, which run on mismatch samples. The corners are tt
-(1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V,
-85 C, passives bcs).
+`signoff/henna_sinks.toml`). The unit-sink array henna_sinks is simulated
+from its drawn layout, extracted with capacitance only, in every row. Every
+other block is schematic, with junction areas and estimated wire loads.
+The corner runs have no mismatch except unit_mismatch and the model rows,
+which run on mismatch samples. The corners are tt (1.20 V, 27 C), slow (ss,
+1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
 | full_scale | 471.04 to 552.96 uA | 512.10 | 508.59 | 514.17 | ramp | met, extracted array |
 | inl | at most 0.5 LSB | 0.0007 | 0.0006 | 0.0014 | ramp | met, extracted array |
 | monotonic (smallest step) | at least 0 LSB | 0.9995 | 0.9996 | 0.9992 | ramp | met, extracted array |
-| unit_mismatch, 10 samples | at most 0.5 % in each | 0.322 to 0.449 | | | units | met, extracted array |
-| settling | at most 15 ns | | 5.42 (-40 C), 5.78 (85 C) | | step | met, extracted array |
+| unit_mismatch, 10 samples | at most 0.5 % in each | 0.349 to 0.418 | | | units | met, extracted array |
+| settling | at most 15 ns | | 5.41 (-40 C), 5.83 (85 C) | | step | met, extracted array |
 | noise, 20 Hz to 20 kHz | at most 20 nA | 8.50 | 8.48 | 8.39 | noise | met, extracted array, `.noise` estimate |
 | noise_stretch | at most 12 nA | 8.50 | | | noise | met, extracted array, `.noise` estimate |
-| power, logic included | at most 1.5 mW | 0.731 | | | power | met, extracted array |
+| power, logic included | at most 1.5 mW | 0.730 | | | power | met, extracted array |
 | function_tt (wrong cycles) | 0 | 0 | | | dwa | met, extracted array |
 | function (wrong cycles) | 0 | 0 | 0 | 0 | dwa | met, extracted array |
 | array_full_scale (array alone) | 471.04 to 552.96 uA | 512.11 | 508.60 | 514.18 | array | met, extracted array |
 | headroom_sink (project row) | at least 50 mV | 73.2 | 74.0 | 72.0 | headroom | met, extracted array |
-| headroom_cascode (project row) | at least 50 mV | 115.8 | 67.1 | 164.2 | headroom | met, extracted array |
-| dwa_gain, 5 samples | at least 20 dB in each | 51.9 to 64.7 | | | model | met, units from the extracted array |
-| model_inl, 3 samples a corner | at most 0.15 LSB in each | 0.0011 | 0.0009 | 0.0019 to 0.0020 | model | met, model against the transistors (fast sample 3: see below) |
-| model_discrimination (project row), 3 samples | at most 0.2 in each | 0.024 to 0.033 | | | model | met |
+| headroom_cascode (project row) | at least 50 mV | 115.9 | 67.1 | 164.3 | headroom | met, extracted array |
+| dwa_gain, 5 samples | at least 20 dB in each | 53.1 to 60.7 | | | model | met, units from the extracted array |
+| model_inl, 3 samples a corner | at most 0.15 LSB in each | 0.0011 to 0.0012 | 0.0009 to 0.0010 | 0.0019 to 0.0020 | model | met, model against the transistors |
+| model_discrimination (project row), 3 samples | at most 0.2 in each | 0.030 to 0.038 | | | model | met |
 | logic_bench (failures) | 0 | 0 | | | logic | met, RTL in Verilator |
 | logic_reset (unknown bits) | 0 | 0 | | | logic | met, RTL in Icarus |
 | logic_setup_slack | at least 0 ns | 91.47 (slow), 92.04 (fast) | | | flow | met, routed logic, 5 % derate |
@@ -83,17 +81,11 @@ and the model rows, which run on mismatch samples. The corners are tt
 
 The headroom rows are the worst over four runs at each corner (-40 C and
 85 C, each at 1.08 V and 1.32 V). The worst of the ten mismatch samples is
-0.449 %, which leaves 0.051 % (about a tenth of the row) to the 0.5 % limit.
-henna_sinks ended SIGNOFF PASS with zero DRC errors and an LVS match.
-henna_steer ended SIGNOFF FAIL in that run, only because the model run of
-the fast corner, mismatch sample 3, was voided: its curve deck printed a
-singular-matrix warning in its first operating point, which the bench then
-counted as an error (`doc/failures.rst`, 5.11). The next commit no longer
-counts that warning, and its `signoff sim` of the model bench at fast gave
-0.00193 LSB (ratio 0.068) for sample 3, and samples 1 and 2 equal to the CI
-run's to every digit. Every other row was met, and the two planted faults
-on the pending list are listed misses (see the table of planted faults
-below).
+0.418 %. henna_sinks ended SIGNOFF PASS with zero DRC errors and an LVS
+match, and its own ground check read at most 0.072 mV and 0.045 % (section
+7). henna_steer ended SIGNOFF OPEN, with every
+row met at every corner and only the two listed misses among the planted
+faults open (`signoff/pending`).
 
 The noise at code 64 splits as follows (noise, extracted array, same run).
 The bias reference device dominates, as planned.
@@ -104,61 +96,121 @@ The bias reference device dominates, as planned.
 | VBN filter resistor | 1.65 | 1.86 | 1.46 |
 | Rest of the bias (cascode gate branch, replica) | 1.38 | 1.45 | 1.16 |
 | 64 sinks | 2.94 | 3.14 | 2.77 |
-| Cascodes | 0.13 | 0.15 | 0.11 |
-| Load on OUTP (carries 512 uA) | 1.29 | 1.23 | 1.36 |
+| Cascodes | 0.13 | 0.15 | 0.12 |
+| Load on OUTP (carries 512 uA) | 1.30 | 1.23 | 1.36 |
 | Load on OUTN | 0.74 | 0.63 | 0.85 |
-| Switches, retiming cells, wires | 0.11 | 0.12 | 0.10 |
+| Switches, retiming cells, wires | 0.10 | 0.11 | 0.09 |
 | Total (nA rms) | 8.50 | 8.48 | 8.39 |
 
-Power at typical is 0.690 mW in the transistors (bias, array, retiming cells,
-clock driver and select buffers) and 0.041 mW in the logic (power at tt, a
--6 dBFS sine of 64 codes with rotation on).
+Power at typical is 0.689 mW in the transistors (bias, array, retiming cells,
+write-pulse driver and select buffers) and 0.041 mW in the logic (power at
+tt, a -6 dBFS sine of 64 codes with rotation on).
 
 The planted faults below are each applied to a copy of the project by the
-sign-off run, which reruns the row that they aim at.
+sign-off run, which reruns the row that they aim at (same run).
 
 | Fault | Slip | Row aimed at | Result |
 |---|---|---|---|
-| latch_clock_inverted | retiming cell's local clock inverted | function_tt | caught |
+| latch_clock_inverted | write-pulse driver ends in an inverter, so the cells' clock is inverted | function_tt | caught, 26 wrong cycles |
 | small_reference | reference device of 1.25 units (79 um2) | noise | caught, 22.1 nA at slow |
 | narrow_loads | loads 0.5 um wide at 600 ohm | noise | not caught, 17.65 nA at worst; listed miss |
 | inverted_nodesets | nodesets of cells 33 to 64 inverted | noise | every run voided (32 pairs unresolved), which sign-off does not count as a catch; listed miss |
 | cascode_gate_on_vbn (henna_sinks) | element 37's cascode gate strapped to VBN | lvs | caught |
-| switch_outputs_swapped | OUTP and OUTN drains of element 20's switch pair swapped | function_tt | caught |
-| model_units_reversed | the model reads the 64 unit currents in reversed order | model_discrimination | caught |
+| switch_outputs_swapped | OUTP and OUTN drains of element 20's switch pair swapped | model_discrimination | caught, gap ratio 0.99 to 1.00 (0.030 to 0.038 without it) |
+| model_units_reversed | the model reads the 64 unit currents in reversed order | model_discrimination | caught, gap ratio 0.54 to 1.52 |
 | logic_clamp_dropped | the code's clamp to 64 left out of the select logic | logic_bench | caught, 1,739 failing cycles |
 
-## 3. Headroom
+## 3. Retiming cell
+
+Each element's retiming cell (`spice/henna_latch.sp`, 17 devices) is a
+static latch that is written only during a short pulse P after CLK falls.
+The clock driver `spice/henna_clock.sp` buffers CLK, delays it by one kit
+delay gate, and makes P = NOR(CLK, not delayed CLK), so P rises as CLK falls
+and falls one gate delay later. P reaches the 64 cells in four branches
+through one kit buffer. It never moves at CLK rising, when the logic
+launches SEL, so no edge of SEL can reach the switches then, and SEL has
+been steady for half a period when P comes.
+
+Inside the cell, an inverter makes the complement of SEL, and two NMOS
+write stacks with one clocked device at their shared foot pull the slave
+node sp (for OUTP) or sn (for OUTN) low during P. The slave is a pair of
+cross-coupled inverters with long PMOS devices, so the stacks override it.
+The output latch drives the switch gates. The slave pulls the rising gate
+up at once through a PMOS, while the other gate can only fall through a
+stack gated by the rising one, so the crossing lies high and both switches
+conduct through every transition. The bottom device of each stack is a
+long NMOS gated by the gate it pulls down, so the low level stops near its
+threshold, and a long PMOS diode from VDD on each gate feeds the low one a
+fraction of a microamp so that the level is held over the cycle. Only one
+device of the 17 is gated by a clock.
+
+The table gives the cell's figures from `cell_timing` (one cell and its
+switch pair, biased from henna_bias through element 1 of the drawn array,
+the driver loaded with the write stacks of 63 more cells; `signoff sim` of
+the cell and driver of commit e25af69, schematic cell, extracted array).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Write pulse at the far cell (ns) | 0.36 | 0.47 | 0.31 |
+| Pulse start after CLK falling (ns) | 0.30 | 0.46 | 0.22 |
+| Slave written after the pulse starts (ns) | 0.085 | 0.166 | 0.050 |
+| Switch gates cross after CLK falling (ns) | 0.68 | 1.05 | 0.49 |
+| Crossing level (V) | 1.010 | 0.939 | 1.096 |
+| Low gate level one cycle on (V) | 0.258 | 0.335 | 0.185 |
+| Common node less the low level (V) | 0.501 | 0.242 | 0.750 |
+| Common node dip at the transition (mV) | 29.3 | 31.8 | 25.9 |
+| Element current settled to 1/128 (ns) | 3.27 | 3.39 | 3.20 |
+| Largest move of either gate, CLK rising to CLK falling (mV) | 3.3 | 2.5 | 6.2 |
+| The same, the gate that is high (mV) | 0.64 | 0.55 | 0.86 |
+| Cell power (uW) | 0.64 | 0.31 | 1.12 |
+| Driver power for 64 cells (uW) | 2.8 | 2.2 | 3.7 |
+
+In each cycle of the bench, SEL moves through a kit buffer a different time
+after CLK rising, 0.08 to 0.65 ns in all, with no bridge. Neither gate of the
+switch pair moves by more than 7 mV before CLK falls, and the gate that
+carries the element's current by less than 1 mV. A copy of the deck with
+3 ns and 10 ns clock edges, run once on the cell of d556770 (which fed its
+low level from one PMOS between the outputs), gave the same pulse widths,
+0.47 and 0.48 ns at slow and 0.32 and 0.33 ns at fast, because the driver
+buffers CLK before it splits. The crossings record (`doc/crossings.rst`)
+gives the cell's figures at the crossings.
+
+The flow's SDC holds `sel` at the cells 5 ns before CLK falling and until
+1 ns after it, when the write pulse has ended at every corner, and gives
+`sel` a minimum output delay of 0 against CLK rising as well, which the
+cell's bench covers.
+
+## 4. Headroom
 
 VBC comes from a diode at about 13 times the cascode's current density, fed
 8 uA through a PMOS mirror from a unit-sized mirror on VBN, so the sinks'
 drains follow their own Vdsat over process and temperature. The table gives
 the worst of the 64 element stacks at codes 64 and 0, as Vds less the PSP
-device's own Vdsat (headroom, extracted array, same run). The on switch runs
+device's own Vdsat (headroom, extracted array, CI run of e25af69). The on switch runs
 in triode when hot. That is tolerable because the cascode below it sets the
 current, and the inl row holds at every corner.
 
 | Corner | Temperature, supply | Sink (mV) | Cascode (mV) | On switch (mV) | Off switch Vgs (mV) |
 |---|---|---|---|---|---|
-| tt | -40 C, 1.08 V | 73.2 | 237.0 | 39.4 | -326.7 |
+| tt | -40 C, 1.08 V | 73.2 | 237.0 | 39.4 | -326.8 |
 | tt | -40 C, 1.32 V | 85.1 | 447.9 | 59.1 | -522.3 |
-| tt | 85 C, 1.08 V | 96.1 | 115.8 | -67.7 | -476.1 |
-| tt | 85 C, 1.32 V | 110.7 | 326.4 | -48.4 | -671.6 |
+| tt | 85 C, 1.08 V | 96.1 | 115.9 | -67.7 | -476.2 |
+| tt | 85 C, 1.32 V | 110.7 | 326.4 | -48.4 | -671.7 |
 | slow (ss, wcs) | -40 C, 1.08 V | 74.0 | 187.0 | 57.0 | -243.8 |
 | slow (ss, wcs) | -40 C, 1.32 V | 86.8 | 397.0 | 76.9 | -434.9 |
 | slow (ss, wcs) | 85 C, 1.08 V | 95.6 | 67.1 | -51.3 | -395.0 |
 | slow (ss, wcs) | 85 C, 1.32 V | 111.7 | 275.1 | -31.3 | -585.9 |
-| fast (ff, bcs) | -40 C, 1.08 V | 72.0 | 287.2 | 24.0 | -408.4 |
+| fast (ff, bcs) | -40 C, 1.08 V | 72.0 | 287.3 | 24.0 | -408.4 |
 | fast (ff, bcs) | -40 C, 1.32 V | 83.2 | 499.1 | 43.3 | -608.2 |
-| fast (ff, bcs) | 85 C, 1.08 V | 95.6 | 164.2 | -80.5 | -552.8 |
-| fast (ff, bcs) | 85 C, 1.32 V | 109.1 | 377.2 | -62.2 | -753.2 |
+| fast (ff, bcs) | 85 C, 1.08 V | 95.6 | 164.3 | -80.6 | -553.2 |
+| fast (ff, bcs) | 85 C, 1.32 V | 109.1 | 377.2 | -62.3 | -753.5 |
 
 The crossings (ss at 1.08 V cold and hot, ff at 1.08 V hot, each with
 passives bcs and wcs, and ff at 1.32 V, 85 C with passives wcs) are recorded
 in `doc/crossings.rst`, which `make crossings` writes. Every bench met its
 row at every crossing there.
 
-## 4. Model
+## 5. Model
 
 The Python model in `model/` describes each element as
 I_k(V) = I_mean (1 + e_k) + g_k (V - V_k), with its current I_k and output
@@ -176,28 +228,35 @@ the in-band mismatch error with DWA against fixed thermometer selection. It
 splits the `.noise` densities of code 64 among sinks, cascodes, bias and
 loads.
 
-The table gives the model bench's figures (model, CI run of 3479e90).
+The transistor curve runs only in the samples whose rows read it: the three
+samples of model_inl and model_discrimination at each corner. The samples
+that serve dwa_gain alone (tt, 4 and 5) skip it. The table gives the model
+bench's figures (model, CI run of e25af69).
 
 | Figure | tt, 5 samples | slow, 3 samples | fast, 3 samples |
 |---|---|---|---|
-| DWA gain (dB) | 51.9 to 64.7 | 52.1 to 64.7 | 51.8 to 64.8 |
-| INL gap, model against transistors (LSB) | 0.0011 | 0.0009 | 0.0019 to 0.0020 |
-| Gap with the unit currents shuffled (LSB) | 0.026 to 0.046 | 0.040 to 0.056 | 0.028 to 0.039 |
-| Ratio of the two gaps | 0.024 to 0.041 | 0.016 to 0.022 | 0.050 to 0.068 |
-| Transistor INL, largest (LSB) | 0.013 to 0.038 | 0.031 to 0.046 | 0.021 to 0.032 |
-| Curve CPU s over the ramp run's at the corner | 280 to 307 / 668 (0.42 to 0.46) | 331 to 347 / 675 (0.49 to 0.51) | 305 to 311 / 717 (0.43) |
+| DWA gain (dB) | 53.1 to 60.7 | 54.7 to 60.5 | 54.3 to 60.8 |
+| INL gap, model against transistors (LSB) | 0.0011 to 0.0012 | 0.0009 to 0.0010 | 0.0019 to 0.0020 |
+| Gap with the unit currents shuffled (LSB) | 0.029 to 0.039 | 0.036 to 0.047 | 0.024 to 0.034 |
+| Ratio of the two gaps | 0.030 to 0.038 | 0.020 to 0.025 | 0.058 to 0.079 |
+| Transistor INL, largest (LSB) | 0.019 to 0.034 | 0.025 to 0.042 | 0.015 to 0.030 |
+| Unit sigma seen by the model (%) | 0.36 to 0.41 | 0.49 to 0.50 | 0.34 to 0.35 |
+| Model run CPU s with the curve, over the ramp run's | 163 to 166 / 506 (0.32 to 0.33) | 168 to 178 / 476 (0.35 to 0.37) | 203 to 237 / 526 (0.39 to 0.45) |
+| Model run CPU s without the curve | 9.2 to 10.3 | | |
 
-Fast sample 3 is from the `signoff sim` run named above. The model's noise
-split at tt, sample 1, is 2.94 nA for the sinks, 0.13 nA for the cascodes,
-7.84 nA for the bias, 1.49 nA for the loads and 0.10 nA for the rest, beside
-the transistors' `.noise` total of 8.51 nA. At code 32, where the shared bias
-noise cancels, the model predicts 3.30 nA.
+The model's noise split at tt, sample 1, is 2.94 nA for the sinks, 7.84 nA
+for the bias, 1.49 nA for the loads and the rest below 0.2 nA, beside the
+transistors' `.noise` total of 8.50 nA. Each load's noise is split into its
+thermal part and its flicker part, and the model scales the flicker power
+with the square of that load's current. At code 32, where the shared bias
+noise cancels, the model predicts 3.21 nA.
 
-The curve misses its budget of 0.3 of a ramp run. Every code needs one clock
-pulse, and each clock edge moves the clock stages of all 64 retiming cells,
-so a code costs about half a ramp cycle. A DC sweep of the clock, a looser
-step control and 65 operating points were tried (`doc/failures.rst`, 5.1,
-5.2 and 5.10).
+The curve's own CPU time is not printed. The figure `curve_cpu_s` is
+ngspice's 'Transient analysis time', which counts elapsed time and exceeds
+the whole run's CPU on a loaded machine. The whole model run with its curve
+costs 0.32 to 0.45 of the ramp run at the same corner, so the curve alone
+costs less than that. The earlier cell's curve cost 0.42 to 0.51 alone
+against the budget of 0.3 (`doc/failures.rst`, 5.10).
 
 At 0.4 % mismatch the transistors' INL is a few hundredths of an LSB, so
 a model that predicted nothing would also pass the 0.15 LSB row. The gap
@@ -207,17 +266,15 @@ holds the real gap at a fifth of it or less on three mismatch samples at tt.
 The planted fault `model_units_reversed` reads the currents in reversed
 order, and the planted circuit fault `switch_outputs_swapped` swaps the two
 drains of element 20's switch pair. The latter cannot be seen in the unit
-currents, but raised the model's INL gap from 0.0011 LSB to 1.42 LSB and
-the ratio to 1.01 in two mismatch samples at tt. That was a `signoff sim`
-run of the model bench on a patched copy of the working tree during
-development, while the static part and the curve still shared one deck. The
-fault is aimed at function_tt, which catches it in one run.
+currents, so it shows how far a circuit slip moves the model's gap from the
+transistors' curve, and it is aimed at `model_discrimination` (section 2,
+planted faults).
 
 `make records` runs what is too long for CI through the model (spectra of
 2^20 clocks at three levels, 500 random element sets, and the transistor
 curve again at a tenfold tighter tolerance) and writes `doc/records.rst`.
 
-## 5. Logic and flow
+## 6. Logic and flow
 
 The element-select logic `rtl/henna_select.sv` has a self-checking Verilator
 testbench (`benches/henna_select_tb.sv`, run by the command bench logic).
@@ -232,10 +289,14 @@ output bit that is unknown during and after reset. The planted fault
 
 The flow runs the PDK's stock OpenROAD flow (OpenROAD-flow-scripts,
 platform ihp-sg13g2) from `flow/henna_select/` through `mk/flow.mk`. The SDC
-constrains the select outputs against CLK falling, where the retiming cells
-take them, with a 5 % derate (0.95 early, 1.05 late), and the flow times the
-slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The table gives the
-results (flow and logic, CI run of 3479e90).
+constrains the select outputs against CLK falling, when the retiming cells
+take them (at the cells 5 ns before it and held until 1 ns after it), gives
+them a minimum output delay of 0 against CLK rising as well, and derates by
+5 % (0.95 early, 1.05 late). The flow times the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) corners. Its corner report lists the worst path of every
+path group sorted by slack, beside the worst slack, and the flow bench fails
+when the path it names does not carry the worst slack. The table gives the
+results (flow and logic, CI run of e25af69).
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
@@ -247,13 +308,13 @@ results (flow and logic, CI run of 3479e90).
 | Testbench failures (2,150 cycles) | 0 | | logic_bench, 0, met |
 | Unknown output bits in the reset test | 0 | | logic_reset, 0, met |
 
-The worst setup and hold endpoints are the reset pins of the select
-registers (recovery and removal of rst_n); the sel data paths have more
-margin. The routed logic is shown below (`make flow flow-png`).
+The worst setup path ends at sel[20] at both corners, against CLK falling.
+The worst hold path ends at the D pin of the pointer register ptr[5] at
+both corners. The routed logic is shown below (`make flow flow-png`).
 
 ![henna_select layout](doc/henna_select.png)
 
-## 6. Layout
+## 7. Layout
 
 The unit-sink array is drawn by `layout/henna_sinks.tcl` from the PDK's Magic
 device generators. The 64 units sit in an 8 x 8 grid inside a ring of 36
@@ -262,20 +323,46 @@ Elements 2k-1 and 2k are point-symmetric about the centre, and the pairs are
 ordered so that the frozen thermometer sequence stays centroid-balanced.
 VBN and VBC run along every row on Metal 2, fed from both sides by Metal 3
 spines, and each drain leaves on its own Metal 3 track to a pin on the top
-edge. The cell is 117.0 um by 170.0 um (19,894 um2), and its extraction adds
-1,713 fF of wiring capacitance. The picture below is generated by
-`layout/render_png.py` (`make layout-png`).
+edge. VSS is a mesh. Every row boundary has a 3 um Metal 1 rail strapped by a
+Metal 2 rail of the same width, each unit's source drops to it through 24
+cuts, and the rails end in 8 um Metal 3 spines on both sides, each pinned at
+the top and the bottom. The cell is 131.0 um by 190.15 um (24,910 um2), and
+its extraction adds 2,009 fF of wiring capacitance. The picture below is
+generated by `layout/render_png.py` (`make layout-png`).
 
 ![henna_sinks layout](doc/henna_sinks.png)
 
-## 7. Use
+Sign-off cannot judge the array's ground. Its extraction is capacitance
+only, and the PDK's Magic resistance extraction makes every p+ tap part of
+one substrate node with no resistance, so a rail contacted to its tap strip
+reads as a perfect conductor. `make ground` (`henna/ground.py`, run by
+`make test` in CI) therefore copies the built array without its tap
+contacts, which carry no current at DC, extracts it with resistance in
+Magic, and solves its operating point at each corner with the gates from
+henna_bias on the 10 uA reference and the drains at the switch common-node
+level. It prints the worst sink-source spread and the worst unit deviation
+from the mean without mismatch, and fails above the limits in
+`signoff/henna_sinks_ground.limits.toml` (0.15 mV and 0.1 %). The item stands
+in `signoff/pending` with a reason that starts with 'tool:'. The table gives
+its readings (`make ground`, CI run of e25af69) beside one run of the earlier
+ladder ground of 3e001b3 through the same check, which shows that the check
+sees the metal.
+
+| Corner | Mesh spread (mV) | Mesh worst unit (%) | Ladder spread (mV) | Ladder worst unit (%) |
+|---|---|---|---|---|
+| tt | 0.0616 | 0.0311 | 1.98 | 1.11 |
+| slow | 0.0716 | 0.0445 | 2.27 | 1.57 |
+| fast | 0.0513 | 0.0219 | 1.64 | 0.78 |
+
+## 8. Use
 
 The commands below cover the work.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the logic library, the stimulus and the array's GDS, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures. |
-| `make test` | Builds, runs the measurement tests (pytest), runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (39 minutes on 8 cores in the CI run above). |
+| `make test` | Builds, runs the measurement tests (pytest) and the ground check, runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (24 minutes on 8 cores in the CI run above). |
+| `make ground` | Extracts the drawn array's ground with resistance, without its tap contacts, and solves it at every corner (about 10 CPU s); run by `make test`. |
 | `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (about 13 minutes on 3 cores). |
 | `make layout-png` | Renders `doc/henna_sinks.png` from the built GDS. |
 | `make flow` | Runs the PDK's stock OpenROAD flow on the select logic (`flow/henna_select/`) into `build/flow`; `make flow-png` renders `doc/henna_select.png` from it. |
@@ -291,10 +378,10 @@ is on the pending list (`signoff/pending`), each with its reason. It also
 needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its OSDI models,
 Magic, KLayout, Verilator, Yosys with `read_slang`, OpenSTA, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Icarus
-Verilog, GNU Make, patch, and Python 3 with NumPy, pytest and matplotlib
-(the last for `make datasheet` only).
+Verilog, GNU Make, patch, and Python 3 with NumPy, pytest, the klayout
+module (for the ground check) and matplotlib (for `make datasheet` only).
 
-## 8. Benches
+## 9. Benches
 
 Every bench is a plain ngspice deck in `benches/`, except power, headroom,
 array, model, logic and flow, which are commands that write and run their
@@ -307,42 +394,55 @@ find each element's sink and cascode by their connections in the netlist
 that they are given, because the extracted array renames its devices.
 
 The table gives each bench's runs in a sign-off and their CPU time, from the
-`cpu_s` figure that every run prints, in the CI run of 3479e90 (8 cores,
-39 minutes). `make test` could not print the table in that run, because the
-voided model run printed no time, and refused to count without it. The
-table is that count without the voided run. The whole sign-off took
-10,729 CPU seconds without it (about 11,180 s with it, taking the 451 s of
-the same sample's later run), 5.2 (about 5.4) times the three ramp runs
-(2,059 s). The budget is 4.5 times, so it is missed, mostly by the model's
-transistor curve (section 4). The run of commit a0d4939, before the model,
-took 5,411 CPU seconds, 2.63 times its ramp runs.
+`cpu_s` figure that every run prints, as `make test` printed it in the CI run
+of e25af69 (8 cores, 24 minutes). The whole sign-off took 6,273 CPU seconds,
+4.16 times the three ramp runs (1,507 s).
 
 | Bench | What it does | Runs | CPU s, all runs | CPU s, longest run |
 |---|---|---|---|---|
-| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 2059 | 717 |
-| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 526 | 268 |
-| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 847 | 306 |
-| dwa, planted faults | latch_clock_inverted, switch_outputs_swapped | 2 | 556 | 290 |
-| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 671 | 671 |
-| model | static deck (elements, noise) and curve deck, 5 samples at tt and 3 at slow and fast | 10 of 11 | 3801 | 433 |
-| model, planted fault | model_units_reversed | 3 | 936 | 324 |
-| units | static code 32, 64 element currents, mismatch | 10 | 162 | 18 |
-| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 176 | 121 |
-| noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 345 | 83 |
-| headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 394 | 76 |
-| flow | the stock OpenROAD flow on the select logic, slow and fast corners | 1 | 234 | 234 |
-| logic | Verilator testbench and Icarus reset test | 1 | 8 | 8 |
+| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1507 | 526 |
+| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 450 | 227 |
+| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 439 | 153 |
+| dwa, planted fault | latch_clock_inverted | 1 | 162 | 162 |
+| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 351 | 351 |
+| model | static deck (elements, noise) at every sample, curve deck in 3 samples a corner; 5 samples at tt, 3 at slow and fast | 11 | 1688 | 237 |
+| model, planted faults | model_units_reversed, switch_outputs_swapped | 6 | 1083 | 183 |
+| units | static code 32, 64 element currents, mismatch | 10 | 95 | 11 |
+| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 45 | 18 |
+| noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 89 | 13 |
+| headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 118 | 12 |
+| flow | the stock OpenROAD flow on the select logic, slow and fast corners | 1 | 225 | 225 |
+| logic | Verilator testbench and Icarus reset test | 1 | 7 | 7 |
 | logic, planted fault | logic_clamp_dropped | 1 | 8 | 8 |
-| array | henna_sinks alone, 64 drain currents | 3 | 4 | 1.3 |
+| array | henna_sinks alone, 64 drain currents | 3 | 5 | 2.1 |
 | cell_timing | one retiming cell and switch pair | by `make` only | | |
 | bias_noise | the bias with one unit, noise split and the gate line's pole | by `make` only | | |
+
+The earlier 38-device retiming cell and the new one were compared by one ramp
+run at tt each, side by side on one machine: a clean tree of e25af69 and one
+of 3e001b3, started together with `signoff sim ... ramp --corner tt`, while
+`make crossings` ran on three more cores. The new ramp took 365.1 CPU s and
+the old 622.5 CPU s, a ratio of 0.587, against 0.65 allowed. The 16-device
+cell of d556770 gave 0.525 in the same way (344.1 against 655.8 s). A run
+of d556770 with twelve processes on the 8 cores gave 0.681 (592.1 against
+869.4 s), and is not the measurement, because an oversubscribed machine
+slowed each run by a different share. The whole sign-off is reckoned
+against the CI run of 3e001b3 (ratio 5.61 to its ramp runs) as its own
+ratio over 5.61 times the side-by-side ramp ratio.
+
+| Factor | Value | Run |
+|---|---|---|
+| Ratio of the whole sign-off to its ramp runs | 4.16 | CI run of e25af69 |
+| The same ratio of 3e001b3 | 5.61 | CI run of 3e001b3 |
+| Ramp at tt, new cell over old cell | 0.587 | side by side, e25af69 against 3e001b3 |
+| Whole sign-off against 3e001b3's, (4.16 / 5.61) x 0.587 | 0.435 | at most 0.75 allowed |
 
 `signoff run` runs only the benches that a row uses, so cell_timing and
 bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
 Every bench takes its LSB as (I(64) - I(0)) / 64 of I(OUTP) - I(OUTN) from
 its own run.
 
-## 9. Notes
+## 10. Notes
 
 - The noise figure is a `.noise` estimate of a static code (64) and says so.
   ngspice has no periodic noise analysis, and its devices are silent in a
@@ -354,18 +454,22 @@ its own run.
   ngspice's `d_cosim` shim misreads ports wider than 32 bits.
 - The bridges and the `d_cosim` model add about 0.6 ns from CLK rising to
   the select lines. Silicon does not have this delay. It moves SEL inside its
-  97 ns window and cannot hide a race, because the retiming cell is
-  edge-triggered.
+  97 ns window and cannot hide a race, because the retiming cell is written
+  only during the pulse after CLK falling. `cell_timing` moves SEL through a
+  kit buffer with no bridge.
 - The transient decks set `xtrtol` back to 7 (XSPICE lowers the truncation
   tolerance to 1 in any deck with `A` devices), use KLU, and let the step grow
   to 10 ns between edges. ramp, dwa and power run at a relative tolerance of
   1e-3 (0.03 LSB at full scale).
-- The retiming cells hold their state in static benches, so units, noise
-  and headroom take each cell's state from nodesets written by
-  `henna/stimulus.py`, and then check every switch pair against the code.
-  The nodesets also cover the reference device's inner nodes, without which
-  the first Newton pass can fail, and the gmin stepping that follows loses
-  the cells' states.
-- The design reviews of the plan and of the first circuit, and where each
-  finding is covered, are in `doc/design_review.rst`. Design failures met on the way are in
+- The retiming cells hold their state in static benches, so units, noise,
+  headroom and the model's static deck take each cell's state from
+  nodesets written by `henna/stimulus.py`, and then check every switch pair
+  against the code. The nodesets also cover the reference device's inner
+  nodes and the write-pulse driver, without which the first Newton pass can
+  fail, and the gmin stepping that follows loses the cells' states. The
+  decks allow 1,000 iterations for that pass (`itl1`). The transient benches
+  start from the nodesets of the reset state, every cell on OUTN.
+- The design reviews of the plan, of the first circuit, of the drawn array,
+  model and logic, and of the pulsed retiming cell, and where each finding
+  is covered, are in `doc/design_review.rst`. Design failures met on the way are in
   `doc/failures.rst`.
