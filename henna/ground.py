@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from henna.array import DECK, worst_deviation
+from henna.array import DECK, unit_currents, worst_deviation
 from henna.netlist import MOS, element_stacks, subckt_body
 from henna.waves import operating_point_control, read_point, run_deck
 from model import selection
@@ -341,13 +341,7 @@ def spread(point, elements=selection.ELEMENTS):
 
 def unit_deviation(point, elements=selection.ELEMENTS):
     """(largest |I - mean| / mean in %, its element) of the unit currents."""
-    try:
-        currents = np.array([point[f"unit{k}"] for k in range(1, elements + 1)])
-    except KeyError as missing:
-        raise ValueError(f"no current {missing.args[0]}") from None
-    if not np.all(np.isfinite(currents)) or not np.all(currents > 0):
-        raise ValueError("a unit current is not a positive number")
-    return worst_deviation(currents)
+    return worst_deviation(unit_currents(point, elements))
 
 
 def figures(point, elements=selection.ELEMENTS):

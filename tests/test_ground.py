@@ -71,7 +71,7 @@ def test_deviation_in_both_orders():
 @pytest.mark.parametrize("key, value, message", [
     ("source2", None, "no source voltage source2"),
     ("source1", math.nan, "source voltage"),
-    ("unit2", None, "no current unit2"),
+    ("unit2", None, "no current for unit2"),
     ("unit1", 0.0, "not a positive number"),
 ])
 def test_missing_or_garbled_point_fails(key, value, message):
