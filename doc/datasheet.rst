@@ -133,8 +133,9 @@ Added output noise      Reference density
 The table gives every row of the specification and the project's own rows,
 with the least and greatest figure over the corners and samples, from the
 CI run of e25af69 (``bash .ci/run`` on a clean clone, ``signoff run`` of both
-configurations). The unit-sink array is simulated from its drawn layout,
-extracted with capacitance only, in every row. The other analog blocks are
+configurations). The CI run of 81f4bd0, with the same circuits, benches and
+configurations, gave the same figures. The unit-sink array is simulated from
+its drawn layout, extracted with capacitance only, in every row. The other analog blocks are
 schematic, with junction areas and estimated wire loads. Model figures come
 from the Python model fed by static decks of the same run.
 
@@ -379,7 +380,8 @@ every unit within 0.045 % of the mean at every corner (limits 0.15 mV and
 13. Verification status
 =======================
 
-The sign-off's verdicts of the CI run of e25af69 are given below.
+The sign-off's verdicts of the CI run of e25af69 are given below; the CI run
+of 81f4bd0 gave the same verdicts and the same pending list.
 
 The last lines of the two sign-offs were these.
 

@@ -159,7 +159,10 @@ below lists its findings in the same form.
        With the 38-device cell both budgets were missed: the curve cost
        about 0.4 of a ramp run (0.3 asked) and the whole sign-off 5.61 times
        the ramps (``doc/failures.rst``, 5.1, 5.2, 5.10). With the pulsed
-       cell the CI run of e25af69 took 4.16 times the ramps, within 4.5.
+       cell the CI run of e25af69 took 4.16 times the ramps, within 4.5,
+       and the CI run of 81f4bd0, same circuits on another machine, 5.06
+       times, above it. The plan has replaced the 4.5 budget by a reckoning
+       against 3e001b3 (R14), which both runs meet.
        The curve is not timed alone, because ``curve_cpu_s`` is ngspice's
        elapsed analysis time; the whole model run with its curve costs 0.32
        to 0.45 of the ramp run at its corner (README, section 5).
@@ -314,8 +317,9 @@ changes to the plan that came with them (P1 to P5).
        (section 4). The model's transistor curve runs only in the samples
        whose rows need it.
      - A ramp at tt side by side with 3e001b3: 0.587 of its CPU time at
-       e25af69. The CI run of e25af69 took 4.16 times its ramp runs, so the
-       whole sign-off costs about 0.44 of 3e001b3's (README, section 9).
+       e25af69. The CI runs of e25af69 and 81f4bd0 took 4.16 and 5.06
+       times their ramp runs, so the whole sign-off costs 0.435 and 0.529
+       of 3e001b3's, against 0.75 allowed (README, section 9).
        ``cell_timing`` biases the cell from henna_bias through one cascoded
        unit of the drawn array. ``tests/test_model_bench.py`` covers the
        choice of curve samples, and the CI run's model skipped the curve in

@@ -48,7 +48,9 @@ apart so that a testbench can sense each side's current.
 The table gives every row of the specification with the figures of the CI
 run of 2026-12-24 at commit e25af69 (`.ci/run` on a clean clone with an empty
 HOME, which runs `signoff run` on `signoff/henna_steer.toml` and
-`signoff/henna_sinks.toml`). The unit-sink array henna_sinks is simulated
+`signoff/henna_sinks.toml`). The CI run of 81f4bd0, whose circuits, benches
+and configurations are those of e25af69, gave the same figures to the digits
+shown. The unit-sink array henna_sinks is simulated
 from its drawn layout, extracted with capacitance only, in every row. Every
 other block is schematic, with junction areas and estimated wire loads.
 The corner runs have no mismatch except unit_mismatch and the model rows,
@@ -361,7 +363,7 @@ The commands below cover the work.
 | Command | What it does |
 |---|---|
 | `make` | Builds the logic library, the stimulus and the array's GDS, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures. |
-| `make test` | Builds, runs the measurement tests (pytest) and the ground check, runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (24 minutes on 8 cores in the CI run above). |
+| `make test` | Builds, runs the measurement tests (pytest) and the ground check, runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (20 to 24 minutes on 8 cores in the CI runs of e25af69 and 81f4bd0). |
 | `make ground` | Extracts the drawn array's ground with resistance, without its tap contacts, and solves it at every corner (about 10 CPU s); run by `make test`. |
 | `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (about 13 minutes on 3 cores). |
 | `make layout-png` | Renders `doc/henna_sinks.png` from the built GDS. |
@@ -395,26 +397,31 @@ that they are given, because the extracted array renames its devices.
 
 The table gives each bench's runs in a sign-off and their CPU time, from the
 `cpu_s` figure that every run prints, as `make test` printed it in the CI run
-of e25af69 (8 cores, 24 minutes). The whole sign-off took 6,273 CPU seconds,
-4.16 times the three ramp runs (1,507 s).
+of 81f4bd0 (8 cores, 20 minutes, 2026-12-24). The whole sign-off took 5,292
+CPU seconds, 5.06 times the three ramp runs (1,047 s). The CI run of e25af69,
+with the same circuits and benches on another machine, took 6,273 CPU
+seconds, 4.16 times its ramp runs (1,507 s): its ramp and step runs cost
+1.44 and 1.75 times those of 81f4bd0, while its model, dwa and power runs
+cost within 6 % of them. The ratio to the ramp runs thus moved by a fifth between two runs of
+one design, and the larger, 5.06, is the one reckoned below.
 
 | Bench | What it does | Runs | CPU s, all runs | CPU s, longest run |
 |---|---|---|---|---|
-| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1507 | 526 |
-| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 450 | 227 |
-| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 439 | 153 |
-| dwa, planted fault | latch_clock_inverted | 1 | 162 | 162 |
-| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 351 | 351 |
-| model | static deck (elements, noise) at every sample, curve deck in 3 samples a corner; 5 samples at tt, 3 at slow and fast | 11 | 1688 | 237 |
-| model, planted faults | model_units_reversed, switch_outputs_swapped | 6 | 1083 | 183 |
-| units | static code 32, 64 element currents, mismatch | 10 | 95 | 11 |
-| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 45 | 18 |
-| noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 89 | 13 |
-| headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 118 | 12 |
-| flow | the stock OpenROAD flow on the select logic, slow and fast corners | 1 | 225 | 225 |
-| logic | Verilator testbench and Icarus reset test | 1 | 7 | 7 |
-| logic, planted fault | logic_clamp_dropped | 1 | 8 | 8 |
-| array | henna_sinks alone, 64 drain currents | 3 | 5 | 2.1 |
+| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1047 | 360 |
+| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 258 | 131 |
+| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 449 | 157 |
+| dwa, planted fault | latch_clock_inverted | 1 | 144 | 144 |
+| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 348 | 348 |
+| model | static deck (elements, noise) at every sample, curve deck in 3 samples a corner; 5 samples at tt, 3 at slow and fast | 11 | 1596 | 232 |
+| model, planted faults | model_units_reversed, switch_outputs_swapped | 6 | 932 | 168 |
+| units | static code 32, 64 element currents, mismatch | 10 | 64 | 8.2 |
+| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 28 | 10 |
+| noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 83 | 11 |
+| headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 112 | 11 |
+| flow | the stock OpenROAD flow on the select logic, slow and fast corners | 1 | 212 | 212 |
+| logic | Verilator testbench and Icarus reset test | 1 | 8 | 8 |
+| logic, planted fault | logic_clamp_dropped | 1 | 9 | 9 |
+| array | henna_sinks alone, 64 drain currents | 3 | 3.6 | 1.6 |
 | cell_timing | one retiming cell and switch pair | by `make` only | | |
 | bias_noise | the bias with one unit, noise split and the gate line's pole | by `make` only | | |
 
@@ -432,10 +439,14 @@ ratio over 5.61 times the side-by-side ramp ratio.
 
 | Factor | Value | Run |
 |---|---|---|
-| Ratio of the whole sign-off to its ramp runs | 4.16 | CI run of e25af69 |
+| Ratio of the whole sign-off to its ramp runs | 5.06 | CI run of 81f4bd0 |
+| The same ratio, an earlier run of the same circuits | 4.16 | CI run of e25af69 |
 | The same ratio of 3e001b3 | 5.61 | CI run of 3e001b3 |
 | Ramp at tt, new cell over old cell | 0.587 | side by side, e25af69 against 3e001b3 |
-| Whole sign-off against 3e001b3's, (4.16 / 5.61) x 0.587 | 0.435 | at most 0.75 allowed |
+| Whole sign-off against 3e001b3's, (5.06 / 5.61) x 0.587 | 0.529 | at most 0.75 allowed; 0.435 with the run of e25af69 |
+
+The tt ramp of the CI run of 81f4bd0 took 357.8 CPU s, close to the 365.1 s
+of the side-by-side run.
 
 `signoff run` runs only the benches that a row uses, so cell_timing and
 bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
