@@ -28,8 +28,9 @@ rclk    clk_src clk 50
 xclock  vdd_drv 0 clk p_drv henna_clock
 
 * Write-pulse wire as placed in the analog top. The cell under test sits at
-* the far end of branch d, and each branch carries the write stacks of 16
-* cells, lumped here as one device (15 on branch d).
+* the far end of branch d, and each branch carries the clocked write-foot
+* devices (0.5 / 0.13 um) of 16 cells, lumped here as one device of 16
+* fingers (15 on branch d).
 rwp_a   p_drv p_a 20
 cwp_a   p_a   0   50f
 rwp_b   p_drv p_b 20
@@ -38,10 +39,10 @@ rwp_c   p_drv p_c 20
 cwp_c   p_c   0   50f
 rwp_d   p_drv p_d 20
 cwp_d   p_d   0   50f
-xldp_a  0 p_a 0 0 sg13_lv_nmos w=12.8u l=0.13u ng=32 as=4.35p ad=4.35p ps=44.5u pd=44.5u
-xldp_b  0 p_b 0 0 sg13_lv_nmos w=12.8u l=0.13u ng=32 as=4.35p ad=4.35p ps=44.5u pd=44.5u
-xldp_c  0 p_c 0 0 sg13_lv_nmos w=12.8u l=0.13u ng=32 as=4.35p ad=4.35p ps=44.5u pd=44.5u
-xldp_d  0 p_d 0 0 sg13_lv_nmos w=12u   l=0.13u ng=30 as=4.08p ad=4.08p ps=41.7u pd=41.7u
+xldp_a  0 p_a 0 0 sg13_lv_nmos w=8u    l=0.13u ng=16 as=2.72p ad=2.72p ps=26.9u pd=26.9u
+xldp_b  0 p_b 0 0 sg13_lv_nmos w=8u    l=0.13u ng=16 as=2.72p ad=2.72p ps=26.9u pd=26.9u
+xldp_c  0 p_c 0 0 sg13_lv_nmos w=8u    l=0.13u ng=16 as=2.72p ad=2.72p ps=26.9u pd=26.9u
+xldp_d  0 p_d 0 0 sg13_lv_nmos w=7.5u  l=0.13u ng=15 as=2.55p ad=2.55p ps=25.2u pd=25.2u
 
 * ----------------------------------------------------------------------------
 * Select

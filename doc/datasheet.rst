@@ -381,7 +381,8 @@ every unit within 0.045 % of the mean at every corner (limits 0.15 mV and
 =======================
 
 The sign-off's verdicts of the CI run of e25af69 are given below; the CI run
-of 81f4bd0 gave the same verdicts and the same pending list.
+of 81f4bd0 gave the same verdicts. The pending list has since gained the
+parts of the plan not built yet.
 
 The last lines of the two sign-offs were these.
 
@@ -403,11 +404,20 @@ faults: inverted_nodesets          listed miss; every noise run is voided, which
 ground_check                       tool: sign-off extracts capacitance only, so the
                                    array's ground is judged by ``make ground``,
                                    which CI runs and which passed
+element_cell_layout                not built; the element cell is simulated from
+                                   its schematic
+load_layout                        not built; the loads are simulated from their
+                                   schematic
+bias_layout                        not built; the bias is simulated from its
+                                   schematic
+core_assembly                      not built; the assembled core and its ground
+                                   plan are not drawn
 =================================  ==================================================
 
-The whole sign-off took 4.16 times its three ramp runs' CPU time, and its
-ramp at tt costs 0.587 of the earlier 38-device cell's, measured side by
-side, so the sign-off costs about 0.44 of the earlier one's. The model's
+The whole sign-off took 4.16 times its three ramp runs' CPU time in the CI
+run of e25af69 and 5.06 times in the CI run of 81f4bd0, and its ramp at tt
+costs 0.587 of the earlier 38-device cell's, measured side by side, so the
+sign-off costs 0.435 to 0.529 of the earlier one's. The model's
 transistor curve is not timed on its own. The whole model run with its
 curve costs 0.32 to 0.45 of the ramp run at the same corner, against 0.3
 for the curve alone (``doc/failures.rst``, 5.10).

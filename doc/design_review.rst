@@ -245,7 +245,8 @@ changes to the plan that came with them (P1 to P5).
        capacitors return to the array's mesh at its centre on their own
        line, and the digital return is kept apart.
      - Not yet covered. The assembled core and its extracted full-scale row
-       are later work.
+       are later work, and stand in ``signoff/pending`` as
+       ``core_assembly``.
    * - R9
      - The measurement tests could not see a factor of 2 in the model: a
        DWA gain computed with 20 log10 passed every test, and nothing read
@@ -280,8 +281,13 @@ changes to the plan that came with them (P1 to P5).
        non-zero after writing the record. The operating-point check takes
        the supply as an argument.
      - ``tests/test_records.py`` (a missing row, every miss listed, a
-       non-zero exit) and ``tests/test_post.py`` (the full-scale check
-       follows a changed row). The curve-tolerance bound of the records
+       non-zero exit, and limits between the records' own gains, so that a
+       limit halved or doubled or a comparison turned round lists other
+       rows) and ``tests/test_post.py`` (the full-scale check follows a
+       changed row). The first form of the records' tests judged only
+       limits far from every gain, and a copy with the limit halved passed
+       them; with the split cases, copies with the limit halved or
+       doubled, or either comparison turned round, each failed them. The curve-tolerance bound of the records
        (0.002 LSB) has no row in a limits file and stays a named constant
        in ``model/records.py``.
    * - R12
@@ -353,8 +359,9 @@ changes to the plan that came with them (P1 to P5).
      - High
      - The whole sign-off is reckoned against 3e001b3 as its ratio to its
        ramp runs over 5.61, times the side-by-side ramp ratio.
-     - The README's CPU table gives both factors with their runs: 4.16 over
-       5.61, times 0.587, is 0.435.
+     - The README's CPU table gives both factors with their runs: 5.06 over
+       5.61, times 0.587, is 0.529 in the CI run of 81f4bd0 (0.435 with the
+       4.16 of the CI run of e25af69).
    * - P3
      - A 24-device cell could not reach 0.65 of the old ramp by count.
      - Medium

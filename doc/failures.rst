@@ -554,3 +554,13 @@ runs at typical unless an entry says otherwise.
    relative to the project root, while ngspice ran in the records folder,
    so the kit's models and the expression settings were never loaded.
    Fix: the sign-off folder is made absolute before the run.
+
+6.15 Cell bench overloaded the write pulse
+   What failed: a reading of the change found that cell_timing loaded each
+   branch of the write-pulse wire with 12.8 um of gate (16 x 0.8 um), while
+   the 16 cells of a branch present 16 write-foot devices of 0.5 um, 8 um.
+   The cell's figures in the README and beside its devices came from that
+   heavier load.
+   Cause: the lumped load was not resized with the cell.
+   Fix: the lump is 8 um in 16 fingers (7.5 um in 15 on the cell's own
+   branch), and the cell's figures and the crossings record are rerun.

@@ -156,7 +156,7 @@ def bias_nodesets(instance="xdut"):
 # kit's cells are left out, because a planted fault that swaps a cell
 # removes them and ngspice stops on a nodeset of a missing node.
 CLOCK_LOW = {"p_drv": 0, "p_a": 0, "p_b": 0, "p_c": 0, "p_d": 0,
-             "xclock.clki": 0, "xclock.clkd": 0, "xclock.clkdb": HIGH, "xclock.pulseb": 0}
+             "xclock.clki": 0, "xclock.clkd": 0, "xclock.clkdb": HIGH, "xclock.pulse": 0}
 
 
 def clock_nodesets(instance="xdut"):

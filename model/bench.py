@@ -269,7 +269,7 @@ def read_curve(run, vdd):
     """Settled differential current at codes 0 to 64, each with its cells checked."""
     wave = read_wrdata(run / "curve.dat")
     require_columns(wave, ["time", "idiff"] + [f"gate{k}" for k in range(1, ELEMENTS + 1)],
-             run / "curve.dat")
+                    run / "curve.dat")
     time = wave["time"]
     when = np.array([sample_ns(ELEMENTS - code) for code in range(ELEMENTS + 1)]) * 1e-9
     if np.any(np.diff(time) <= 0):

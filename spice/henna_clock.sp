@@ -18,7 +18,7 @@ xdlyn  clkdb clkd VDD VSS sg13g2_inv_1
 
 * P = NOR(CLK, not delayed CLK): high from CLK falling until the delayed
 * CLK has fallen too
-xpulse pulseb clki clkdb VDD VSS sg13g2_nor2_2
-xdrive P pulseb VDD VSS sg13g2_buf_8
+xpulse pulse clki clkdb VDD VSS sg13g2_nor2_2
+xdrive P pulse VDD VSS sg13g2_buf_8
 
 .ends henna_clock

@@ -201,22 +201,18 @@ def test_netlist_without_resistors_fails():
         ground.parse(text, 2)
 
 
-def test_source_on_the_pin_node_fails():
-    devices, _ = ground.parse(edited("VBN.t5 VSS.t7", "VBN.t5 VSS"), 2)
-    with pytest.raises(ValueError, match="element 2: sink source on the pin node"):
-        ground.sink_sources(devices, 2)
-
-
-def test_fewer_sinks_fail():
-    devices, _ = ground.parse(TWO_UNITS, 2)
-    with pytest.raises(ValueError, match="element 3: no cascode"):
-        ground.sink_sources(devices, 3)
-
-
-def test_sink_without_cascode_fails():
-    devices, _ = ground.parse(edited("VBC.t4 D2.t0", "VBN.t4 D2.t0"), 2)
-    with pytest.raises(ValueError, match="element 2: no cascode"):
-        ground.sink_sources(devices, 2)
+@pytest.mark.parametrize("old, new, elements, message", [
+    # a sink's source on the pin node, not on its own piece of VSS
+    ("VBN.t5 VSS.t7", "VBN.t5 VSS", 2, "element 2: sink source on the pin node"),
+    # three elements asked of a two-unit array
+    (None, None, 3, "element 3: no cascode"),
+    # a cascode gate on VBN, so element 2 has no cascode
+    ("VBC.t4 D2.t0", "VBN.t4 D2.t0", 2, "element 2: no cascode"),
+])
+def test_sink_sources_of_a_wrong_array_fail(old, new, elements, message):
+    devices, _ = ground.parse(edited(old, new) if old else TWO_UNITS, 2)
+    with pytest.raises(ValueError, match=message):
+        ground.sink_sources(devices, elements)
 
 
 # ----------------------------------------------------------------------------

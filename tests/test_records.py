@@ -103,3 +103,27 @@ def test_records_without_model_runs_fail(tmp_path, monkeypatch):
     limits(tmp_path, monkeypatch, LIMITS.format(limit=20))
     with pytest.raises(FileNotFoundError):
         run_records(tmp_path)
+
+
+@pytest.mark.parametrize("limit, missed, random_below", [
+    # The short spectra give 61.0, 43.5 and 13.6 dB at -6, -20 and -40 dBFS
+    # in both samples, and the three random sets 59.9 dB or more. A limit
+    # between those values splits the rows, so a limit halved or doubled,
+    # or a comparison turned round, lists other rows.
+    (50, 4, None),
+    (60.5, 5, "1 of 3 random element sets below 60.5 dB"),
+])
+def test_records_split_at_the_limit(folder, monkeypatch, limit, missed, random_below):
+    limits(folder, monkeypatch, LIMITS.format(limit=limit))
+    with pytest.raises(SystemExit, match=f"{missed} records missed"):
+        run_records(folder)
+    text = (folder / "records.rst").read_text()
+    assert text.count("     - met") == 2
+    assert text.count("     - missed") == 4
+    for sample in ("tt_sample_1", "tt_sample_2"):
+        assert f"{sample} at -6 dBFS" not in text
+        assert f"{sample} at -20 dBFS: DWA gain 43.5 dB" in text
+        assert f"{sample} at -40 dBFS: DWA gain 13.6 dB" in text
+    assert ("random element sets below" in text) == (random_below is not None)
+    if random_below:
+        assert random_below in text

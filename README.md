@@ -89,6 +89,11 @@ match, and its own ground check read at most 0.072 mV and 0.045 % (section
 row met at every corner and only the two listed misses among the planted
 faults open (`signoff/pending`).
 
+`signoff/pending` also lists the ground check as a 'tool:' item (section 7)
+and the parts of the plan not built yet: the element cell, the loads and
+the bias are not drawn, so every row simulates them from their schematics,
+and the assembled core with its ground plan is not drawn either.
+
 The noise at code 64 splits as follows (noise, extracted array, same run).
 The bias reference device dominates, as planned.
 
