@@ -357,7 +357,7 @@ ranges allow (ss at 1.08 V cold and hot, ff at 1.08 V hot, each with
 passives bcs and wcs, and ff at 1.32 V, 85 C with passives wcs). Every bench
 met every row there. The retiming cell crossed at 0.918 V or higher and held
 its low level at 0.335 V or lower. The record is ``doc/crossings.rst``
-(``make crossings``, commit e25af69).
+(``make crossings``, commit 496f933).
 
 12. Layout
 ==========

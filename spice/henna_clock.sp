@@ -19,6 +19,12 @@ xdlyn  clkdb clkd VDD VSS sg13g2_inv_1
 * P = NOR(CLK, not delayed CLK): high from CLK falling until the delayed
 * CLK has fallen too
 xpulse pulse clki clkdb VDD VSS sg13g2_nor2_2
+
+* P carries the write-foot gates of 64 cells (0.5 / 0.13 um each, about
+* 0.1 pF in all) and four 50 fF branches of wire, about 0.3 pF. With buf_8
+* the pulse at the far cell is 0.31 ns wide at fast, where it is shortest,
+* six times the 0.048 ns in which it writes the slave (cell_timing,
+* schematic).
 xdrive P pulse VDD VSS sg13g2_buf_8
 
 .ends henna_clock

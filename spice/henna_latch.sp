@@ -22,7 +22,7 @@ xsbn  selb SEL  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps
 * foot serves both stacks. With the clocked device on the latch nodes
 * instead, each pulse kicked sp and sn in all 64 cells, and the switch gates
 * pumped VBC 21 mV off its level over the first microseconds of a ramp.
-* With these sizes the stack flips the slave 0.17 ns into a 0.47 ns pulse at
+* With these sizes the stack flips the slave 0.16 ns into a 0.47 ns pulse at
 * ss, 1.08 V, -40 C (cell_timing, schematic).
 xwpd  sp   SEL  foot VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwnd  sn   selb foot VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -52,7 +52,7 @@ xslnn sn  sp   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 * diode off. Sizes, for one switch gate of about 30 fF with its wire
 * (cell_timing, schematic):
 *   pull-up PMOS 0.8 um      gate rises 10 to 90 % in 0.48 ns at slow
-*   stack NMOS 0.3 um        crosses at 0.94 V at slow, where 0.5 um
+*   stack NMOS 0.3 um        crosses at 0.93 V at slow, where 0.5 um
 *                            crossed at 0.90 V in the cell's first form
 *   bottom NMOS 1 / 0.5 um   the long channel keeps its threshold, and with
 *                            it the low level, 0.24 V or more below the

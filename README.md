@@ -153,24 +153,29 @@ device of the 17 is gated by a clock.
 
 The table gives the cell's figures from `cell_timing` (one cell and its
 switch pair, biased from henna_bias through element 1 of the drawn array,
-the driver loaded with the write stacks of 63 more cells; `signoff sim` of
-the cell and driver of commit e25af69, schematic cell, extracted array).
+the driver loaded with the write-foot devices of 63 more cells; `signoff sim`
+of commit 496f933 at each corner, schematic cell, extracted array).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Write pulse at the far cell (ns) | 0.36 | 0.47 | 0.31 |
-| Pulse start after CLK falling (ns) | 0.30 | 0.46 | 0.22 |
-| Slave written after the pulse starts (ns) | 0.085 | 0.166 | 0.050 |
-| Switch gates cross after CLK falling (ns) | 0.68 | 1.05 | 0.49 |
-| Crossing level (V) | 1.010 | 0.939 | 1.096 |
+| Pulse start after CLK falling (ns) | 0.30 | 0.45 | 0.21 |
+| Slave written after the pulse starts (ns) | 0.082 | 0.158 | 0.048 |
+| Switch gates cross after CLK falling (ns) | 0.67 | 1.03 | 0.48 |
+| Crossing level (V) | 1.005 | 0.934 | 1.095 |
 | Low gate level one cycle on (V) | 0.258 | 0.335 | 0.185 |
 | Common node less the low level (V) | 0.501 | 0.242 | 0.750 |
-| Common node dip at the transition (mV) | 29.3 | 31.8 | 25.9 |
-| Element current settled to 1/128 (ns) | 3.27 | 3.39 | 3.20 |
+| Common node dip at the transition (mV) | 29.4 | 31.7 | 25.9 |
+| Element current settled to 1/128 (ns) | 3.26 | 3.37 | 3.19 |
 | Largest move of either gate, CLK rising to CLK falling (mV) | 3.3 | 2.5 | 6.2 |
 | The same, the gate that is high (mV) | 0.64 | 0.55 | 0.86 |
 | Cell power (uW) | 0.64 | 0.31 | 1.12 |
-| Driver power for 64 cells (uW) | 2.8 | 2.2 | 3.7 |
+| Driver power for 64 cells (uW) | 2.7 | 2.1 | 3.5 |
+
+Until commit 496f933 the bench loaded the write-pulse wire with 1.6 times
+the real write-foot gates (`doc/failures.rst`, 6.15). With that load the
+figures were within 0.02 ns and 5 mV of these, and the driver's power
+0.1 to 0.3 uW higher.
 
 In each cycle of the bench, SEL moves through a kit buffer a different time
 after CLK rising, 0.08 to 0.65 ns in all, with no bridge. Neither gate of the
