@@ -28,7 +28,8 @@ xdut vdd 0 vddlp vddln iref clk rst_n freeze code0 code1 code2 code3 code4 code5
 save i(vsensep) i(vsensen) clk
 let k = 1
 while k <= 64
-  save xdut.xsteer.gp$&k xdut.xsteer.gn$&k
+  set element = "xdut.xsteer.xel$&k"
+  save {$element}.gp {$element}.gn
   let k = k + 1
 end
 set xtrtol=7
@@ -39,7 +40,8 @@ let idiff = i(vsensep) - i(vsensen)
 set columns = ( idiff clk )
 let k = 1
 while k <= 64
-  let gate$&k = v(xdut.xsteer.gp$&k) - v(xdut.xsteer.gn$&k)
+  set element = "xdut.xsteer.xel$&k"
+  let gate$&k = v({$element}.gp) - v({$element}.gn)
   set columns = ( $columns gate$&k )
   let k = k + 1
 end

@@ -32,7 +32,8 @@ let vbn_bias = v(xdut.vbn_bias)
 let rload = (v(vddlp) - v(outp)) / i(vsensep)
 let k = 1
 while k <= 64
-  let gate$&k = v(xdut.gp$&k) - v(xdut.gn$&k)
+  set element = "xdut.xel$&k"
+  let gate$&k = v({$element}.gp) - v({$element}.gn)
   set columns = ( $columns gate$&k )
   let k = k + 1
 end

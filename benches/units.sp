@@ -33,7 +33,8 @@ let k = 1
 while k <= 64
   set track = "@r.xdut.rwd$&k"
   let unit$&k = $track$current
-  let gate$&k = v(xdut.gp$&k) - v(xdut.gn$&k)
+  set element = "xdut.xel$&k"
+  let gate$&k = v({$element}.gp) - v({$element}.gn)
   set columns = ( $columns unit$&k gate$&k )
   let k = k + 1
 end

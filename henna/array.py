@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from henna import stimulus
 from henna.netlist import MOS, element_stacks, subckt_devices
 from henna.waves import ngspice_cpu_seconds, operating_point_control, read_point, run_deck
 from model import selection
@@ -26,7 +27,7 @@ henna-steer array: unit currents of henna_sinks at the switch common-node level
 .include {header}
 .include {netlist}
 .include {root}/spice/henna_bias.sp
-.include {root}/spice/henna_switch.sp
+.include {root}/spice/henna_element.sp
 
 * Full-scale output: 512 uA in the 600 ohm load
 .param full_scale_drop = {{512u * 600}}
@@ -36,10 +37,11 @@ vdd  vdd   0     {{vdd}}
 iref vdd   iref  10u
 xbias vdd 0 iref vbn vbc henna_bias
 
-* Switch common-node level, from an on switch that carries one unit
+* Switch common-node level, from an element on OUTP that carries one unit
 ireplica common 0 8u
 voutp    vdd outp {{full_scale_drop}}
-xreplica common vdd 0 outp vdd 0 henna_switch
+xreplica vdd 0 0 vdd common outp vdd henna_element
+{replica_state}
 elevel   level 0 common 0 1
 
 xdut 0 vbn vbc {drains} henna_sinks
@@ -70,8 +72,10 @@ def probes(sinks):
 
 def write_deck(run, sinks, header, netlist):
     sources = "\n".join(f"rsource{k} level d{k} {{source_ohm}}" for k in sinks)
+    state = " ".join(f"v(xreplica.{node})={volts}" for node, volts in stimulus.CELL_ON.items())
     (run / "array.sp").write_text(DECK.format(
         header=header, netlist=netlist, root=ROOT, drains=DRAINS, sources=sources,
+        replica_state=".nodeset " + state,
         control=operating_point_control(probes(sinks), "array.dat")))
 
 

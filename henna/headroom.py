@@ -14,7 +14,7 @@ import os
 from pathlib import Path
 
 from henna import post, stimulus
-from henna.netlist import MOS, element_stacks, subckt_devices
+from henna.netlist import MOS, element_stacks, subckt_devices, switch_pair
 from henna.power import kit_cells
 from henna.waves import operating_point_control, print_cpu_seconds, read_point, run_deck
 from model import selection
@@ -45,7 +45,7 @@ xdut vdd 0 vddlp vddln iref clk {sel} outp outn henna_steer
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def probes(stacks, code):
+def probes(stacks, switches, code):
     """ngspice vectors to write: {column: expression}."""
     def device(path, quantity):
         return f"@n.xdut.{path}.n{MOS}[{quantity}]"
@@ -59,17 +59,19 @@ def probes(stacks, code):
         for j, name in enumerate(cascodes):
             columns[f"cascode{k}_{j}"] = (f"{device('xsinks.' + name, 'vds')} - "
                                           f"{device('xsinks.' + name, 'vdss')}")
-        on, off = ("xswp", "xswn") if code == selection.ELEMENTS else ("xswn", "xswp")
-        columns[f"switch{k}"] = (f"{device(f'xsw{k}.{on}', 'vds')} - "
-                                 f"{device(f'xsw{k}.{on}', 'vdss')}")
-        columns[f"offvgs{k}"] = device(f"xsw{k}.{off}", "vgs")
-        columns[f"gate{k}"] = f"v(xdut.gp{k}) - v(xdut.gn{k})"
+        on, off = switches if code == selection.ELEMENTS else switches[::-1]
+        for j, name in enumerate(on):
+            columns[f"switch{k}_{j}"] = (f"{device(f'xel{k}.{name}', 'vds')} - "
+                                         f"{device(f'xel{k}.{name}', 'vdss')}")
+        for j, name in enumerate(off):
+            columns[f"offvgs{k}_{j}"] = device(f"xel{k}.{name}", "vgs")
+        columns[f"gate{k}"] = f"v(xdut.xel{k}.gp) - v(xdut.xel{k}.gn)"
     return columns
 
 
-def write_deck(run, stacks, code):
+def write_deck(run, stacks, switches, code):
     (run / f"code{code}.inc").write_text("\n".join(stimulus.static_sources(code)) + "\n")
-    control = operating_point_control(probes(stacks, code), f"code{code}.dat")
+    control = operating_point_control(probes(stacks, switches, code), f"code{code}.dat")
     (run / f"code{code}.sp").write_text(DECK.format(
         code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         root=ROOT, sel=SEL_PORTS, control=control))
@@ -111,11 +113,13 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     _, devices = subckt_devices(netlist, "henna_sinks")
     stacks = element_stacks(devices)
+    _, devices = subckt_devices(netlist, "henna_element")
+    switches = switch_pair(devices)
 
     (run / "kit_cells.sp").write_text(kit_cells())
     points = {}
     for code in (selection.ELEMENTS, 0):
-        write_deck(run, stacks, code)
+        write_deck(run, stacks, switches, code)
         points[code] = simulate(run, code)
         post.check_operating_point(points[code], code, vdd, prefix=f"op{code}")
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# netlist.py   element stacks of the unit-sink array
+# netlist.py   devices found by their connections
 # ============================================================================
 
 from model import selection
@@ -106,3 +106,18 @@ def element_stacks(devices, elements=selection.ELEMENTS):
         if device[0] not in claimed and set(device[1:]) != {"vss"}:
             raise ValueError(f"{device[0]}: neither a unit device nor a dummy")
     return stacks
+
+
+def switch_pair(devices):
+    """(OUTP instances, OUTN instances) of an element's switch pair.
+
+    A switch has its gate on gp (or gn) and its diffusions on D and OUTP (or
+    OUTN), in either order. A layout may draw a switch as several devices.
+    """
+    pair = []
+    for gate, output in (("gp", "outp"), ("gn", "outn")):
+        found = [d[0] for d in devices if d[2] == gate and {d[1], d[3]} == {"d", output}]
+        if not found:
+            raise ValueError(f"no switch with gate {gate} between D and {output.upper()}")
+        pair.append(found)
+    return tuple(pair)

@@ -125,16 +125,14 @@ STATIC = {"units": 32, "noise": 64}
 # The analog top inside the top with logic, as the transient benches name it
 TOP_WITH_LOGIC = "xdut.xsteer"
 
-# State of a retiming cell on OUTP and on OUTN, with CLK held: nodes of
-# henna_latch, then its outputs in the analog top. A complete set lets the
+# State of a retiming cell on OUTP and on OUTN, with CLK held: every node of
+# the cell in element k of the analog top. A complete set lets the
 # operating point converge without gmin stepping, which would otherwise
 # release the cells to fall either way. With CLK held the write pulse is
 # off, so the nodesets, not the static SEL level, decide the cell.
 HIGH = "{vdd}"
-CELL_ON = {"xlat{k}.selb": 0, "xlat{k}.sp": 0, "xlat{k}.sn": HIGH,
-           "xlat{k}.gpx": 0, "xlat{k}.gnx": 0, "gp{k}": HIGH, "gn{k}": 0}
-CELL_OFF = {"xlat{k}.selb": HIGH, "xlat{k}.sp": HIGH, "xlat{k}.sn": 0,
-            "xlat{k}.gpx": 0, "xlat{k}.gnx": 0, "gp{k}": 0, "gn{k}": HIGH}
+CELL_ON = {"selb": 0, "sp": 0, "sn": HIGH, "gpx": 0, "gnx": 0, "gp": HIGH, "gn": 0}
+CELL_OFF = {"selb": HIGH, "sp": HIGH, "sn": 0, "gpx": 0, "gnx": 0, "gp": 0, "gn": HIGH}
 
 # Start values near the bias point, an aid to the operating point only. The
 # inner nodes of the series reference device matter most: without them the
@@ -171,7 +169,7 @@ def cell_nodesets(code, instance="xdut"):
     for element in range(1, 65):
         on = element <= code
         state = CELL_ON if on else CELL_OFF
-        values = [f"v({instance}.{node.format(k=element)})={volts}" for node, volts in state.items()]
+        values = [f"v({instance}.xel{element}.{node})={volts}" for node, volts in state.items()]
         lines.append(".nodeset " + " ".join(values))
     return lines
 

@@ -21,6 +21,6 @@ flow:
 	    DESIGN_CONFIG=$(FLOW_CONFIG) WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=1 finish
 
 flow-png:
-	$(PYTHON_EXE) flow/render_png.py $(FLOW_RESULTS)/6_final.gds $(FLOW_PNG)
+	$(PYTHON_EXE) -m henna.render_png $(FLOW_RESULTS)/6_final.gds $(FLOW_PNG) metals 800 800
 
 .DEFAULT_GOAL := $(FLOW_GOAL)

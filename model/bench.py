@@ -243,7 +243,7 @@ def write_static(run, netlist):
     columns = {"idiff": "i(vsensep) - i(vsensen)", "iload": "i(vsensep)",
                "supplyp": "v(vddlp)", "supplyn": "v(vddln)", "voutp": "v(outp)",
                "voutn": "v(outn)", "vbn": "v(xdut.vbn)", "vbn_bias": "v(xdut.vbn_bias)"}
-    columns.update({f"gate{k}": f"v(xdut.gp{k}) - v(xdut.gn{k})" for k in range(1, ELEMENTS + 1)})
+    columns.update({f"gate{k}": f"v(xdut.xel{k}.gp) - v(xdut.xel{k}.gn)" for k in range(1, ELEMENTS + 1)})
     columns.update({f"unit{k}": track for k, track in enumerate(tracks, 1)})
     # Every vector is kept, because a save list that names only some also
     # drops the noise analysis's vector of each source.
@@ -257,8 +257,8 @@ def write_static(run, netlist):
 def write_curve(run, reltol=CURVE_RELTOL):
     (run / "curve.inc").write_text("\n".join(stimulus_lines()) + "\n")
     columns = {"idiff": "i(vsensep) - i(vsensen)"}
-    columns.update({f"gate{k}": f"v(xdut.gp{k}) - v(xdut.gn{k})" for k in range(1, ELEMENTS + 1)})
-    gates = " ".join(f"v(xdut.gp{k}) v(xdut.gn{k})" for k in range(1, ELEMENTS + 1))
+    columns.update({f"gate{k}": f"v(xdut.xel{k}.gp) - v(xdut.xel{k}.gn)" for k in range(1, ELEMENTS + 1)})
+    gates = " ".join(f"v(xdut.xel{k}.gp) v(xdut.xel{k}.gn)" for k in range(1, ELEMENTS + 1))
     (run / "curve.sp").write_text(CURVE_DECK.format(
         top=top("curve.inc"), sel=SEL_PORTS, reltol=reltol, trtol=CURVE_TRTOL,
         saves=f"i(vsensep) i(vsensen) {gates}", lets=lets(columns), columns=" ".join(columns),

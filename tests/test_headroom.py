@@ -12,9 +12,12 @@ from henna.headroom import margins, probes, worst
 # ----------------------------------------------------------------------------
 def test_on_switch_follows_code():
     stacks = {1: (["xsink1"], ["xcasc1"])}
-    high, low = probes(stacks, 64), probes(stacks, 0)
-    assert "xsw1.xswp" in high["switch1"] and "xsw1.xswn" in high["offvgs1"]
-    assert "xsw1.xswn" in low["switch1"] and "xsw1.xswp" in low["offvgs1"]
+    switches = (["xswp"], ["xswn", "xswn2"])
+    high, low = probes(stacks, switches, 64), probes(stacks, switches, 0)
+    assert "xel1.xswp" in high["switch1_0"] and "xel1.xswn" in high["offvgs1_0"]
+    assert "xel1.xswn2" in high["offvgs1_1"] and "switch1_1" not in high
+    assert "xel1.xswn" in low["switch1_0"] and "xel1.xswn2" in low["switch1_1"]
+    assert "xel1.xswp" in low["offvgs1_0"]
     assert high["sink1_0"] == ("@n.xdut.xsinks.xsink1.nsg13_lv_nmos[vds] - "
                                "@n.xdut.xsinks.xsink1.nsg13_lv_nmos[vdss]")
 

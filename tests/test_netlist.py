@@ -5,7 +5,7 @@
 import pytest
 
 from conftest import CASES, ROOT
-from henna.netlist import element_stacks, subckt_devices
+from henna.netlist import element_stacks, subckt_devices, switch_pair
 
 
 def stacks_of(text, elements):
@@ -51,3 +51,41 @@ def test_missing_subckt_fails():
 def test_missing_ends_fails():
     with pytest.raises(ValueError, match="no .ends"):
         subckt_devices(edited(".ENDS", ""), "henna_sinks")
+
+
+# ----------------------------------------------------------------------------
+# Switch pair of an element
+# ----------------------------------------------------------------------------
+def pair_of(text):
+    _, devices = subckt_devices(text, "henna_element")
+    return switch_pair(devices)
+
+
+def test_schematic_switch_pair():
+    assert pair_of((ROOT / "spice" / "henna_element.sp").read_text()) == (["xswp"], ["xswn"])
+
+
+ELEMENT = """\
+.subckt henna_element VDD VSS P SEL D OUTP OUTN
+X7 D gn OUTN VSS sg13_lv_nmos w=2u l=0.5u
+X8 OUTN gn D VSS sg13_lv_nmos w=2u l=0.5u
+X9 OUTP gp D VSS sg13_lv_nmos w=4u l=0.5u
+X3 gp gn gpx VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends
+"""
+
+
+def test_extracted_switch_fingers_either_order():
+    assert pair_of(ELEMENT) == (["x9"], ["x7", "x8"])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X9 OUTP gp D", "X9 OUTN gp D", "gate gp between D and OUTP"),
+    ("X7 D gn OUTN", "X7 D gp OUTN", "gate gn between D and OUTN"),
+])
+def test_missing_switch_fails(old, new, message):
+    text = ELEMENT.replace(old, new)
+    if "gp OUTN" in new:
+        text = text.replace("X8 OUTN gn D", "X8 OUTN gp D")
+    with pytest.raises(ValueError, match=message):
+        pair_of(text)

@@ -1,24 +1,29 @@
 * ============================================================================
-* henna_latch.sp   retiming cell driving one switch pair
+* henna_element.sp   retiming cell and switch pair of one element
 * ============================================================================
 
 * P is a write pulse of 0.3 to 0.5 ns that the clock driver makes at each CLK
 * falling edge. SEL, launched by the logic at CLK rising, has been steady for
 * half a period by then and stays so for another half, so the cell takes
 * SEL on CLK falling and no edge of SEL can pass through it elsewhere.
-.subckt henna_latch VDD VSS P SEL GP GN
+*
+* Every device sits in this subcircuit itself, not in a subcircuit of its
+* own, so that the cell's nodes keep their names in the extracted element
+* (an extracted xlat.sp would become xlat_sp) and one set of nodesets serves
+* both netlists.
+.subckt henna_element VDD VSS P SEL D OUTP OUTN
 
 * ----------------------------------------------------------------------------
 * Select complement
 * ----------------------------------------------------------------------------
 * Minimum devices, so the SEL pin is about 1 fF
-xsbp  selb SEL  VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsbn  selb SEL  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsbp  selb SEL  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsbn  selb SEL  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ----------------------------------------------------------------------------
 * Write stacks, on only during P
 * ----------------------------------------------------------------------------
-* sp low turns GP on, sn low turns GN on. One clocked device at the shared
+* sp low turns gp on, sn low turns gn on. One clocked device at the shared
 * foot serves both stacks. With the clocked device on the latch nodes
 * instead, each pulse kicked sp and sn in all 64 cells, and the switch gates
 * pumped VBC 21 mV off its level over the first microseconds of a ramp.
@@ -26,7 +31,7 @@ xsbn  selb SEL  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps
 * ss, 1.08 V, -40 C (cell_timing, schematic).
 xwpd  sp   SEL  foot VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwnd  sn   selb foot VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xwe   foot P    VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xwe   foot P    VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ----------------------------------------------------------------------------
 * Slave latch
@@ -34,10 +39,10 @@ xwe   foot P    VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  p
 * Holds the cell's state statically between pulses, so a static testbench
 * sets it with a .nodeset of sp and sn (sp low for SEL = 1). Long PMOS so
 * that the write stacks override it.
-xslpp sp  sn   VDD VDD sg13_lv_pmos w=0.15u l=0.3u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xslpn sp  sn   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xslnp sn  sp   VDD VDD sg13_lv_pmos w=0.15u l=0.3u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xslnn sn  sp   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xslpp sp   sn   VDD  VDD sg13_lv_pmos w=0.15u l=0.3u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xslpn sp   sn   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xslnp sn   sp   VDD  VDD sg13_lv_pmos w=0.15u l=0.3u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xslnn sn   sp   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ----------------------------------------------------------------------------
 * Output latch
@@ -59,14 +64,26 @@ xslnn sn  sp   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 *                            common node
 *   diode PMOS 0.15 / 10 um  a fraction of a microamp, low level 0.19 V
 *                            (fast) to 0.34 V (slow) one cycle on
-xgpp  GP  sp   VDD VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xgpn  GP  GN   gpx VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xgpl  gpx GP   VSS VSS sg13_lv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xgpb  GP  GP   VDD VDD sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xgpp  gp   sp   VDD  VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xgpn  gp   gn   gpx  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgpl  gpx  gp   VSS  VSS sg13_lv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgpb  gp   gp   VDD  VDD sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-xgnp  GN  sn   VDD VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xgnn  GN  GP   gnx VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xgnl  gnx GN   VSS VSS sg13_lv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xgnb  GN  GN   VDD VDD sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xgnp  gn   sn   VDD  VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xgnn  gn   gp   gnx  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgnl  gnx  gn   VSS  VSS sg13_lv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgnb  gn   gn   VDD  VDD sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-.ends henna_latch
+* ----------------------------------------------------------------------------
+* Switch pair
+* ----------------------------------------------------------------------------
+* 4 / 0.5 um, two fingers. At ss, 1.08 V and -40 C the on device passes 8 uA
+* with its source D at 0.58 V and its drain at the 0.74 V output, so it needs
+* 0.50 V of gate drive (cell_timing, schematic). The 0.5 um channel needs less
+* of it than the minimum length at this width, and 2 um2 of gate keeps the
+* common node fast. The fingers share the drain, so each output line carries
+* half the junction.
+xswp  OUTP gp   D    VSS sg13_lv_nmos w=4u    l=0.5u  ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xswn  OUTN gn   D    VSS sg13_lv_nmos w=4u    l=0.5u  ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+.ends henna_element
