@@ -20,6 +20,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.selection import Selector  # noqa: E402
+
 RTL = ROOT / "rtl" / "henna_select.sv"
 TESTBENCH = ROOT / "benches" / "logic_power_tb.sv"
 STA_SCRIPT = ROOT / "benches" / "logic_power.tcl"
@@ -70,13 +74,10 @@ def read_codes(path):
 
 def expected_outputs(codes):
     """sel and ptr after each code, from reset, with rotation on."""
-    pointer, outputs = 0, []
+    selector, outputs = Selector(), []
     for code in codes:
-        level = min(code, 64)
-        thermometer = (1 << level) - 1
-        sel = ((thermometer << pointer) | (thermometer >> (64 - pointer))) & ((1 << 64) - 1)
-        pointer = (pointer + level) % 64
-        outputs.append((sel, pointer))
+        selector.clock(code, freeze=False)
+        outputs.append((selector.word(), selector.pointer))
     return outputs
 
 

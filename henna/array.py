@@ -8,14 +8,13 @@ sign-off tool gives, so the same bench reads the schematic and the extracted
 layout, whose device names differ.
 """
 
-import os
 from pathlib import Path
 
 import numpy as np
 
-from henna import stimulus
+from henna import environment, stimulus
 from henna.netlist import MOS, element_stacks, subckt_devices
-from henna.waves import ngspice_cpu_seconds, operating_point_control, read_point, run_deck
+from henna.waves import operating_point_control
 from model import selection
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -70,18 +69,12 @@ def probes(sinks):
     return columns
 
 
-def write_deck(run, sinks, header, netlist):
+def deck(sinks, header, netlist):
     sources = "\n".join(f"rsource{k} level d{k} {{source_ohm}}" for k in sinks)
     state = " ".join(f"v(xreplica.{node})={volts}" for node, volts in stimulus.CELL_ON.items())
-    (run / "array.sp").write_text(DECK.format(
-        header=header, netlist=netlist, root=ROOT, drains=DRAINS, sources=sources,
-        replica_state=".nodeset " + state,
-        control=operating_point_control(probes(sinks), "array.dat")))
-
-
-def simulate(run):
-    log = run_deck(run, "array.sp", "array.log")
-    return read_point(run / "array.dat"), log
+    return DECK.format(header=header, netlist=netlist, root=ROOT, drains=DRAINS, sources=sources,
+                       replica_state=".nodeset " + state,
+                       control=operating_point_control(probes(sinks), "array.dat"))
 
 
 # ----------------------------------------------------------------------------
@@ -140,15 +133,12 @@ def figures(point, sinks):
 
 
 def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    _, devices = subckt_devices(Path(netlist).read_text(), CELL)
+    netlist = environment.netlist_path()
+    _, devices = subckt_devices(netlist.read_text(), CELL)
     sinks = {k: stack[0] for k, stack in element_stacks(devices).items()}
-    write_deck(run, sinks, os.environ["SIGNOFF_HEADER"], netlist)
-    point, log = simulate(run)
-    for name, value in figures(point, sinks).items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {ngspice_cpu_seconds(log):.6g}")
+    point, _ = environment.static_point(environment.folder(), "array",
+                                        deck(sinks, environment.header_path(), netlist))
+    environment.close(figures(point, sinks).items())
 
 
 if __name__ == "__main__":

@@ -12,11 +12,11 @@ cannot be read stops the bench with an error, never with a zero.
 
 import json
 import math
-import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from henna import environment
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("slow", "fast")
@@ -163,9 +163,7 @@ def read_file(path):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise FlowError("SIGNOFF_DIR is not set")
-    run = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    run = environment.folder().resolve()
     work = run / "orfs"
     run_flow(work, run / "flow.log")
 
@@ -181,25 +179,22 @@ def main():
 
     setup, _ = worst(corners, "setup_slack_ns")
     hold, _ = worst(corners, "hold_slack_ns")
-    print(f"setup_slack_ns = {setup:.6g}")
-    print(f"hold_slack_ns = {hold:.6g}")
-    print(f"route_violations = {violations}")
-    for corner, figures in corners.items():
-        print(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.6g}")
-        print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.6g}")
-    print(f"cell_count = {int(cells)}")
-    print(f"core_area_um2 = {core:.6g}")
     for corner, figures in corners.items():
         for check in CHECKS:
             print(f"worst {check} path at {corner}: {figures[check + '_slack_ns']:.4f} ns "
                   f"at {figures[check + '_endpoint']}")
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {child.ru_utime + child.ru_stime:.6g}")
+    results = [("setup_slack_ns", setup), ("hold_slack_ns", hold),
+               ("route_violations", violations)]
+    for corner, figures in corners.items():
+        results += [(f"setup_slack_{corner}_ns", figures["setup_slack_ns"]),
+                    (f"hold_slack_{corner}_ns", figures["hold_slack_ns"])]
+    results += [("cell_count", int(cells)), ("core_area_um2", core)]
+    environment.close(results)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (FlowError, OSError) as error:
+    except (FlowError, OSError, RuntimeError) as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)

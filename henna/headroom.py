@@ -10,13 +10,12 @@ the same bench reads the schematic and the extracted array. Margins are the
 PSP device's own Vds less its vdss.
 """
 
-import os
 from pathlib import Path
 
-from henna import post, stimulus
+from henna import environment, post, stimulus
 from henna.netlist import MOS, element_stacks, subckt_devices, switch_pair
 from henna.power import kit_cells
-from henna.waves import operating_point_control, print_cpu_seconds, read_point, run_deck
+from henna.waves import operating_point_control
 from model import selection
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,17 +68,12 @@ def probes(stacks, switches, code):
     return columns
 
 
-def write_deck(run, stacks, switches, code):
+def deck(run, stacks, switches, code):
     (run / f"code{code}.inc").write_text("\n".join(stimulus.static_sources(code)) + "\n")
     control = operating_point_control(probes(stacks, switches, code), f"code{code}.dat")
-    (run / f"code{code}.sp").write_text(DECK.format(
-        code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=ROOT, sel=SEL_PORTS, control=control))
-
-
-def simulate(run, code):
-    run_deck(run, f"code{code}.sp", f"code{code}.log")
-    return read_point(run / f"code{code}.dat")
+    return DECK.format(code=code, header=environment.header_path(),
+                       netlist=environment.netlist_path(), root=ROOT, sel=SEL_PORTS,
+                       control=control)
 
 
 # ----------------------------------------------------------------------------
@@ -108,9 +102,9 @@ def margins(points, stacks):
 
 
 def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    run = environment.folder()
+    vdd = environment.supply()
+    netlist = environment.netlist_path().read_text()
     _, devices = subckt_devices(netlist, "henna_sinks")
     stacks = element_stacks(devices)
     _, devices = subckt_devices(netlist, "henna_element")
@@ -119,17 +113,17 @@ def main():
     (run / "kit_cells.sp").write_text(kit_cells())
     points = {}
     for code in (selection.ELEMENTS, 0):
-        write_deck(run, stacks, switches, code)
-        points[code] = simulate(run, code)
+        points[code], _ = environment.static_point(run, f"code{code}",
+                                                   deck(run, stacks, switches, code))
         post.check_operating_point(points[code], code, vdd, prefix=f"op{code}")
 
     names = {"sink": "sink_margin", "cascode": "cascode_margin",
              "switch": "switch_margin", "offvgs": "off_switch_vgs"}
+    figures = []
     for kind, (value, element, code) in margins(points, stacks).items():
-        print(f"{names[kind]}_mv = {value * 1e3:.6g}")
-        print(f"{names[kind]}_element = {element}")
-        print(f"{names[kind]}_code = {code}")
-    print_cpu_seconds()
+        figures += [(f"{names[kind]}_mv", value * 1e3), (f"{names[kind]}_element", element),
+                    (f"{names[kind]}_code", code)]
+    environment.close(figures)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,6 @@ defined. Prints failures (cycles whose sel or ptr differ from the rule) and
 reset_unknowns (output bits that are x or z in the reset test).
 """
 
-import os
 import random
 import re
 import shutil
@@ -17,7 +16,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from henna.waves import print_cpu_seconds
+from henna import environment
 from model.selection import ELEMENTS, Selector
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -174,9 +173,7 @@ def reset_test(run):
 # ----------------------------------------------------------------------------
 def main():
     try:
-        if not os.environ.get("SIGNOFF_DIR"):
-            raise RuntimeError("SIGNOFF_DIR is not set")
-        run = Path(os.environ["SIGNOFF_DIR"])
+        run = environment.folder()
         missing = [tool for tool in TOOLS if not shutil.which(tool)]
         if missing:
             raise RuntimeError(f"missing tools: {' '.join(missing)}")
@@ -187,9 +184,7 @@ def main():
     except (OSError, RuntimeError, ValueError) as error:
         sys.exit(f"logic: {error}")
 
-    print(f"failures = {failures}")
-    print(f"reset_unknowns = {unknowns}")
-    print_cpu_seconds()
+    environment.close([("failures", failures), ("reset_unknowns", unknowns)])
 
 
 if __name__ == "__main__":

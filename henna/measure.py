@@ -5,15 +5,7 @@
 import numpy as np
 
 from model import selection
-
-LEVELS = selection.ELEMENTS + 1
-
-
-def _finite(values, what):
-    array = np.asarray(values, dtype=float)
-    if array.size == 0 or not np.all(np.isfinite(array)):
-        raise ValueError(f"{what}: empty or not finite")
-    return array
+from model.transfer import finite, inl
 
 
 # ----------------------------------------------------------------------------
@@ -26,20 +18,15 @@ def transfer(levels):
     is (I(64) - I(0)) / 64 of the same curve, and full scale is half the
     change from code 0 to code 64.
     """
-    levels = _finite(levels, "levels")
-    if levels.shape != (LEVELS,):
-        raise ValueError(f"levels: {levels.size} values, not {LEVELS}")
+    error = inl(levels)
+    levels = np.asarray(levels, dtype=float)
     lsb = (levels[-1] - levels[0]) / selection.ELEMENTS
-    if not lsb > 0:
-        raise ValueError("levels: code 64 does not lie above code 0")
-    line = levels[0] + lsb * np.arange(LEVELS)
-    inl = (levels - line) / lsb
     steps = np.diff(levels) / lsb
     return {
         "fs": (levels[-1] - levels[0]) / 2,
         "lsb": lsb,
-        "inl_lsb": float(np.max(np.abs(inl))),
-        "inl_code": int(np.argmax(np.abs(inl))),
+        "inl_lsb": float(np.max(np.abs(error))),
+        "inl_code": int(np.argmax(np.abs(error))),
         "min_step_lsb": float(np.min(steps)),
         "min_step_code": int(np.argmin(steps)) + 1,
     }
@@ -50,7 +37,7 @@ def transfer(levels):
 # ----------------------------------------------------------------------------
 def sigma_pct(currents):
     """Sample standard deviation of the unit currents as a share of their mean."""
-    currents = _finite(currents, "unit currents")
+    currents = finite(currents, "unit currents")
     if currents.size < 2:
         raise ValueError("unit currents: fewer than two")
     mean = currents.mean()
@@ -64,8 +51,8 @@ def sigma_pct(currents):
 # ----------------------------------------------------------------------------
 def crossings(time, value, level=0.0, direction=0):
     """Times at which value crosses level (+1 rising, -1 falling, 0 both)."""
-    time = _finite(time, "time")
-    value = _finite(value, "value") - level
+    time = finite(time, "time")
+    value = finite(value, "value") - level
     if time.shape != value.shape:
         raise ValueError("time and value differ in length")
     above = value > 0
@@ -81,8 +68,8 @@ def crossings(time, value, level=0.0, direction=0):
 
 
 def value_at(time, value, when):
-    time = _finite(time, "time")
-    value = _finite(value, "value")
+    time = finite(time, "time")
+    value = finite(value, "value")
     when = np.asarray(when, dtype=float)
     if np.any(when < time[0]) or np.any(when > time[-1]):
         raise ValueError("a sample time lies outside the waveform")
@@ -95,8 +82,8 @@ def settle_time(time, value, edge, stop, final, lsb, band=0.5):
     Only the span from edge to stop is judged. Returns 0 when the value never
     leaves the band.
     """
-    time = _finite(time, "time")
-    value = _finite(value, "value")
+    time = finite(time, "time")
+    value = finite(value, "value")
     if not lsb > 0:
         raise ValueError("LSB is not positive")
     if not time[0] <= edge < stop <= time[-1]:
@@ -117,37 +104,13 @@ def settle_time(time, value, edge, stop, final, lsb, band=0.5):
 
 def largest_excursion(time, value, start, stop, reference):
     """Largest |value - reference| over start to stop."""
-    time = _finite(time, "time")
-    value = _finite(value, "value")
+    time = finite(time, "time")
+    value = finite(value, "value")
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError("the judged span lies outside the waveform")
     inside = (time >= start) & (time <= stop)
     ends = value_at(time, value, [start, stop])
     return float(np.max(np.abs(np.concatenate((value[inside], ends)) - reference)))
-
-
-# ----------------------------------------------------------------------------
-# Noise
-# ----------------------------------------------------------------------------
-def inband_rms(frequency, density, low=20.0, high=20e3):
-    """RMS of a noise density (per root hertz) integrated from low to high.
-
-    The power density is integrated by the trapezoid rule over log frequency,
-    so the points should be spaced logarithmically (20 a decade keeps the
-    error of a white or 1/f density under 0.1 %).
-    """
-    frequency = _finite(frequency, "frequency")
-    density = _finite(density, "noise density")
-    if frequency.shape != density.shape or frequency.size < 2:
-        raise ValueError("frequency and density differ in length or are too short")
-    if np.any(np.diff(frequency) <= 0) or np.any(density < 0):
-        raise ValueError("frequency not rising, or a negative density")
-    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
-        raise ValueError(f"the data span {frequency[0]:g} to {frequency[-1]:g} Hz, not the band")
-    band = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
-    f = frequency[band]
-    power = density[band] ** 2 * f
-    return float(np.sqrt(np.trapezoid(power, np.log(f))))
 
 
 # ----------------------------------------------------------------------------
@@ -167,8 +130,8 @@ def judge_cycles(codes, falls, observed, currents, switch_crossings, span_start,
     after its falling edge.
     """
     count = len(codes)
-    falls = _finite(falls, "falling edges")
-    currents = _finite(currents, "currents")
+    falls = finite(falls, "falling edges")
+    currents = finite(currents, "currents")
     if not (falls.size == len(observed) == currents.size == count):
         raise ValueError("codes, edges, selections and currents differ in number")
     if np.any(np.diff(falls) <= 0) or span_start > falls[0]:

@@ -3,6 +3,7 @@
 # ============================================================================
 
 from model import selection
+from model.noise import PARTS
 
 MOS = "sg13_lv_nmos"
 
@@ -54,7 +55,7 @@ def subckt_devices(text, name):
 
 
 def kit_instances(text, name, models):
-    """[(instance, model)] of the subckt's instances of the kit devices `models`.
+    """[(instance, model, nodes)] of the subckt's instances of the kit devices `models`.
 
     An instance of a subckt that is not among them is an error, so that no
     device is left out of a list that must be whole.
@@ -67,10 +68,84 @@ def kit_instances(text, name, models):
         params = [word for word in words[1:] if "=" not in word]
         if not params or params[-1] not in models:
             raise ValueError(f"{name}: {words[0]} is not one of {sorted(models)}")
-        found.append((words[0], params[-1]))
+        found.append((words[0], params[-1], params[:-1]))
     if not found:
         raise ValueError(f"subckt {name} has no instance of {sorted(models)}")
     return found
+
+
+# ----------------------------------------------------------------------------
+# Noise parts
+# ----------------------------------------------------------------------------
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
+
+
+
+def bias_part(model, nodes):
+    """The reference device has its gate on IREF, the VBN filter is the
+    resistor from IREF to VBN and the capacitors on VBN."""
+    if model == "sg13_lv_nmos" and nodes[1] == "iref":
+        return "reference"
+    if model == "rppd" and set(nodes[:2]) == {"iref", "vbn"}:
+        return "filter"
+    if model == "cap_cmim" and "vbn" in nodes[:2]:
+        return "filter"
+    return "bias_rest"
+
+
+def load_sides(devices):
+    """{instance: "loadp", "loadn" or None} of the load block's devices.
+
+    A device belongs to the side whose output it reaches through the block's
+    own nets, supplies and ground excepted, so a load drawn in segments is
+    one side. A dummy that reaches neither output belongs to none.
+    """
+    group = {}
+
+    def root(net):
+        while group.setdefault(net, net) != net:
+            net = group[net]
+        return net
+
+    rails = {"vss", "vddlp", "vddln"}
+    for _, _, nodes in devices:
+        inner = [net for net in nodes[:2] if net not in rails]
+        for net in inner[1:]:
+            group[root(net)] = root(inner[0])
+    sides = {}
+    for instance, _, nodes in devices:
+        reached = {root(net) for net in nodes[:2] if net not in rails}
+        found = [part for part, output in (("loadp", "outp"), ("loadn", "outn"))
+                 if root(output) in reached]
+        if len(found) > 1:
+            raise ValueError(f"load device {instance} belongs to {len(found)} sides, not one")
+        sides[instance] = found[0] if found else None
+    return sides
+
+
+def noise_parts(text):
+    """{part: [(instance path in the analog top, kit model)]} of every part.
+
+    Each device is told by its connections in the netlist given, so the
+    split reads the schematic and the extracted blocks alike, whose device
+    names differ.
+    """
+    parts = {part: [] for part in PARTS}
+    _, devices = subckt_devices(text, "henna_sinks")
+    for sinks, cascodes in element_stacks(devices).values():
+        parts["sinks"] += [(f"xsinks.{name}", MOS) for name in sinks]
+        parts["cascodes"] += [(f"xsinks.{name}", MOS) for name in cascodes]
+    for instance, model, nodes in kit_instances(text, "henna_bias", KIT_DEVICES):
+        parts[bias_part(model, nodes)].append((f"xbias.{instance}", model))
+    devices = kit_instances(text, "henna_load", KIT_DEVICES)
+    sides = load_sides(devices)
+    for instance, model, _ in devices:
+        if sides[instance]:
+            parts[sides[instance]].append((f"xload.{instance}", model))
+    for part, members in parts.items():
+        if not members:
+            raise ValueError(f"no device of the part {part}")
+    return parts
 
 
 def element_stacks(devices, elements=selection.ELEMENTS):

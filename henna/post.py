@@ -8,7 +8,6 @@ printed as 'name = number'. Any missing or garbled input stops with an error,
 so the run fails instead of reading a figure that was never measured.
 """
 
-import os
 import sys
 import tomllib
 from pathlib import Path
@@ -16,8 +15,10 @@ from pathlib import Path
 import numpy as np
 
 from henna import measure, netlist, stimulus
+from henna.environment import figure, folder, supply, temperature
 from henna.waves import ngspice_cpu_seconds, read_point, read_wrdata
 from model import selection
+from model.noise import BAND_HZ, PARTS, inband_power
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "henna_steer.toml"
@@ -28,20 +29,8 @@ SAMPLE = 0.45 * PERIOD                 # settled level, before the next rising e
 EDGE_TOLERANCE = 2e-9                  # bench edge against its planned time
 
 
-def run_dir():
-    return Path(os.environ["SIGNOFF_DIR"])
-
-
-def supply():
-    return float(os.environ["SIGNOFF_VDD"])
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}")
-
-
 def cpu_time():
-    figure("cpu_s", ngspice_cpu_seconds((run_dir() / "run.log").read_text()))
+    figure("cpu_s", ngspice_cpu_seconds((folder() / "run.log").read_text()))
 
 
 def falling_edges(wave, vdd, count):
@@ -96,7 +85,7 @@ def check_full_scale(current_ua):
 # ----------------------------------------------------------------------------
 def ramp():
     codes = stimulus.SEQUENCES["ramp"]["codes"]()
-    wave = read_wrdata(run_dir() / "ramp.dat")
+    wave = read_wrdata(folder() / "ramp.dat")
     edges = falling_edges(wave, supply(), len(codes))
     levels = measure.value_at(wave["time"], wave["idiff"], edges + SAMPLE) * 1e6
     result = measure.transfer(levels)
@@ -110,7 +99,7 @@ def ramp():
 
 def step():
     codes = stimulus.SEQUENCES["step"]["codes"]()
-    wave = read_wrdata(run_dir() / "step.dat")
+    wave = read_wrdata(folder() / "step.dat")
     edges = falling_edges(wave, supply(), len(codes))
     first = codes.index(64)
     edge = edges[first]
@@ -135,7 +124,7 @@ def step():
 
 def function():
     codes = stimulus.SEQUENCES["dwa"]["codes"]()
-    wave = read_wrdata(run_dir() / "dwa.dat")
+    wave = read_wrdata(folder() / "dwa.dat")
     edges = falling_edges(wave, supply(), len(codes))
     time = wave["time"]
     samples = edges + SAMPLE
@@ -164,20 +153,16 @@ CELL_LOW_V = 0.35                      # switch gate low level of the cell
 VBN_RANGE = (0.25, 0.75)
 VBN_FILTER_MV = 1.0                    # no current flows in the filter at DC
 
-NOISE_GROUPS = [
-    ("reference", "xdut.xbias.xref"),
-    ("filter",    "xdut.xbias.xrfilt"),
-    ("bias",      "xdut.xbias."),
+# Sources outside the parts of the split, by instance name in the analog top
+OTHER_GROUPS = [
     ("elements",  "xdut.xel"),
-    ("loadp",     "xdut.xload.xloadp"),
-    ("loadn",     "xdut.xload.xloadn"),
     ("wires",     "xdut.rw"),
 ]
 BOLTZMANN = 1.380649e-23
 
 
 def read_operating_point(name):
-    return read_point(run_dir() / name)
+    return read_point(folder() / name)
 
 
 def check_operating_point(point, code, vdd, prefix="op"):
@@ -204,18 +189,14 @@ def units():
     figure("sigma_pct", measure.sigma_pct(currents))
 
 
-def array_groups():
-    """Sinks and cascodes found by their connections in the simulated netlist.
-
-    An extracted array renames its devices, so the names cannot tell a sink
-    from a cascode.
-    """
-    _, devices = netlist.subckt_devices((run_dir() / "cells.spice").read_text(), "henna_sinks")
-    groups = []
-    for sinks, cascodes in netlist.element_stacks(devices).values():
-        groups += [("sinks", f"xdut.xsinks.{name}.") for name in sinks]
-        groups += [("cascodes", f"xdut.xsinks.{name}.") for name in cascodes]
-    return groups
+def noise_groups():
+    """(group, instance path) of every source, the parts of the split found
+    by their connections in the simulated netlist, because an extracted block
+    renames its devices."""
+    parts = netlist.noise_parts((folder() / "cells.spice").read_text())
+    groups = [(part, f"xdut.{instance}.") for part, devices in parts.items()
+              for instance, _ in devices]
+    return groups + OTHER_GROUPS
 
 
 def noise():
@@ -227,19 +208,19 @@ def noise():
     check_full_scale(current)
 
     rload = point["rload"]
-    spectrum = read_wrdata(run_dir() / "spectrum.dat")
-    inband = measure.inband_rms(spectrum["frequency"], spectrum["onoise_spectrum"]) / rload
-    total, leaves = measure.noise_sources((run_dir() / "sources.txt").read_text())
+    spectrum = read_wrdata(folder() / "spectrum.dat")
+    inband = np.sqrt(inband_power(spectrum["frequency"], spectrum["onoise_spectrum"] ** 2)) / rload
+    total, leaves = measure.noise_sources((folder() / "sources.txt").read_text())
     if not np.isclose(total / rload, inband, rtol=0.01):
         raise ValueError(f"band total {total / rload:.4g} A against {inband:.4g} A integrated")
     figure("rload_ohm", rload)
     figure("inband_na", inband * 1e9)
 
     # Each load must show at least 90 % of its own thermal noise current.
-    groups = measure.noise_groups(leaves, array_groups() + NOISE_GROUPS)
-    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    thermal = np.sqrt(4 * BOLTZMANN * kelvin / rload * (20e3 - 20))
-    for group in ["sinks", "cascodes"] + [name for name, _ in NOISE_GROUPS] + ["other"]:
+    groups = measure.noise_groups(leaves, noise_groups())
+    kelvin = temperature() + 273.15
+    thermal = np.sqrt(4 * BOLTZMANN * kelvin / rload * (BAND_HZ[1] - BAND_HZ[0]))
+    for group in PARTS + tuple(name for name, _ in OTHER_GROUPS) + ("other",):
         figure(f"{group}_na", groups.get(group, 0.0) / rload * 1e9)
     for load in ("loadp", "loadn"):
         if groups.get(load, 0.0) / rload < 0.9 * thermal:

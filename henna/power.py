@@ -16,8 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
-from henna import stimulus
-from henna.waves import print_cpu_seconds, read_wrdata, run_deck
+from henna import environment, stimulus
+from henna.waves import read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE_LINES = " ".join(f"code{bit}" for bit in range(stimulus.CODE_BITS))
@@ -90,7 +90,7 @@ def simulate(run, codes):
     (run / "kit_cells.sp").write_text(kit_cells())
     (run / "power.inc").write_text("\n".join(stimulus.sources(codes, freeze=False)) + "\n")
     (run / "power.sp").write_text(DECK.format(
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        header=environment.header_path(), netlist=environment.netlist_path(),
         root=ROOT, codes=CODE_LINES))
     run_deck(run, "power.sp", "power.log", ERRORS)
     wave = read_wrdata(run / "power.dat")
@@ -101,7 +101,7 @@ def simulate(run, codes):
     inside = (wave["time"] >= start) & (wave["time"] <= stop)
     time = np.concatenate(([start], wave["time"][inside], [stop]))
     current = np.interp(time, wave["time"], wave["supply"])
-    return float(os.environ["SIGNOFF_VDD"]) * np.trapezoid(current, time) / (stop - start)
+    return environment.supply() * np.trapezoid(current, time) / (stop - start)
 
 
 def logic_power(run, codes):
@@ -117,14 +117,12 @@ def logic_power(run, codes):
 
 
 def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
+    run = environment.folder()
     codes = stimulus.SEQUENCES["power"]["codes"]()
     analog = simulate(run, codes)
     logic = logic_power(run, codes)
-    print(f"analog_mw = {analog * 1e3:.6g}")
-    print(f"logic_mw = {logic * 1e3:.6g}")
-    print(f"total_mw = {(analog + logic) * 1e3:.6g}")
-    print_cpu_seconds()
+    environment.close([("analog_mw", analog * 1e3), ("logic_mw", logic * 1e3),
+                       ("total_mw", (analog + logic) * 1e3)])
 
 
 if __name__ == "__main__":

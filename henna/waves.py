@@ -4,7 +4,6 @@
 
 import math
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -99,12 +98,6 @@ def ngspice_cpu_seconds(text):
             raise ValueError(f"'{label}' is {found[0]}")
         total += value
     return total
-
-
-def print_cpu_seconds():
-    """Prints the CPU time of every finished child process as the figure cpu_s."""
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {child.ru_utime + child.ru_stime:.6g}")
 
 
 CPU_FIGURE = re.compile(r"^cpu_s\s*=\s*(\S+)\s*$", re.MULTILINE)

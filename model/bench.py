@@ -19,10 +19,11 @@ from pathlib import Path
 
 import numpy as np
 
-from henna import post, stimulus
-from henna.netlist import MOS, element_stacks, kit_instances, subckt_devices
+from henna import environment, post, stimulus
+from henna.environment import figure
+from henna.netlist import noise_parts
 from henna.power import kit_cells
-from henna.waves import print_cpu_seconds, read_wrdata, run_deck
+from henna.waves import ngspice_cpu_seconds, read_wrdata, run_deck
 from model import noise, spectrum, transfer
 from model.selection import ELEMENTS
 
@@ -126,7 +127,7 @@ rusage everything
 
 
 def top(stimulus_file):
-    return TOP.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+    return TOP.format(header=environment.header_path(), netlist=environment.netlist_path(),
                       root=ROOT, stimulus=stimulus_file)
 
 
@@ -135,20 +136,14 @@ def top(stimulus_file):
 # ----------------------------------------------------------------------------
 def noise_members(netlist):
     """{part: [noise vectors]} of the sinks, cascodes, bias block and loads."""
-    _, devices = subckt_devices(netlist, "henna_sinks")
     members = {part: [] for part in noise.DENSITIES}
-    for sinks, cascodes in element_stacks(devices).values():
-        members["sinks"] += [noise.vector(f"xdut.xsinks.{name}", MOS) for name in sinks]
-        members["cascodes"] += [noise.vector(f"xdut.xsinks.{name}", MOS) for name in cascodes]
-    for instance, model in kit_instances(netlist, "henna_bias", noise.KIT_NOISE):
-        members[noise.bias_part(instance)].append(noise.vector(f"xdut.xbias.{instance}", model))
-    for instance, model in kit_instances(netlist, "henna_load", noise.KIT_NOISE):
-        path = f"xdut.xload.{instance}"
-        part = noise.load_part(instance)
-        members[part].append(noise.vector(path, model))
-        flicker = noise.flicker_vector(path, model)
-        if flicker:
-            members[noise.FLICKER_PARTS[part]].append(flicker)
+    for part, devices in noise_parts(netlist).items():
+        for instance, model in devices:
+            path = f"xdut.{instance}"
+            members[part].append(noise.vector(path, model))
+            flicker = noise.flicker_vector(path, model)
+            if flicker and part in noise.FLICKER_PARTS:
+                members[noise.FLICKER_PARTS[part]].append(flicker)
     return members
 
 
@@ -310,14 +305,6 @@ def gaps(elements, point, load, measured):
             "gap_code": code, "shuffled": float(np.median(shuffled))}
 
 
-def curve_seconds(log):
-    """CPU seconds of the transient alone, as ngspice times it."""
-    found = re.findall(r"^Transient analysis time = (\S+)\s*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} transient analysis times in the log, not one")
-    return float(found[0])
-
-
 # ----------------------------------------------------------------------------
 # Samples that need the curve
 # ----------------------------------------------------------------------------
@@ -362,15 +349,11 @@ def curve_wanted(rows, sample):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def figure(name, value):
-    print(f"{name} = {value:.6g}")
-
-
 def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    run = environment.folder()
+    vdd = environment.supply()
     with_curve = curve_wanted(post.spec_rows(), sample_number(os.environ))
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    netlist = environment.netlist_path().read_text()
     (run / "kit_cells.sp").write_text(kit_cells())
 
     write_static(run, netlist)
@@ -398,7 +381,7 @@ def main():
         figure("inl_gap_code", result["gap_code"])
         figure("shuffled_gap_lsb", result["shuffled"])
         figure("gap_ratio", result["gap"] / result["shuffled"])
-        figure("curve_cpu_s", curve_seconds(log))
+        figure("curve_cpu_s", ngspice_cpu_seconds(log))
 
     # DWA
     figure("dwa_gain_db", spectrum.dwa_gain_db(elements.errors))
@@ -411,7 +394,7 @@ def main():
     for code in (0, 32, ELEMENTS):
         figure(f"noise_code{code}_na", noise.at_code(split, code) * 1e9)
 
-    print_cpu_seconds()
+    environment.close()
 
 
 if __name__ == "__main__":

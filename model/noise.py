@@ -29,22 +29,6 @@ FLICKER_PARTS = {"loadp": "loadp_flicker", "loadn": "loadn_flicker"}
 DENSITIES = PARTS + tuple(FLICKER_PARTS.values())
 
 
-def bias_part(instance):
-    if instance.startswith("xref"):
-        return "reference"
-    if instance.startswith(("xrfilt", "xcfilt")):
-        return "filter"
-    return "bias_rest"
-
-
-def load_part(instance):
-    if instance in ("xloadp", "xcapp"):
-        return "loadp"
-    if instance in ("xloadn", "xcapn"):
-        return "loadn"
-    raise ValueError(f"load device {instance} belongs to neither side")
-
-
 def vector(path, model):
     return KIT_NOISE[model].format(path=path)
 

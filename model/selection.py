@@ -18,22 +18,16 @@ def run_from(pointer, count):
 
 def selections(codes, freeze=False, pointer=0):
     """Element sets that each code selects, in order, with DWA unless frozen."""
-    chosen = []
-    for code in codes:
-        count = clamp(code)
-        chosen.append(run_from(pointer, count))
-        if not freeze:
-            pointer = (pointer + count) % ELEMENTS
-    return chosen
+    selector = Selector(pointer)
+    return [selector.clock(code, freeze) for code in codes]
 
 
 def pointers(codes, freeze=False, pointer=0):
     """The first element (from 0) of each code's run, as selections() takes it."""
-    starts = []
+    selector, starts = Selector(pointer), []
     for code in codes:
-        starts.append(pointer)
-        if not freeze:
-            pointer = (pointer + clamp(code)) % ELEMENTS
+        starts.append(selector.pointer)
+        selector.clock(code, freeze)
     return starts
 
 
@@ -54,8 +48,9 @@ class Selector:
     the pointer on by clamp(code) modulo 64.
     """
 
-    def __init__(self):
+    def __init__(self, pointer=0):
         self.reset()
+        self.pointer = pointer
 
     def reset(self):
         self.pointer = 0

@@ -5,9 +5,9 @@
 import numpy as np
 
 from model import selection
+from model.noise import BAND_HZ
 
 CLOCK_HZ = 5.12e6
-BAND_HZ = (20.0, 20e3)
 FULL_SCALE = selection.ELEMENTS / 2    # sine amplitude of 0 dBFS, in codes
 
 

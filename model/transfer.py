@@ -9,7 +9,8 @@ from model.selection import ELEMENTS
 LEVELS = ELEMENTS + 1
 
 
-def _finite(values, what):
+def finite(values, what):
+    """values as a float array, which must be non-empty and finite."""
     array = np.asarray(values, dtype=float)
     if array.size == 0 or not np.all(np.isfinite(array)):
         raise ValueError(f"{what}: empty or not finite")
@@ -28,9 +29,9 @@ class Elements:
     """
 
     def __init__(self, current, conductance, measured_at):
-        self.current = _finite(current, "element currents")
-        self.conductance = _finite(conductance, "output conductances")
-        self.measured_at = _finite(measured_at, "measuring voltages")
+        self.current = finite(current, "element currents")
+        self.conductance = finite(conductance, "output conductances")
+        self.measured_at = finite(measured_at, "measuring voltages")
         if not (self.current.shape == self.conductance.shape == self.measured_at.shape
                 == (ELEMENTS,)):
             raise ValueError(f"element data must hold {ELEMENTS} values each")
@@ -89,7 +90,7 @@ def curve(elements, supply_p, supply_n, load_p, load_n):
 # ----------------------------------------------------------------------------
 def inl(levels):
     """End-point INL in LSB at each of the 65 codes, LSB = (I(64) - I(0)) / 64."""
-    levels = _finite(levels, "levels")
+    levels = finite(levels, "levels")
     if levels.shape != (LEVELS,):
         raise ValueError(f"levels: {levels.size} values, not {LEVELS}")
     lsb = (levels[-1] - levels[0]) / ELEMENTS
@@ -100,7 +101,7 @@ def inl(levels):
 
 def largest_gap(first, second):
     """(gap, code) of the largest |first - second| over the codes."""
-    difference = np.abs(_finite(first, "first INL") - _finite(second, "second INL"))
+    difference = np.abs(finite(first, "first INL") - finite(second, "second INL"))
     if difference.shape != (LEVELS,):
         raise ValueError(f"INL must hold {LEVELS} values")
     code = int(np.argmax(difference))

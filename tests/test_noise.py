@@ -5,7 +5,11 @@
 import numpy as np
 import pytest
 
-from henna.measure import inband_rms
+from model.noise import inband_power
+
+
+def inband_rms(frequency, density):
+    return np.sqrt(inband_power(frequency, np.asarray(density) ** 2))
 
 
 def band(points_per_decade=20, low=20.0, high=20e3):
@@ -49,4 +53,4 @@ def test_bad_data_fails(frequency, density):
     if density == "nan":
         values[3] = np.nan
     with pytest.raises(ValueError):
-        inband_rms(frequency, values)
+        inband_power(frequency, values)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from henna import post, stimulus, waves
+from henna import environment, post, stimulus, waves
 from model import selection
 from test_cputime import RUSAGE
 
@@ -257,7 +257,9 @@ def noise_run(folder, monkeypatch, idiff):
     write(folder, "operating.dat", {name: [value] for name, value in point.items()},
           monkeypatch)
     (folder / "sources.txt").write_text(SOURCES.format(total=total))
-    (folder / "cells.spice").write_text((ROOT / "spice" / "henna_sinks.sp").read_text())
+    (folder / "cells.spice").write_text("\n".join(
+        (ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("henna_sinks", "henna_bias",
+                                                                 "henna_load")))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     return total / 600
 
@@ -286,6 +288,8 @@ def test_noise_outside_full_scale_prints_no_noise(tmp_path, monkeypatch, capsys,
 # ----------------------------------------------------------------------------
 def test_cpu_seconds_of_the_children(capsys):
     subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
-    waves.print_cpu_seconds()
-    values = waves.cpu_figures(capsys.readouterr().out)
+    environment.close([("total_mw", 1.5)])
+    printed = capsys.readouterr().out
+    assert printed.startswith("total_mw = 1.5\n")
+    values = waves.cpu_figures(printed)
     assert len(values) == 1 and values[0] > 0
