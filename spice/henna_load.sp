@@ -8,11 +8,17 @@
 * Loads
 * ----------------------------------------------------------------------------
 * At a fixed 600 ohm the rppd flicker noise falls with the square root of the
-* area, so 10 um wide holds it to 1.1 nA in band at 512 uA, where 4 um gives
-* 2.5 nA (schematic, tt). The cost is about 10 fF more on each output.
-* 22.84 um long gives 600 ohm at 260 ohm/sq with the model's heads and contacts.
-xloadp VDDLP OUTP VSS rppd w=10u l=22.84u b=0
-xloadn VDDLN OUTN VSS rppd w=10u l=22.84u b=0
+* area, so 10 um wide holds it to 1.05 nA in band at 512 uA, where 4 um gives
+* 2.46 nA (load bench at tt, schematic). The cost is about 10 fF more on each
+* output.
+* Each load is two segments in series, interleaved with the other load's in
+* the layout, and LVS compares their lengths. A segment carries its own heads
+* and contacts, so two 11.28 um segments give 599.9 ohm at typical, where one
+* 22.84 um device gave 600.1 ohm (op of the kit's rppd model, 1 V across).
+xloadp1 VDDLP MIDP VSS rppd w=10u l=11.28u b=0
+xloadp2 MIDP  OUTP VSS rppd w=10u l=11.28u b=0
+xloadn1 VDDLN MIDN VSS rppd w=10u l=11.28u b=0
+xloadn2 MIDN  OUTN VSS rppd w=10u l=11.28u b=0
 
 * ----------------------------------------------------------------------------
 * Output capacitors
