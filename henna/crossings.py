@@ -62,11 +62,13 @@ VALUE_LINE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*
 FAILED_MEASURE = re.compile(
     r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
 ERROR_LINE = re.compile(r"error|fatal|exited|aborted|too small|failed", re.I)
-ROW_LINE = re.compile(r"^row (\w+), ([^:]*): (.*)$", re.M)
-SUMMARY_FIGURES = re.compile(r"\w+=\S+(?:, \w+=\S+)*(?: and \d+ more)?")
-NETLIST_LINE = re.compile(r"^Not a sign-off\. (?:Schematic of (.*)|Configured netlists"
-                          r"|Extracted netlists); runs in .*$", re.M)
 LOG_NAMES = ("run.log", "post.log", "command.log")
+
+# signoff sim leaves, in the spec folder of its --out, one value a line of
+# each row (values.csv) and each row's verdict (table.md, by the row's about)
+VALUES_FILE = "spec/values.csv"
+TABLE_FILE = "spec/table.md"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
 class RecordError(Exception):
@@ -83,6 +85,7 @@ class Config:
     benches: dict = field(default_factory=dict)
     specs: list = field(default_factory=list)
     cells: list = field(default_factory=list)
+    layouts: list = field(default_factory=list)
     corners: list = field(default_factory=list)
     missing: str = ""
     refused: str = ""
@@ -140,10 +143,14 @@ def read_config(name, folder=None):
         if "name" not in entry:
             raise RecordError(f"{path}: a [[bench]] without a name")
         benches[entry["name"]] = entry
-    cells = list(data.get("library", {}).get("cells", []))
+    library = data.get("library", {})
+    cells = list(library.get("cells", []))
     cells += [entry["name"] for entry in data.get("cell", []) if "name" in entry]
+    layouts = {cell: bool(library.get("layout")) for cell in cells}
+    layouts |= {entry["name"]: bool(entry["layout"]) for entry in data.get("cell", [])
+                if "name" in entry and "layout" in entry}
     return Config(name, path, benches, data.get("spec", []), list(dict.fromkeys(cells)),
-                  data.get("corner", []))
+                  [cell for cell, drawn in layouts.items() if drawn], data.get("corner", []))
 
 
 @dataclass(frozen=True)
@@ -240,8 +247,6 @@ class Run:
     reason: str = ""
     figures: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
-    schematic: list = field(default_factory=list)
-    layout: list = field(default_factory=list)
     seconds: float = 0.0
 
 
@@ -284,119 +289,107 @@ def error_lines(run_folder, known="", count=3):
     return list(dict.fromkeys(lines))[-count:]
 
 
-def summaries(output, bench, crossing):
-    """The text after 'BENCH CROSSING ...:' on each of signoff sim's run lines."""
-    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(crossing)}(?: [^:\n]*)?: (.*)$", re.M)
-    return pattern.findall(output)
-
-
-def netlist_blocks(output, out_folder, cells):
-    """(schematic, layout) blocks of the project that the run simulated.
-
-    signoff sim's last line names the schematics but cuts its list after a few
-    names, so the schematic netlists that it wrote fill in the rest. Every
-    other project block defined in the run's cells is a layout.
-    """
-    match = NETLIST_LINE.search(output)
-    if not match:
-        raise RecordError("signoff sim printed no 'Not a sign-off.' line naming the netlists")
-    named = set()
-    if match[1]:
-        named = {word.strip() for word in re.split(r", | and ", match[1])
-                 if not re.fullmatch(r"\d+ more", word.strip())}
-        named |= {path.name.split(".")[0]
-                  for path in (Path(out_folder) / "netlists").glob("*.schematic.spice")}
-    defined = set()
-    for path in (Path(out_folder) / "spec").glob("*/*/cells.spice"):
-        text = path.read_text(errors="replace")
-        defined |= {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-    schematic = [cell for cell in cells if cell in named]
-    layout = [cell for cell in cells if cell.lower() in defined and cell not in named]
-    return schematic, layout
-
-
-def verdicts(output):
-    """{row: (met, line)} from the 'row NAME, VERDICT: ...' lines of signoff sim."""
+def read_values(out_folder):
+    """{row: [values]} of the run's values file."""
+    path = Path(out_folder) / VALUES_FILE
+    if not path.exists():
+        raise RecordError(f"signoff sim wrote no {VALUES_FILE}")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise RecordError(f"{VALUES_FILE} does not begin with {','.join(VALUES_HEADER)}")
     found = {}
-    for match in ROW_LINE.finditer(output):
-        name, verdict = match[1], match[2]
-        found[name] = (verdict == "met" or verdict.startswith("met "), match[0].strip())
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(VALUES_HEADER):
+            raise RecordError(f"{VALUES_FILE}:{number}: {len(line)} fields")
+        try:
+            found.setdefault(line[0], []).append(float(line[2]))
+        except ValueError:
+            raise RecordError(f"{VALUES_FILE}:{number}: '{line[2]}' is not a number") from None
     return found
 
 
-def judge(run, output, config, columns):
-    """Status of a run that signoff did not fail, from signoff's own verdicts.
-
-    The runner compares no figure with a limit itself. Every row that judges
-    the bench must have a verdict line, and the figures shown must have been
-    printed.
-    """
-    for name in columns:
-        values = run.figures.get(name)
-        if not values:
-            run.status, run.reason = "failed", f"figure {name} was not printed"
-            return
-        if not all(math.isfinite(value) for value in values):
-            run.status, run.reason = "failed", f"figure {name} is not a number"
-            return
-    found = verdicts(output)
-    rows = judging_rows(config, run.bench)
-    silent = [row.get("name", "?") for row in rows if row.get("name") not in found]
-    if silent:
-        run.status, run.reason = "failed", f"signoff sim gave no verdict on row {', '.join(silent)}"
-        return
-    missed = [row for row in rows if not found[row["name"]][0]]
-    run.misses = [(str(row["figure"]).partition(".")[2], row["name"]) for row in missed]
-    if missed:
-        run.status = "missed"
-        run.reason = " / ".join(found[row["name"]][1] for row in missed)
-    else:
-        run.status = "met" if rows else "ran"
+def read_verdicts(out_folder, rows):
+    """{row name: status} of the rows given, from the run's table, whose
+    lines name each row by its about (or its name) and end in its status."""
+    path = Path(out_folder) / TABLE_FILE
+    if not path.exists():
+        raise RecordError(f"signoff sim wrote no {TABLE_FILE}")
+    statuses = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
+        if len(cells) != 8:
+            raise RecordError(f"{TABLE_FILE}: a line of {len(cells)} cells, not 8")
+        statuses.setdefault(cells[0].replace(r"\|", "|"), cells[-1])
+    found = {}
+    for row in rows:
+        label = row.get("about") or row.get("name", "?")
+        if label in statuses:
+            found[row.get("name", "?")] = statuses[label]
+    return found
 
 
 def read_run(run, output, returncode, out_folder, config, columns):
-    """Fill in a run from what signoff sim printed and wrote."""
+    """Fill in a run from the files that signoff sim wrote.
+
+    The runner compares no figure with a limit itself: a run's status is
+    signoff's verdict on the rows that judge the bench, and the figures shown
+    must have been printed. output is signoff sim's console text, which
+    only a failure's reason quotes.
+    """
     out_folder = Path(out_folder)
     run.folder = out_folder
-    if "SIGNOFF ERROR:" in output:
-        run.status = "failed"
-        run.reason = next(line for line in output.split("\n") if "SIGNOFF ERROR:" in line).strip()
-        return run
-    lines = summaries(output, run.bench, run.crossing.name)
-    if not lines:
-        tail = [line for line in output.strip().split("\n") if line.strip()][-3:]
-        run.status = "failed"
-        run.reason = "signoff sim printed no line for the run" + \
-            (f": {' / '.join(tail)}" if tail else "")
-        return run
-
-    # A summary that is not a list of figures is signoff's reason for a fault.
-    broken = [line for line in lines if not SUMMARY_FIGURES.fullmatch(line.strip())]
+    broken = []
     bench_folder = out_folder / "spec" / run.bench
     name = run.crossing.name
     folders = sorted(folder for folder in bench_folder.glob(f"{name}*")
                      if folder.name == name or folder.name.startswith(f"{name}_"))
     if not folders:
         broken.append(f"no run folder under {bench_folder}")
+    rows = judging_rows(config, run.bench)
+    verdicts = {}
     try:
         for folder in folders:
             for figure, values in read_figures(folder).items():
                 run.figures.setdefault(figure, []).extend(values)
-        run.schematic, run.layout = netlist_blocks(output, out_folder, config.cells)
+        values = read_values(out_folder)
+        verdicts = read_verdicts(out_folder, rows)
     except RecordError as error:
         broken.append(str(error))
+    if not broken:
+        silent = [row.get("name", "?") for row in rows if row.get("name") not in verdicts]
+        if silent:
+            broken.append(f"signoff sim gave no verdict on row {', '.join(silent)}")
+        unmeasured = [row["name"] for row in rows if row["name"] in verdicts and
+                      (verdicts[row["name"]].startswith("not measured")
+                       or not values.get(row["name"]))]
+        if unmeasured:
+            broken.append(f"row {', '.join(unmeasured)} not measured")
     if broken:
+        tail = [line for line in output.strip().split("\n") if "SIGNOFF ERROR" in line]
         details = [line for folder in folders for line in error_lines(folder, " ".join(broken))]
-        run.status, run.reason = "failed", "; ".join(dict.fromkeys(broken + details))
+        run.status, run.reason = "failed", "; ".join(dict.fromkeys(broken + tail + details))
         return run
 
-    judge(run, output, config, columns)
-    if returncode not in (0, 1):
-        run.status, run.reason = "failed", f"signoff sim exited with {returncode}"
-    elif returncode == 1 and run.status in ("met", "ran"):
-        rows = [line for _, (met, line) in verdicts(output).items() if not met] or ["no row line"]
-        run.status = "failed"
-        run.reason = "signoff sim exited with 1 though no row missed: " + " / ".join(rows)
+    missed = [row for row in rows if not verdicts[row["name"]].startswith("met")]
+    if returncode not in (0, 1) or returncode == 1 and not missed:
+        why = f"signoff sim exited with {returncode}" + " though no row missed" * (returncode == 1)
+        details = [line for folder in folders for line in error_lines(folder, why)]
+        run.status, run.reason = "failed", "; ".join([why] + details)
+        return run
+    for figure in columns:
+        found = run.figures.get(figure)
+        if not found:
+            run.status, run.reason = "failed", f"figure {figure} was not printed"
+            return run
+        if not all(math.isfinite(value) for value in found):
+            run.status, run.reason = "failed", f"figure {figure} is not a number"
+            return run
+    run.misses = [(str(row["figure"]).partition(".")[2], row["name"]) for row in missed]
+    run.status = "missed" if missed else "met" if rows else "ran"
+    run.reason = " / ".join(f"row {row['name']}, {verdicts[row['name']]}: "
+                            f"{', '.join(f'{value:g}' for value in values[row['name']])}"
+                            for row in missed)
     return run
 
 
@@ -564,17 +557,12 @@ def words(names):
     return ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def netlist_sentence(runs):
-    """Where the bench's figures come from, schematic or extracted layout."""
-    read = [run for run in runs if run.schematic or run.layout]
-    if not read:
-        return "No run of this bench told which netlists it simulated."
-    kinds = {(tuple(run.schematic), tuple(run.layout)) for run in read}
-    if len(kinds) > 1:
-        return " ".join(f"At {run.crossing.name} the schematic of "
-                        f"{words(run.schematic) or 'no block'} and the layout of "
-                        f"{words(run.layout) or 'no block'} were simulated." for run in read)
-    schematic, layout = kinds.pop()
+def netlist_sentence(config):
+    """Where the bench's figures come from, schematic or extracted layout. The
+    runs never ask for the schematics, so every block that the configuration
+    gives a layout runs extracted."""
+    layout = [cell for cell in config.cells if cell in config.layouts]
+    schematic = [cell for cell in config.cells if cell not in config.layouts]
     if not layout:
         return (f"Every figure comes from the schematic ({words(schematic)}), "
                 "and no block ran as extracted layout.")
@@ -631,7 +619,7 @@ def bench_section(number_text, config, bench, runs):
             figures.setdefault(name, values)
     columns = columns_of(bench, config, figures.items())
     limits = limits_of(config, bench)
-    text = [f"The bench {bench}{about} runs from {where}.", netlist_sentence(runs),
+    text = [f"The bench {bench}{about} runs from {where}.", netlist_sentence(config),
             *limit_sentences(config, bench), "The table gives its figures at each crossing."]
     lines += paragraph(" ".join(text))
 

@@ -189,12 +189,13 @@ def units():
     figure("sigma_pct", measure.sigma_pct(currents))
 
 
-def noise_groups():
+def noise_groups(top="xdut."):
     """(group, instance path) of every source, the parts of the split found
     by their connections in the simulated netlist, because an extracted block
-    renames its devices."""
+    renames its devices. top is the analog top's instance path, empty where
+    a bench places the blocks itself."""
     parts = netlist.noise_parts((folder() / "cells.spice").read_text())
-    groups = [(part, f"xdut.{instance}.") for part, devices in parts.items()
+    groups = [(part, f"{top}{instance}.") for part, devices in parts.items()
               for instance, _ in devices]
     return groups + OTHER_GROUPS
 
@@ -227,12 +228,38 @@ def noise():
             raise ValueError(f"{load} shows less noise than its own thermal floor")
 
 
+def bias_noise():
+    """The bias seen through one unit, the reference's flicker apart."""
+    rload = read_operating_point("operating.dat")["rload"]
+    total, leaves = measure.noise_sources((folder() / "sources.txt").read_text())
+    groups = noise_groups(top="")
+    parts = measure.noise_groups(leaves, groups)
+    flicker = measure.noise_groups([leaf for leaf in leaves if "flicker" in leaf[0]], groups)
+    loads = np.hypot(parts.get("loadp", 0.0), parts.get("loadn", 0.0))
+    reference = parts.get("reference", 0.0)
+    reference_flicker = flicker.get("reference", 0.0)
+    if not (reference > 0 and loads > 0):
+        raise ValueError("the reference or the loads show no noise")
+    unit = np.sqrt(total ** 2 - loads ** 2)
+    figure("total_na", total / rload * 1e9)
+    figure("unit_na", unit / rload * 1e9)
+    figure("load_na", loads / rload * 1e9)
+    figure("vbc_branch_na", parts.get("bias_rest", 0.0) / rload * 1e9)
+    figure("filter_na", parts.get("filter", 0.0) / rload * 1e9)
+    figure("ref_flicker_na", reference_flicker / rload * 1e9)
+    figure("ref_thermal_na", np.sqrt(reference ** 2 - reference_flicker ** 2) / rload * 1e9)
+    figure("ref_flicker_pct", (reference_flicker / unit) ** 2 * 100)
+
+    # The gate line's noise reaches the output through all 64 units at code 64.
+    figure("ref_flicker_array_na", selection.ELEMENTS * reference_flicker / rload * 1e9)
+
+
 def figures_of_deck():
     """A deck that prints its own figures gets its CPU time only."""
 
 
 BENCHES = {"ramp": ramp, "step": step, "dwa": function, "units": units, "noise": noise,
-           "bias_noise": figures_of_deck, "cell_timing": figures_of_deck}
+           "bias_noise": bias_noise, "cell_timing": figures_of_deck}
 
 
 def main(argv):

@@ -17,7 +17,7 @@ FF_HOT = Crossing("ff_hot_1v08_bcs", "ff", 1.08, 85.0, "bcs")
 FF_FAST = Crossing("ff_hot_1v32_wcs", "ff", 1.32, 85.0, "wcs")
 SOURCE = {"date": "date of the run", "commit": "abc1234", "clean": False,
           "changed": ["spice/x.sp"], "jobs": 3, "command": "python3 -m henna.crossings x:y"}
-PROJECT_CELLS = ["henna_bias", "henna_sinks", "henna_switch", "henna_latch", "henna_load"]
+PROJECT_CELLS = ["henna_bias", "henna_sinks", "henna_element", "henna_load"]
 
 
 @pytest.fixture
@@ -32,16 +32,21 @@ def noise_case(tmp_path):
     return folder
 
 
-def noise_run(folder, config, returncode=0, output=None):
-    output = (folder / "signoff.txt").read_text() if output is None else output
+def noise_run(folder, config, returncode=0, output=""):
     return read_run(Run("henna_steer", "noise", FF_HOT), output, returncode, folder, config,
                     columns_of("noise", config))
 
 
 def units_run(config):
     folder = CASES / "crossings_units_failed"
-    return read_run(Run("henna_steer", "units", FF_FAST), (folder / "signoff.txt").read_text(), 1,
-                    folder, config, columns_of("units", config))
+    return read_run(Run("henna_steer", "units", FF_FAST), "", 1, folder, config,
+                    columns_of("units", config))
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
 
 
 def post_log(folder):
@@ -66,8 +71,8 @@ def test_noise_run_met(steer):
     assert run.figures["inband_na"] == [8.47929]
     assert run.figures["op_idiff_ua"] == [513.308]
     assert "stack" not in run.figures
-    assert run.schematic == PROJECT_CELLS
-    assert run.layout == []
+    assert steer.cells == PROJECT_CELLS
+    assert steer.layouts == ["henna_sinks"]
 
 
 def test_noise_table(steer):
@@ -82,45 +87,53 @@ def test_noise_table(steer):
     assert last_row(text, "ff_hot") == ["ff_hot_1v08_bcs", "513.3", "0.3935", "8.479", "7.501",
                                         "2.764", "1.361", "17.46", "met"]
     flat = " ".join(lines)
-    assert "schematic (henna_bias" in flat
+    assert "extracted layout of henna_sinks and the schematic of henna_bias, henna_element" in flat
     assert "noise_stretch is not applied" in flat
 
 
 def test_row_missed_by_signoff(steer, noise_case):
-    log = post_log(noise_case)
-    log.write_text(log.read_text().replace("inband_na = 8.47929", "inband_na = 20.5"))
-    output = (noise_case / "signoff.txt").read_text().replace(
-        "row noise, met on the schematic: 8.47929 nA", "row noise, missed on the schematic: 20.5 nA")
-    run = noise_run(noise_case, steer, returncode=1, output=output)
+    edit(post_log(noise_case), "inband_na = 8.47929", "inband_na = 20.5")
+    edit(noise_case / "spec" / "values.csv", "8.47929,nA", "20.5,nA")
+    edit(noise_case / "spec" / "table.md", "| met on the schematic |", "| missed on the schematic |")
+    run = noise_run(noise_case, steer, returncode=1)
     assert run.status == "missed"
     assert run.misses == [("inband_na", "noise")]
-    assert run.reason.startswith("row noise, missed on the schematic: 20.5 nA (at most 20)")
+    assert run.reason == "row noise, missed on the schematic: 20.5"
     assert "20.5 *" in record_of(run, steer)
 
 
 def test_verdict_is_signoffs(steer, noise_case):
-    log = post_log(noise_case)
-    log.write_text(log.read_text().replace("inband_na = 8.47929", "inband_na = 20.5"))
+    edit(post_log(noise_case), "inband_na = 8.47929", "inband_na = 20.5")
     assert noise_run(noise_case, steer).status == "met"
 
 
 def test_row_without_verdict_fails(steer, noise_case):
-    output = "".join(line for line in (noise_case / "signoff.txt").read_text().splitlines(True)
-                     if not line.startswith("row noise,"))
-    run = noise_run(noise_case, steer, output=output)
+    table = noise_case / "spec" / "table.md"
+    table.write_text("".join(line for line in table.read_text().splitlines(True)
+                             if not line.startswith("| In-band output noise at code 64, 20")))
+    run = noise_run(noise_case, steer)
     assert run.status == "failed"
     assert "no verdict on row noise" in run.reason
 
 
-def test_layout_read_from_output(steer, noise_case):
-    output = (noise_case / "signoff.txt").read_text().replace(
-        "henna_bias, henna_sinks, sg13g2_inv_4, sg13g2_inv_8, henna_latch and 2 more",
-        "henna_bias, sg13g2_inv_4, sg13g2_inv_8, henna_latch, henna_switch and 1 more")
-    (noise_case / "netlists" / "henna_sinks.schematic.spice").unlink()
-    run = noise_run(noise_case, steer, output=output)
-    assert run.layout == ["henna_sinks"]
-    assert "henna_sinks" not in run.schematic
-    assert "extracted layout of henna_sinks" in " ".join(record_of(run, steer).splitlines())
+def test_row_without_value_fails(steer, noise_case):
+    values = noise_case / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith("noise,")))
+    run = noise_run(noise_case, steer)
+    assert run.status == "failed"
+    assert "row noise not measured" in run.reason
+
+
+def test_layout_follows_the_configuration(tmp_path, steer):
+    text = (CONFIGS / "henna_steer.toml").read_text()
+    (tmp_path / "henna_steer.toml").write_text(text + '\n[[cell]]\nname = "henna_bias"\n'
+                                               'layout = "build/layout/henna_bias.gds"\n')
+    steer.layouts = read_config("henna_steer", tmp_path).layouts
+    assert steer.layouts == ["henna_bias", "henna_sinks"]
+    run = Run("henna_steer", "noise", FF_HOT, status="met")
+    text = " ".join(record_of(run, steer).splitlines())
+    assert "extracted layout of henna_bias and henna_sinks and the schematic of" in text
 
 
 # ----------------------------------------------------------------------------
@@ -133,11 +146,13 @@ def test_failed_run_recorded(steer):
     assert run.figures["op_unresolved"] == [32]
     text = record_of(run, steer)
     assert last_row(text, "ff_hot_1v32_wcs") == ["ff_hot_1v32_wcs", "failed,", "note", "1"]
-    assert "1. ff_hot_1v32_wcs: the post of bench units exited with 1" in text
+    assert "1. ff_hot_1v32_wcs: signoff sim exited with 1 though no row missed" in text
+    assert "switch pairs not resolved as code 32" in text
 
 
 def test_signoff_error_fails(steer, noise_case):
     output = "SIGNOFF ERROR: there is no corner ff_hot_1v08_bcs\n"
+    (noise_case / "spec" / "values.csv").unlink()
     run = noise_run(noise_case, steer, returncode=2, output=output)
     assert run.status == "failed"
     assert "no corner" in run.reason
@@ -150,16 +165,25 @@ def test_exit_one_without_a_miss_fails(steer):
 # ----------------------------------------------------------------------------
 # Missing and garbled inputs
 # ----------------------------------------------------------------------------
-def test_no_summary_line_fails(steer, noise_case):
-    output = "Not a sign-off. Schematic of henna_bias; runs in x\n"
-    assert noise_run(noise_case, steer, output=output).status == "failed"
-
-
-def test_no_netlist_line_fails(steer, noise_case):
-    output = (noise_case / "signoff.txt").read_text().split("Not a sign-off")[0]
-    run = noise_run(noise_case, steer, output=output)
+@pytest.mark.parametrize("name", ["values.csv", "table.md"])
+def test_missing_file_fails(steer, noise_case, name):
+    (noise_case / "spec" / name).unlink()
+    run = noise_run(noise_case, steer)
     assert run.status == "failed"
-    assert "Not a sign-off" in run.reason
+    assert f"wrote no spec/{name}" in run.reason
+
+
+@pytest.mark.parametrize("name, old, new, words", [
+    ("values.csv", "8.47929,nA", "8.4x,nA", "not a number"),
+    ("values.csv", "row,where", "row,place", "does not begin"),
+    ("values.csv", ",nA,schematic\n", ",nA\n", "fields"),
+    ("table.md", "| met on the schematic |\n", "|\n", "not 8"),
+])
+def test_garbled_file_fails(steer, noise_case, name, old, new, words):
+    edit(noise_case / "spec" / name, old, new)
+    run = noise_run(noise_case, steer)
+    assert run.status == "failed"
+    assert words in run.reason
 
 
 def test_missing_run_folder_fails(steer, noise_case):

@@ -350,10 +350,13 @@ def test_noise_members_hold_each_load_flicker():
     netlist = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text()
                         for cell in ("henna_sinks", "henna_bias", "henna_load"))
     members = bench.noise_members(netlist)
-    assert members["loadp_flicker"] == ['"onoise_n.xdut.xload.xloadp.nr1_body 1/f noise"']
-    assert members["loadn_flicker"] == ['"onoise_n.xdut.xload.xloadn.nr1_body 1/f noise"']
-    assert "onoise_n.xdut.xload.xloadp.nr1" in members["loadp"]
+    assert members["loadp_flicker"] == ['"onoise_n.xdut.xload.xloadp1.nr1_body 1/f noise"',
+                                        '"onoise_n.xdut.xload.xloadp2.nr1_body 1/f noise"']
+    assert members["loadn_flicker"] == ['"onoise_n.xdut.xload.xloadn1.nr1_body 1/f noise"',
+                                        '"onoise_n.xdut.xload.xloadn2.nr1_body 1/f noise"']
+    assert "onoise_n.xdut.xload.xloadp2.nr1" in members["loadp"]
     assert "onoise_r.xdut.xload.xcapn.r1" in members["loadn"]
+    assert members["reference"][0] == "onoise_n.xdut.xbias.xref1.nsg13_lv_nmos"
     lines = noise.control_lines(members)
-    assert 'let loadp_flicker = loadp_flicker + "onoise_n.xdut.xload.xloadp.nr1_body 1/f noise"^2' \
+    assert 'let loadp_flicker = loadp_flicker + "onoise_n.xdut.xload.xloadp1.nr1_body 1/f noise"^2' \
         in lines

@@ -92,7 +92,7 @@ def renamed(text, names):
 def test_groups_by_connection(tmp_path, monkeypatch):
     # Names as an extraction gives them, none of them the schematic's
     netlist = renamed(schematics(), {"xsink1": "x43", "xcasc1": "x190", "xref3": "x7",
-                                     "xrfilt": "x2", "xcgen1": "x9", "xloadn": "x5",
+                                     "xrfilt": "x2", "xcgen1": "x9", "xloadn1": "x5",
                                      "xcapp": "x6"})
     (tmp_path / "cells.spice").write_text(netlist)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -119,7 +119,7 @@ def test_groups_need_every_block(tmp_path, monkeypatch):
 
 
 def test_groups_need_every_part(tmp_path, monkeypatch):
-    text = schematics().replace("VDDLN OUTN VSS rppd", "VDDLN OUTP VSS rppd")
+    text = schematics().replace("MIDN  OUTN VSS rppd", "MIDN  OUTP VSS rppd")
     (tmp_path / "cells.spice").write_text(text.replace("xcapn OUTN VSS", "xcapn OUTP VSS"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="no device of the part loadn"):

@@ -242,8 +242,8 @@ def test_full_scale_without_the_limits_file_fails(tmp_path, monkeypatch):
 SOURCES = """\
 onoise_total = {total:.10e}
 onoise_total_n.xdut.xsinks.xsink1.nsg13_lv_nmos_idid = 1.0000000000e-06
-onoise_total_n.xdut.xload.xloadp.nr1_body thermal noise = 4.5000000000e-07
-onoise_total_n.xdut.xload.xloadn.nr1_body thermal noise = 4.5000000000e-07
+onoise_total_n.xdut.xload.xloadp2.nr1_body thermal noise = 4.5000000000e-07
+onoise_total_n.xdut.xload.xloadn1.nr1_body thermal noise = 4.5000000000e-07
 """
 
 
@@ -281,6 +281,54 @@ def test_noise_outside_full_scale_prints_no_noise(tmp_path, monkeypatch, capsys,
     found = figures(capsys.readouterr().out)
     assert found["op_idiff_ua"] == pytest.approx(idiff * 1e6)
     assert "inband_na" not in found
+
+
+# ----------------------------------------------------------------------------
+# Bias noise testbench
+# ----------------------------------------------------------------------------
+BIAS_SOURCES = """\
+onoise_total = {total:.10e}
+onoise_total_n.xbias.xref2.nsg13_lv_nmos_flicker = 0.0000000000e+00
+onoise_total_n.xbias.xref2.nsg13_lv_nmos_flicker = 3.0000000000e-06
+onoise_total_n.xbias.xref5.nsg13_lv_nmos_idid = 4.0000000000e-06
+onoise_total_n.xbias.xrfilt.nr1_body thermal noise = 1.2000000000e-06
+onoise_total_n.xbias.xcgen1.nsg13_lv_nmos_idid = 0.5000000000e-06
+onoise_total_n.xload.xloadp1.nr1_body thermal noise = 2.0000000000e-06
+onoise_total_n.xsinks.xsink1.nsg13_lv_nmos_idid = 1.0000000000e-06
+"""
+
+
+def bias_noise_run(folder, monkeypatch, sources=BIAS_SOURCES):
+    total = np.sqrt(9 + 16 + 1.44 + 0.25 + 4 + 1) * 1e-6
+    write(folder, "operating.dat", {"rload": [600.0]}, monkeypatch)
+    (folder / "sources.txt").write_text(sources.format(total=total))
+    (folder / "cells.spice").write_text("\n".join(
+        (ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("henna_sinks", "henna_bias",
+                                                                 "henna_load")))
+    return total
+
+
+def test_bias_noise_splits_the_reference(tmp_path, monkeypatch, capsys):
+    total = bias_noise_run(tmp_path, monkeypatch)
+    post.main(["post", "bias_noise"])
+    found = figures(capsys.readouterr().out)
+    nano = 1e9 / 600
+    assert found["total_na"] == pytest.approx(total * nano, rel=1e-5)
+    assert found["load_na"] == pytest.approx(2e-6 * nano, rel=1e-5)
+    assert found["unit_na"] == pytest.approx(np.sqrt(total ** 2 - 4e-12) * nano, rel=1e-5)
+    assert found["ref_flicker_na"] == pytest.approx(3e-6 * nano, rel=1e-5)
+    assert found["ref_thermal_na"] == pytest.approx(4e-6 * nano, rel=1e-5)
+    assert found["ref_flicker_array_na"] == pytest.approx(64 * 3e-6 * nano, rel=1e-5)
+    assert found["filter_na"] == pytest.approx(1.2e-6 * nano, rel=1e-5)
+    assert found["vbc_branch_na"] == pytest.approx(0.5e-6 * nano, rel=1e-5)
+
+
+def test_bias_noise_without_the_reference_fails(tmp_path, monkeypatch):
+    sources = "\n".join(line for line in BIAS_SOURCES.splitlines() if "xref" not in line)
+    bias_noise_run(tmp_path, monkeypatch, sources.replace(
+        "onoise_total = {total:.10e}", "onoise_total = " + f"{np.sqrt(1.44 + 0.25 + 4 + 1) * 1e-6:.10e}"))
+    with pytest.raises(ValueError, match="reference or the loads"):
+        post.main(["post", "bias_noise"])
 
 
 # ----------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 include = "signoff/henna_steer.limits.toml"
 
 [library]
-cells     = ["henna_bias", "henna_sinks", "henna_switch", "henna_latch", "henna_load"]
+cells     = ["henna_bias", "henna_sinks", "henna_element", "henna_load"]
 schematic = "spice/{cell}.sp"
 
 [[bench]]
@@ -20,3 +20,7 @@ deck = "benches/units.sp"
 name    = "step"
 deck    = "benches/step.sp"
 minutes = 20
+
+[[cell]]
+name   = "henna_sinks"
+layout = "build/layout/henna_sinks.gds"

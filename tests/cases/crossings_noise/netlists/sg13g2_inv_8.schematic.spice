@@ -1,1 +1,0 @@
-* sg13g2_inv_8

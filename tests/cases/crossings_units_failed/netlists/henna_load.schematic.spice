@@ -1,1 +1,0 @@
-* henna_load
