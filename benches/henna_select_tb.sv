@@ -7,21 +7,7 @@ module henna_select_tb;
     localparam int PERIOD     = 20;
     localparam int SHOW_FIRST = 10;
 
-    logic        clk;
-    logic        rst_n;
-    logic        freeze;
-    logic [6:0]  code;
-    logic [63:0] sel;
-    logic [5:0]  ptr;
-
-    henna_select dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .freeze (freeze),
-        .code   (code),
-        .sel    (sel),
-        .ptr    (ptr)
-    );
+    `include "henna_select_ports.svh"
 
     initial begin
         clk = 1'b0;

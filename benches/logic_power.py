@@ -134,7 +134,8 @@ def simulation_models(work, models):
 
 def simulate(work, codes, primitives):
     (work / "codes.txt").write_text("".join(f"{code}\n" for code in codes))
-    run(["iverilog", "-g2012", "-o", "logic_power.vvp", str(TESTBENCH), "netlist.v", "cells.v", str(primitives)],
+    run(["iverilog", "-g2012", f"-I{TESTBENCH.parent}", "-o", "logic_power.vvp", str(TESTBENCH),
+         "netlist.v", "cells.v", str(primitives)],
         work, "iverilog.log")
     log = run(["vvp", "-n", "logic_power.vvp", "+codes=codes.txt", "+vcd=activity.vcd"], work, "vvp.log")
     seen = [(int(sel, 16), int(ptr)) for sel, ptr in re.findall(r"(?m)^cycle \d+ code \d+ sel ([0-9a-f]{16}) ptr (\d+)$", log)]

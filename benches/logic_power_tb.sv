@@ -9,21 +9,14 @@ module logic_power_tb;
     localparam real PERIOD_NS    = 1.0e3 / 5.12;
     localparam int  RESET_CYCLES = 2;
 
-    logic        clk    = 1'b0;
-    logic        rst_n  = 1'b0;
-    logic        freeze = 1'b0;
-    logic [6:0]  code   = '0;
-    logic [63:0] sel;
-    logic [5:0]  ptr;
+    `include "henna_select_ports.svh"
 
-    henna_select dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .freeze (freeze),
-        .code   (code),
-        .sel    (sel),
-        .ptr    (ptr)
-    );
+    initial begin
+        clk    = 1'b0;
+        rst_n  = 1'b0;
+        freeze = 1'b0;
+        code   = '0;
+    end
 
     always #(PERIOD_NS / 2) clk = ~clk;
 

@@ -157,13 +157,15 @@ def verilator_bench(run, vectors):
     run_tool(["verilator", "--binary", "-Wall", "-Wno-fatal", "--threads", "1", "-j", "1",
               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
               "--top-module", "henna_select_tb", "--Mdir", str(build), "-o", "henna_select_tb",
+              f"-I{BENCH.parent}",
               str(BENCH), str(RTL)], run, "verilator.log")
     log = run_tool([str(build / "henna_select_tb"), "+vectors=vectors.txt"], run, "bench.log")
     return read_bench_summary(log, vectors)
 
 
 def reset_test(run):
-    run_tool(["iverilog", "-g2012", "-o", "reset.vvp", str(RESET_BENCH), str(RTL)], run, "iverilog.log")
+    run_tool(["iverilog", "-g2012", f"-I{RESET_BENCH.parent}", "-o", "reset.vvp", str(RESET_BENCH),
+              str(RTL)], run, "iverilog.log")
     log = run_tool(["vvp", "-n", "reset.vvp"], run, "reset.log")
     return read_reset_summary(log)
 
