@@ -17,11 +17,11 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # GDS layers shown (kit numbers). A transistor-level block shows active,
-# poly, contacts, N-well, salicide block, MIM and metals 1 to 4 with their
+# poly, resistor poly, contacts, N-well, MIM and metals 1 to 4 with their
 # vias. Implants and labels would hide the devices. Routed logic shows metals
 # 1 to 5 and TopMetal1 only, which keeps the picture light.
 SHOWN = {
-    "devices": {(1, 0), (5, 0), (6, 0), (31, 0), (28, 0), (36, 0), (8, 0), (19, 0),
+    "devices": {(1, 0), (5, 0), (128, 0), (6, 0), (31, 0), (36, 0), (8, 0), (19, 0),
                 (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)},
     "metals":  {(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)},
 }

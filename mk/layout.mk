@@ -27,8 +27,12 @@ $(LAYOUT_GDSES): build/layout/%.gds: layout/%.tcl mk/layout.mk
 	    cat build/layout/$*.log; rm -f $@; echo "Magic wrote no clean layout of $*"; exit 1; \
 	fi
 
+# Picture sizes in pixels, width and height, where a block is far from square
+PNG_SIZE_henna_load  := 800 200
+PNG_SIZE_henna_sinks := 700 1000
+
 $(LAYOUT_PNGS): doc/%.png: build/layout/%.gds henna/render_png.py
-	$(PYTHON_EXE) -m henna.render_png $< $@ devices 800 800
+	$(PYTHON_EXE) -m henna.render_png $< $@ devices $(or $(PNG_SIZE_$*),800 800)
 
 .PHONY: layout layout-png
 layout: $(LAYOUT_GDSES)
