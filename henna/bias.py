@@ -58,8 +58,8 @@ def sink_stacks(text):
 def missing_nodeset_nets(text):
     """Nets of the bias that the DAC benches' nodesets name and the netlist lacks.
 
-    ngspice only warns about a nodeset on a missing node and goes on without
-    it, so the names are checked here.
+    ngspice runs on without a nodeset whose node is missing, so the names are
+    checked here.
     """
     ports, body = subckt_body(text, CELL)
     nets = set(ports) | {word for words in body for word in words[1:] if "=" not in word}
