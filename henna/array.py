@@ -21,27 +21,36 @@ ROOT = Path(__file__).resolve().parent.parent
 CELL = "henna_sinks"
 DRAINS = " ".join(f"d{k}" for k in range(1, selection.ELEMENTS + 1))
 
+# Blocks that the deck takes from their schematics, unless the sign-off tool
+# supplies them as listed cells
+BIAS = ROOT / "spice" / "henna_bias.sp"
+SINKS = ROOT / "spice" / "henna_sinks.sp"
+ELEMENT = ROOT / "spice" / "henna_element.sp"
+
 DECK = """\
 henna-steer array: unit currents of henna_sinks at the switch common-node level
 .include {header}
 .include {netlist}
-.include {root}/spice/henna_bias.sp
-.include {root}/spice/henna_element.sp
+{blocks}
 
 * Full-scale output: 512 uA in the 600 ohm load
 .param full_scale_drop = {{512u * 600}}
 .param source_ohm      = 100
 
-vdd  vdd   0     {{vdd}}
-iref vdd   iref  10u
+vdd   vdd  0     {{vdd}}
+iref  vdd  iref  10u
+ciref iref 0     100f
 xbias vdd 0 iref vbn vbc henna_bias
 
 * Switch common-node level, from an element on OUTP that carries one unit
 ireplica common 0 8u
 voutp    vdd outp {{full_scale_drop}}
 xreplica vdd 0 0 vdd common outp vdd henna_element
-{replica_state}
 elevel   level 0 common 0 1
+
+* Without the bias nodesets the operating point needs gmin stepping, which
+* leaves the replica's low switch gate half way.
+{nodesets}
 
 xdut 0 vbn vbc {drains} henna_sinks
 {sources}
@@ -69,11 +78,17 @@ def probes(sinks):
     return columns
 
 
-def deck(sinks, header, netlist):
-    sources = "\n".join(f"rsource{k} level d{k} {{source_ohm}}" for k in sinks)
+def nodesets():
+    """The replica element on OUTP and the bias nodes at the top level."""
     state = " ".join(f"v(xreplica.{node})={volts}" for node, volts in stimulus.CELL_ON.items())
-    return DECK.format(header=header, netlist=netlist, root=ROOT, drains=DRAINS, sources=sources,
-                       replica_state=".nodeset " + state,
+    return "\n".join([".nodeset " + state] + stimulus.bias_nodesets(""))
+
+
+def deck(sinks, header, netlist, blocks=(BIAS, ELEMENT)):
+    sources = "\n".join(f"rsource{k} level d{k} {{source_ohm}}" for k in sinks)
+    return DECK.format(header=header, netlist=netlist, drains=DRAINS, sources=sources,
+                       blocks="\n".join(f".include {path}" for path in blocks),
+                       nodesets=nodesets(),
                        control=operating_point_control(probes(sinks), "array.dat"))
 
 

@@ -5,31 +5,15 @@
 import pytest
 
 from henna import array
-from henna.bias import SINKS, deck_text, missing_nodeset_nets, nodesets, sink_stacks, write_deck
+from henna.bias import missing_nodeset_nets, sink_stacks
+
+SINKS = array.SINKS
 
 SCHEMATIC = (array.ROOT / "spice" / "henna_bias.sp").read_text()
 
 
-def test_sinks_take_the_schematic_bias_place():
-    text = deck_text()
-    assert ".include {sinks}" in text
-    assert "henna_bias.sp" not in text
-    assert text.index(".include {netlist}") < text.index(".include {sinks}")
-    assert "\nciref iref 0 100f\n" in text
-
-
-@pytest.mark.parametrize("template, line", [
-    (array.DECK.replace("spice/henna_bias.sp", "spice/henna_other.sp"), "henna_bias.sp"),
-    (array.DECK + ".include {root}/spice/henna_bias.sp\n", "henna_bias.sp"),
-    (array.DECK.replace("iref  10u", "iref  20u"), "iref  10u"),
-])
-def test_deck_without_its_lines_once_fails(template, line):
-    with pytest.raises(ValueError, match=line):
-        deck_text(template)
-
-
 def test_nodesets_at_the_top_level():
-    lines = nodesets().splitlines()
+    lines = array.nodesets().splitlines()
     assert lines[0].startswith(".nodeset v(xreplica.")
     assert ".nodeset v(xbias.ref_s7)=0.012" in lines
     assert ".nodeset v(vbn)=0.43" in lines
@@ -47,19 +31,25 @@ def test_netlist_without_the_array_fails():
         sink_stacks(".subckt henna_bias VDD VSS IREF VBN VBC\n.ends\n")
 
 
-def test_written_deck(tmp_path):
+def test_deck_takes_the_sinks_in_place_of_the_bias():
     sinks = sink_stacks(SINKS.read_text())
-    write_deck(tmp_path, sinks, "/kit/header.lib", "/run/henna_bias.spice")
-    deck = (tmp_path / "array.sp").read_text()
+    deck = array.deck(sinks, "/kit/header.lib", "/run/henna_bias.spice",
+                      (array.SINKS, array.ELEMENT))
     assert ".include /run/henna_bias.spice\n" in deck
     assert f".include {SINKS}\n" in deck
     assert "spice/henna_bias.sp" not in deck
     assert "xbias vdd 0 iref vbn vbc henna_bias" in deck
-    assert "ciref iref 0 100f" in deck
+    assert "ciref iref 0     100f" in deck
     assert deck.count("\nrsource") == 64
     assert "rsource64 level d64 {source_ohm}" in deck
     assert "@n.xdut.xsink64.nsg13_lv_nmos[vdss]" in deck
     assert "wrdata array.dat" in deck
+
+
+def test_array_deck_takes_the_bias_schematic():
+    sinks = sink_stacks(SINKS.read_text())
+    deck = array.deck(sinks, "/kit/header.lib", "/run/henna_sinks.spice")
+    assert f".include {array.BIAS}\n" in deck and f".include {SINKS}\n" not in deck
 
 
 def test_schematic_keeps_every_nodeset_net():
