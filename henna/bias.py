@@ -21,8 +21,8 @@ def sink_stacks(text):
 def missing_nodeset_nets(text):
     """Nets of the bias that the DAC benches' nodesets name and the netlist lacks.
 
-    ngspice runs on without a nodeset whose node is missing, so the names are
-    checked here.
+    A nodeset whose node is missing can pass without a word in one deck and
+    void the run in another, so the names are checked here first.
     """
     ports, body = subckt_body(text, CELL)
     nets = set(ports) | {word for words in body for word in words[1:] if "=" not in word}
