@@ -564,3 +564,63 @@ runs at typical unless an entry says otherwise.
    Cause: the lumped load was not resized with the cell.
    Fix: the lump is 8 um in 16 fingers (7.5 um in 15 on the cell's own
    branch), and the cell's figures and the crossings record are rerun.
+
+7. Drawn element, loads and bias
+--------------------------------
+
+7.1 Nodesets of the switch gates alone left the cells unresolved
+   What failed: with nodesets on each element's GP and GN only (a first
+   try at names that survive extraction), units at fast voided six of
+   nine mismatch samples with 37 to 60 pairs unresolved after gmin
+   stepping. With the slave nodes sp and sn added, slow passed and fast
+   still did not.
+   Cause: every latch node of the cell must start near its state, as 1.1
+   and 6.6 found, and a cell nested in the element as its own subcircuit
+   would have its nodes renamed by extraction (xlat.sp becomes xlat_sp),
+   which a nodeset file cannot follow.
+   Fix: henna_element holds the cell's and the switch pair's devices flat,
+   so every nodeset names a net of the element itself, the same in the
+   schematic and in the extracted element.
+
+7.2 Loads' series length refused by LVS
+   What failed: LVS of the drawn loads, two 11.28 um segments a load
+   against the schematic's one 22.84 um device.
+   Cause: LVS merges series resistors and compares their summed length
+   (22.56 um against 22.84 um). Each segment carries its own heads and
+   contacts, so two segments reach 600 ohm with less body.
+   Fix: the schematic lists the two segments of each load (599.9 ohm at
+   typical).
+
+7.3 No resistor in LVS of the drawn loads and bias
+   What failed: LVS found no rppd in either layout.
+   Cause: Magic writes rppd without its EXTBlock layer (111/0), and the
+   bias's first mask hint, given in Magic's default units, wrote none.
+   Fix: an EXTBlock mask hint over each resistor body, set in internal
+   units (5 nm).
+
+7.4 Load bench lost its noise results
+   What failed: the load bench's first figures were unreadable after its
+   second operating point.
+   Cause: each analysis makes a new plot, and the noise results were read
+   after a later op.
+   Fix: the figures are kept in control variables as soon as each
+   analysis ends.
+
+7.5 Noise split by instance names read nothing on the drawn bias
+   What failed: with the bias extracted, the noise bench read 0 nA for the
+   reference and the filter and put their noise in the rest of the bias.
+   Cause: the split found each part by the schematic's instance names,
+   which extraction renames.
+   Fix: one split by connections serves the noise bench, bias_noise and
+   the model: the reference is the NMOS with its gate on IREF, the filter
+   the resistor from IREF to VBN and the capacitors on VBN, and a load
+   device belongs to the output that its segments reach.
+
+7.6 Array bench replica half resolved
+   What failed: the array bench's operating point needed 262 iterations
+   and gmin stepping at tt, which left the replica element's low switch
+   gate at 0.54 V.
+   Cause: the deck had nodesets for the replica's cell but none for the
+   bias.
+   Fix: the array and bias benches share one deck with the bias nodesets
+   (28 iterations, low gate at 0.26 V). The total moved by under 0.1 uA.
