@@ -19,31 +19,37 @@ set segment_w    10
 set segment_l    11.28
 set segments     6
 
-# Generator bounding boxes, half sizes
-set group_half_x 31.76
-set group_half_y 6.63
+# Output caps
 set cap_side     25.77
 set cap_half     13.485
 
-# As the generator draws the row, from its centre
-set pitch        10.48
-set bar_y        5.88
-set bar_half_x   4.9
+# The row as the generator draws it, from its centre. Bodies are 0.48 um
+# apart with a 0.43 um head at each end, which holds the contact bar. The
+# generator's bounding box lies 0.56 um outside the poly, and the guard
+# ring's Metal1 is 0.16 um wide, centred on that box.
+set pitch        [expr {$segment_w + 0.48}]
+set poly_half_x  [expr {($segments * $pitch - 0.48) / 2}]
+set poly_half_y  [expr {$segment_l / 2 + 0.43}]
+set group_half_x [expr {$poly_half_x + 0.56}]
+set group_half_y [expr {$poly_half_y + 0.56}]
+set bar_y        [expr {$segment_l / 2 + 0.24}]
+set bar_half_x   [expr {$segment_w / 2 - 0.1}]
 set bar_half_y   0.185
-set poly_half_x  31.2
-set poly_half_y  6.07
-set ring_m1      31.68
-set ring_y       6.71
+set ring_m1      [expr {$group_half_x - 0.08}]
+set ring_y       [expr {$group_half_y + 0.08}]
 
-# A stub is 6 um of Metal2 from a contact bar, a link 3 um of Metal3 0.5 um
-# outside the guard ring. At 88 mohm/sq a link adds about 0.6 ohm between
-# its segments, the same in both loads.
-set stub_half    3.0
+# A stub is Metal2 from a contact bar, 0.6 of a segment wide, and a link is
+# 3 um of Metal3 0.59 um outside the guard ring of the 10 um row. At 88
+# mohm/sq a link adds about 0.6 ohm between its segments, the same in both
+# loads.
+set stub_half    [expr {0.3 * $segment_w}]
 set link_low     7.3
 set link_high    10.3
 
 # Stacks between each cap and the guard ring. The cap's bottom plate keeps
-# the wide-metal 0.6 um from the output stack's Metal5.
+# the wide-metal 0.6 um from the output stack's Metal5. The links, stacks
+# and caps stay where they are for the 10 um row, so a narrower row only
+# lengthens its stubs and straps.
 set stack_inner  31.84
 set stack_outer  34.0
 set cap_gap      34.6
