@@ -22,7 +22,7 @@ $(LAYOUT_GDSES): build/layout/%.gds: layout/%.tcl mk/layout.mk
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc \
 	    layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
-	@if grep -E -i '^error|error parsing|must be at least' build/layout/$*.log || \
+	@if grep -E -i '^error|error parsing|must be at least|must be >=' build/layout/$*.log || \
 	    ! test -s $@; then \
 	    cat build/layout/$*.log; rm -f $@; echo "Magic wrote no clean layout of $*"; exit 1; \
 	fi
