@@ -624,3 +624,21 @@ runs at typical unless an entry says otherwise.
    bias.
    Fix: the array and bias benches share one deck with the bias nodesets
    (28 iterations, low gate at 0.26 V). The total moved by under 0.1 uA.
+
+7.7 Small reference split into fingers moved full scale
+   What failed: the planted small reference drawn as two 4.375 / 9 um
+   fingers put full scale at 554.4 uA at tt, outside its row, so the noise
+   bench voided the fault's run.
+   Cause: narrower fingers have a higher threshold than the schematic's one
+   8.75 um device.
+   Fix: the planted device is one 8.75 um finger, which reaches over a cut
+   rail of the reference array.
+
+7.8 Narrow loads under the resistor's minimum length
+   What failed: the planted narrow loads as two 0.5 um wide segments a load
+   need about 0.315 um each for 600 ohm, and Magic's generator drew 0.50 um
+   (the minimum, rule Rppd.e) with only a warning in its log.
+   Cause: each segment carries its own heads and contacts.
+   Fix: one 0.91 um segment a load with the second segment shorted, and the
+   layout build now stops on the generator's length warning. The planted
+   0.5 um dummies also needed Metal2 out to the ring (rule M2.d).
