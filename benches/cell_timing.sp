@@ -1,6 +1,6 @@
-henna-steer cell_timing: one retiming cell driving one switch pair
+henna-steer cell_timing: one element, its retiming cell driving its switch pair
 * ============================================================================
-* cell_timing.sp   retiming cell and switch pair characterisation
+* cell_timing.sp   element characterisation
 * ============================================================================
 
 .include spice/henna_steer.sp
@@ -60,15 +60,13 @@ xbuf    sel sel_in vdd 0 sg13g2_buf_1
 cwsel   sel 0 20f
 
 * ----------------------------------------------------------------------------
-* Cell under test
+* Element under test
 * ----------------------------------------------------------------------------
-* Wire loads as placed in the analog top
-xlat    vdd_cell 0 p_d sel gp gn henna_latch
-cwgp    gp 0 5f
-cwgn    gn 0 5f
+* Drain track as placed in the analog top. The switch-gate wiring is part of
+* the element, so it is here only when the element is drawn.
 rwd     ds d1 20
 cwd     ds 0 20f
-xsw     ds gp gn outp_sw outn 0 henna_switch
+xel     vdd_cell 0 p_d sel ds outp_sw outn henna_element
 
 * OUTP drain current sensed by a zero-volt source
 vsp     outp_sw outp_x 0
@@ -100,11 +98,12 @@ xfilln  outn vbn 0 0    sg13_lv_nmos w=441u l=9u ng=63 as=149.9p ad=149.9p ps=92
 xload   vdd vdd outp outn 0 henna_load
 
 * The cell starts on OUTN, as SEL = 0 asks at the first falling edge
-.nodeset v(xlat.sp)={vdd} v(xlat.sn)=0 v(gp)=0 v(gn)={vdd}
+.nodeset v(xel.selb)={vdd} v(xel.sp)={vdd} v(xel.sn)=0 v(xel.gpx)=0 v(xel.gnx)=0
++ v(xel.gp)=0 v(xel.gn)={vdd}
 
 .control
 set num_threads=1
-save v(clk) v(sel) v(gp) v(gn) v(ds) v(vdd) v(p_d) v(xlat.sp) v(xlat.sn)
+save v(clk) v(sel) v(xel.gp) v(xel.gn) v(ds) v(vdd) v(p_d) v(xel.sp) v(xel.sn)
 + i(vsp) i(vcell) i(vdrv)
 tran 20p 1770n
 
@@ -115,9 +114,11 @@ meas tran vsup find v(vdd) at=1n
 let half = vsup / 2
 let low20 = 0.2 * vsup
 let high80 = 0.8 * vsup
-let dgp = v(gp) - v(gn)
+let dgp = v(xel.gp) - v(xel.gn)
 let cross_max = 0
 let cross_vmin = 10
+let cross_rise = 10
+let cross_fall = 10
 let dip_max = 0
 let early_max = 0
 let early_on_max = 0
@@ -132,7 +133,7 @@ let pulse_min = 10
 let pulse_max = 0
 let pdelay_max = 0
 let write_max = 0
-meas tran low_ref find v(gp) at=200n
+meas tran low_ref find v(xel.gp) at=200n
 
 foreach k 2 3 4 5 6 7 8 9
   let kr = $k - 1
@@ -169,7 +170,7 @@ foreach k 2 3 4 5 6 7 8 9
   let tend = tfall + 40n
   let tdx = tfall - 2n
   meas tran tx when dgp=0 cross=1 td=$&tdx
-  meas tran vx find v(gp) at=$&tx
+  meas tran vx find v(xel.gp) at=$&tx
   let dt = tx - tfall
   if dt > cross_max
     let cross_max = dt
@@ -178,20 +179,27 @@ foreach k 2 3 4 5 6 7 8 9
     let cross_vmin = vx
   end
 
-  * rising gate 10 to 90%, falling gate down its first 0.2 V
-  meas tran gpend find v(gp) at=$&tend
+  * rising gate 10 to 90%, falling gate down its first 0.2 V, and the
+  * crossing level by direction of GP
+  meas tran gpend find v(xel.gp) at=$&tend
   if gpend > half
-    let rising = v(gp)
-    let falling = v(gn)
+    let rising = v(xel.gp)
+    let falling = v(xel.gn)
+    if vx < cross_rise
+      let cross_rise = vx
+    end
   else
-    let rising = v(gn)
-    let falling = v(gp)
+    let rising = v(xel.gn)
+    let falling = v(xel.gp)
+    if vx < cross_fall
+      let cross_fall = vx
+    end
   end
   * slave written: sp falls for GP, sn for GN
   if gpend > half
-    meas tran twrite when v(xlat.sp)=$&half fall=1 td=$&tf1
+    meas tran twrite when v(xel.sp)=$&half fall=1 td=$&tf1
   else
-    meas tran twrite when v(xlat.sn)=$&half fall=1 td=$&tf1
+    meas tran twrite when v(xel.sn)=$&half fall=1 td=$&tf1
   end
   if twrite - tpon > write_max
     let write_max = twrite - tpon
@@ -221,7 +229,7 @@ foreach k 2 3 4 5 6 7 8 9
   end
 
   * movement of either gate from CLK rising to CLK falling
-  foreach node gp gn
+  foreach node xel.gp xel.gn
     meas tran hi max v($node) from=$&trise to=$&tfall
     meas tran lo min v($node) from=$&trise to=$&tfall
     let move = hi - lo
@@ -237,8 +245,8 @@ foreach k 2 3 4 5 6 7 8 9
 
   * low level one cycle on, against the common node
   let tlate = tfall + 190n
-  meas tran lp find v(gp) at=$&tlate
-  meas tran ln find v(gn) at=$&tlate
+  meas tran lp find v(xel.gp) at=$&tlate
+  meas tran ln find v(xel.gn) at=$&tlate
   meas tran dlate find v(ds) at=$&tlate
   let low = lp
   if ln < lp
@@ -272,6 +280,8 @@ meas tran idrv avg i(vdrv) from=105n to=1667.5n
 
 let cross_ns = cross_max * 1e9
 let cross_v = cross_vmin
+let cross_rise_v = cross_rise
+let cross_fall_v = cross_fall
 let low_v = low_max
 let off_margin_v = margin_min
 let d_dip_mv = dip_max * 1e3
@@ -290,6 +300,8 @@ let cell_uw = -icell * vsup * 1e6
 let driver_uw = -idrv * vsup * 1e6
 echo "cross_ns = $&cross_ns"
 echo "cross_v = $&cross_v"
+echo "cross_rise_v = $&cross_rise_v"
+echo "cross_fall_v = $&cross_fall_v"
 echo "low_v = $&low_v"
 echo "off_margin_v = $&off_margin_v"
 echo "d_dip_mv = $&d_dip_mv"

@@ -2,29 +2,33 @@
 * henna_clock.sp   write-pulse driver of the retiming cells
 * ============================================================================
 
-* P goes high as CLK falls and low again one delay gate later. It never
+* P goes high as CLK falls and low again two delay gates later. It never
 * moves at CLK rising, so SEL, which the logic launches on that edge, can
 * never reach a cell's outputs then.
 .subckt henna_clock VDD VSS CLK P
 
-* The pin is buffered first, so that the delay gate and the NOR see the same
+* The pin is buffered first, so that the delay gates and the NOR see the same
 * edge. Each switches at its own threshold, and on a slow clock edge the
 * difference would come off the pulse.
 xclkin clki  CLK  VDD VSS sg13g2_buf_2
 
-* CLK delayed and inverted, about 0.35 ns at typical
-xdly   clkd  clki VDD VSS sg13g2_dlygate4sd3_1
-xdlyn  clkdb clkd VDD VSS sg13g2_inv_1
+* CLK delayed and inverted, about 0.7 ns at typical. One delay gate gave
+* a pulse of 0.466 ns at the far cell at ss, 1.08 V, -40 C, 2.96 times the
+* 0.158 ns write (cell_timing, schematic), and the drawn cell's wiring only
+* lengthens the write, so a second gate doubles the width: 1.00 ns against
+* 0.170 ns there (element, extracted).
+xdly1  clkd1 clki  VDD VSS sg13g2_dlygate4sd3_1
+xdly2  clkd  clkd1 VDD VSS sg13g2_dlygate4sd3_1
+xdlyn  clkdb clkd  VDD VSS sg13g2_inv_1
 
 * P = NOR(CLK, not delayed CLK): high from CLK falling until the delayed
 * CLK has fallen too
 xpulse pulse clki clkdb VDD VSS sg13g2_nor2_2
 
 * P carries the write-foot gates of 64 cells (0.5 / 0.13 um each, about
-* 0.1 pF in all) and four 50 fF branches of wire, about 0.3 pF. With buf_8
-* the pulse at the far cell is 0.31 ns wide at fast, where it is shortest,
-* six times the 0.048 ns in which it writes the slave (cell_timing,
-* schematic).
+* 0.1 pF in all) and four branches of wire, about 0.3 pF. With buf_8 the
+* pulse at the far cell is 0.64 ns wide at fast, where it is shortest, ten
+* times the 0.063 ns in which it writes the slave (element, extracted).
 xdrive P pulse VDD VSS sg13g2_buf_8
 
 .ends henna_clock

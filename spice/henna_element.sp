@@ -2,7 +2,7 @@
 * henna_element.sp   retiming cell and switch pair of one element
 * ============================================================================
 
-* P is a write pulse of 0.3 to 0.5 ns that the clock driver makes at each CLK
+* P is a write pulse of 0.5 to 1.2 ns that the clock driver makes at each CLK
 * falling edge. SEL, launched by the logic at CLK rising, has been steady for
 * half a period by then and stays so for another half, so the cell takes
 * SEL on CLK falling and no edge of SEL can pass through it elsewhere.
@@ -27,8 +27,8 @@ xsbn  selb SEL  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p p
 * foot serves both stacks. With the clocked device on the latch nodes
 * instead, each pulse kicked sp and sn in all 64 cells, and the switch gates
 * pumped VBC 21 mV off its level over the first microseconds of a ramp.
-* With these sizes the stack flips the slave 0.16 ns into a 0.47 ns pulse at
-* ss, 1.08 V, -40 C (cell_timing, schematic).
+* With these sizes the stack flips the slave 0.17 ns into a 1.0 ns pulse at
+* ss, 1.08 V, -40 C at the far end of a branch (element, extracted).
 xwpd  sp   SEL  foot VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwnd  sn   selb foot VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwe   foot P    VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -43,9 +43,11 @@ set_input_delay -min 0.5                        -clock clk $inputs
 # Outputs
 # ----------------------------------------------------------------------------
 # The retiming cells take sel during a write pulse that starts as clk falls
-# and has ended 1 ns later at every corner, half a period after sel leaves
-# the registers. sel must be there 5 ns ahead and hold until the pulse ends.
-set retime_pulse_end 1.0
+# and has ended 1.6 ns later at the far cell at the slow corner (element
+# testbench, extracted cell, 85 C), half a period after sel leaves the
+# registers. sel must be there 5 ns ahead and hold until 2.5 ns after the
+# edge, which covers the pulse with 0.9 ns to spare.
+set retime_pulse_end 2.5
 
 set_output_delay -max 5.0 -clock clk -clock_fall [get_ports {sel[*]}]
 set_output_delay -min [expr {-$retime_pulse_end}] -clock clk -clock_fall [get_ports {sel[*]}]

@@ -1,0 +1,87 @@
+# ============================================================================
+# test_element.py   switch-gate wiring read from a run's netlist
+# ============================================================================
+
+import pytest
+
+from conftest import CASES, ROOT
+from henna import element
+from henna.element import spice_value, wiring_ff
+from henna.waves import RUSAGE_LINES
+
+
+def case():
+    return (CASES / "element_cells.spice").read_text()
+
+
+def test_known_wiring():
+    found = wiring_ff(case())
+    assert found["gp"] == pytest.approx(3.75)
+    assert found["gn"] == pytest.approx(5.5)
+
+
+def test_nets_in_either_order_give_their_own_totals():
+    swapped = case().replace("Cw1 gp VSS 2.5e-15", "Cw1 gn VSS 2.5e-15") \
+                    .replace("Cw4 gn VSS 4e-15", "Cw4 gp VSS 4e-15")
+    found = wiring_ff(swapped)
+    assert found["gp"] == pytest.approx(5.25)
+    assert found["gn"] == pytest.approx(4.0)
+
+
+def test_other_cells_are_not_counted():
+    text = case().replace("C0 Y VSS 9f", "C0 gp VSS 9f")
+    assert wiring_ff(text)["gp"] == pytest.approx(3.75)
+
+
+@pytest.mark.parametrize("word, farads", [
+    ("3.2e-16", 3.2e-16), ("0.32f", 3.2e-16), ("1.5p", 1.5e-12), ("2fF", 2e-15), ("7", 7.0)])
+def test_spice_values(word, farads):
+    assert spice_value(word) == pytest.approx(farads)
+
+
+def test_schematic_has_no_wiring():
+    text = (ROOT / "spice" / "henna_element.sp").read_text()
+    assert wiring_ff(text) is None
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Cw4 gn VSS 4e-15", "Cw4 gn VSS four", "not a SPICE number"),
+    ("Cw4 gn VSS 4e-15", "Cw4 gn VSS", "no value"),
+    ("Cw4 gn VSS 4e-15", "Cw4 gn VSS -4e-15", "negative"),
+    (".subckt henna_element", ".subckt henna_elem", "no subckt henna_element"),
+    ("gn", "gx", "no net gn"),
+])
+def test_garbled_netlist_fails(old, new, message):
+    text = case().replace(old, new)
+    with pytest.raises(ValueError, match=message):
+        wiring_ff(text)
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises((FileNotFoundError, ValueError)):
+        element.main()
+
+
+def test_main_prints_both_gates(tmp_path, monkeypatch, capsys):
+    log = "\n".join(f"{label} = 1.5" for label in RUSAGE_LINES)
+    (tmp_path / "run.log").write_text(log + "\n")
+    (tmp_path / "cells.spice").write_text(case())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    element.main()
+    printed = capsys.readouterr().out
+    assert "cpu_s = 6" in printed
+    assert "gp_wiring_ff = 3.75" in printed
+    assert "gn_wiring_ff = 5.5" in printed
+
+
+def test_main_on_schematic_prints_no_wiring(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("\n".join(f"{label} = 1" for label in RUSAGE_LINES) + "\n")
+    (tmp_path / "cells.spice").write_text((ROOT / "spice" / "henna_element.sp").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    element.main()
+    captured = capsys.readouterr()
+    assert "cpu_s = 4" in captured.out
+    assert "wiring" not in captured.out
+    assert "schematic" in captured.err
