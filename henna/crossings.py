@@ -35,8 +35,11 @@ COMMAND = "make crossings"
 # Columns of each bench's table. Another bench shows the figures that a row
 # judges, then those that it prints once, up to EXTRA_COLUMNS in all.
 MAIN_FIGURES = {
-    "cell_timing": ["cross_ns", "cross_v", "low_v", "off_margin_v", "d_dip_mv", "settle_ns",
+    "cell_timing": ["cross_ns", "cross_rise_v", "cross_fall_v", "low_v", "off_margin_v",
+                    "pulse_min_ns", "write_ns", "settle_ns", "gp_wiring_ff", "gn_wiring_ff",
                     "cell_uw", "cpu_s"],
+    "element":     ["settle_ns", "pulse_ns", "write_ns", "pulse_over_write", "cross_rise_v",
+                    "cross_fall_v", "final_min_pct", "off_margin_v", "cpu_s"],
     "noise":       ["op_idiff_ua", "op_vbn_v", "inband_na", "reference_na", "sinks_na",
                     "loadp_na", "cpu_s"],
     "units":       ["mean_ua", "op_vbn_v", "op_unresolved", "cpu_s"],
@@ -49,11 +52,14 @@ EXTRA_COLUMNS = 8
 
 ABOUT = {
     "cell_timing": "one retiming cell with its switch pair",
+    "element":     "the drawn element at the far end of its branch of the write pulse",
     "noise":       "bias, loads and the whole stack at code 64, a .noise estimate of a static code",
     "units":       "the 64 element currents at code 32",
     "step":        "settling of the whole DAC after a 0 to 64 step",
     "headroom":    "operating point of the analog top with sink, cascode and switch margins",
     "array":       "the unit-sink array alone",
+    "load":        "the two drawn loads alone with 512 uA in OUTP",
+    "bias":        "the drawn bias setting the 64 units of the array's schematic",
 }
 
 # Figure lines are read as signoff reads them

@@ -254,12 +254,24 @@ def bias_noise():
     figure("ref_flicker_array_na", selection.ELEMENTS * reference_flicker / rload * 1e9)
 
 
-def figures_of_deck():
-    """A deck that prints its own figures gets its CPU time only."""
+def cell_timing():
+    """The deck prints the cell's figures; this adds the switch-gate wiring.
+
+    The wiring capacitance on gp and gn of the element, read from the
+    netlist that signoff simulated, is printed side by side. A schematic
+    element has no wiring, so then nothing is added and stderr says why.
+    """
+    wiring = netlist.wiring_ff((folder() / "cells.spice").read_text())
+    if wiring is None:
+        print("henna_element is simulated from its schematic, which has no wiring",
+              file=sys.stderr)
+        return
+    for net, farads in wiring.items():
+        figure(f"{net}_wiring_ff", farads)
 
 
 BENCHES = {"ramp": ramp, "step": step, "dwa": function, "units": units, "noise": noise,
-           "bias_noise": bias_noise, "cell_timing": figures_of_deck}
+           "bias_noise": bias_noise, "cell_timing": cell_timing}
 
 
 def main(argv):

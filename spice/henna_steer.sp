@@ -34,15 +34,13 @@ xsinks VSS vbn vbc
 * The write pulse reaches the cells in four branches of 16 cells.
 xclock VDD VSS CLK p_drv henna_clock
 
-* Each branch is about 250 um of Metal2 over 16 cells.
+* Each branch is about 250 um of Metal2 over 16 cells. Its wiring
+* capacitance is drawn in each element's P rail (henna_element), so only
+* the branch's resistance is estimated here.
 rwp_a p_drv p_a 20
-cwp_a p_a VSS 50f
 rwp_b p_drv p_b 20
-cwp_b p_b VSS 50f
 rwp_c p_drv p_c 20
-cwp_c p_c VSS 50f
 rwp_d p_drv p_d 20
-cwp_d p_d VSS 50f
 
 * ----------------------------------------------------------------------------
 * Elements

@@ -1,12 +1,12 @@
 # ============================================================================
-# test_element.py   switch-gate wiring read from a run's netlist
+# test_wiring.py   switch-gate wiring read from a run's netlist
 # ============================================================================
 
 import pytest
 
 from conftest import CASES, ROOT
-from henna import element
-from henna.element import spice_value, wiring_ff
+from henna import post
+from henna.netlist import spice_value, wiring_ff
 from henna.waves import RUSAGE_LINES
 
 
@@ -61,26 +61,26 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises((FileNotFoundError, ValueError)):
-        element.main()
+        post.main(["post", "cell_timing"])
 
 
-def test_main_prints_both_gates(tmp_path, monkeypatch, capsys):
+def test_cell_timing_prints_both_gates(tmp_path, monkeypatch, capsys):
     log = "\n".join(f"{label} = 1.5" for label in RUSAGE_LINES)
     (tmp_path / "run.log").write_text(log + "\n")
     (tmp_path / "cells.spice").write_text(case())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    element.main()
+    post.main(["post", "cell_timing"])
     printed = capsys.readouterr().out
     assert "cpu_s = 6" in printed
     assert "gp_wiring_ff = 3.75" in printed
     assert "gn_wiring_ff = 5.5" in printed
 
 
-def test_main_on_schematic_prints_no_wiring(tmp_path, monkeypatch, capsys):
+def test_cell_timing_on_schematic_prints_no_wiring(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text("\n".join(f"{label} = 1" for label in RUSAGE_LINES) + "\n")
     (tmp_path / "cells.spice").write_text((ROOT / "spice" / "henna_element.sp").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    element.main()
+    post.main(["post", "cell_timing"])
     captured = capsys.readouterr()
     assert "cpu_s = 4" in captured.out
     assert "wiring" not in captured.out

@@ -18,27 +18,31 @@ benches and their use.
 ## 1. Block diagram
 
 ```
- CODE[6:0] FREEZE RST_N         SEL1..64              GP/GN 1..64
- ----------------> henna_select --------> 64 x henna_latch --------> 64 x henna_switch ==> OUTP, OUTN
- CLK ------------> (CLK rising)   kit      (write pulse P from          | D1..64          |
-                                  buffers   henna_clock at CLK falling)  v                 v
+ CODE[6:0] FREEZE RST_N         SEL1..64
+ ----------------> henna_select --------> 64 x henna_element ==> OUTP, OUTN
+ CLK ------------> (CLK rising)   kit      (retiming cell and switch pair,
+        |                         buffers   write pulse P at CLK falling)
+        +--> henna_clock --P (4 branches of 16)--^       ^ D1..64
+                                                         |
  IREF 10 uA --> henna_bias --VBN (RC filter), VBC--> henna_sinks (64 x 8 uA)    henna_load (2 x 600 ohm, 2 x 1 pF)
 ```
 
 The blocks are SPICE subcircuits in `spice/`, one a file. The logic is
 SystemVerilog in `rtl/` and runs in ngspice through `d_cosim` (Verilator).
+Each of the four leaf blocks with a script in the last column is drawn by
+that one Magic Tcl script from the kit's device generators, and every row
+simulates it from its extracted layout (section 7).
 
-| Block | File | Ports |
-|---|---|---|
-| henna_bias | spice/henna_bias.sp | VDD VSS IREF VBN VBC |
-| henna_sinks | spice/henna_sinks.sp | VSS VBN VBC D1 ... D64 |
-| henna_switch | spice/henna_switch.sp | D GP GN OUTP OUTN VSS |
-| henna_latch | spice/henna_latch.sp | VDD VSS P SEL GP GN |
-| henna_clock | spice/henna_clock.sp | VDD VSS CLK P |
-| henna_load | spice/henna_load.sp | VDDLP VDDLN OUTP OUTN VSS |
-| henna_steer (analog top) | spice/henna_steer.sp | VDD VSS VDDLP VDDLN IREF CLK SEL1 ... SEL64 OUTP OUTN |
-| henna_dac (top with logic) | spice/henna_dac.sp | VDD VSS VDDLP VDDLN IREF CLK RST_N FREEZE CODE0 ... CODE6 OUTP OUTN |
-| henna_select | rtl/henna_select.sv | clk rst_n freeze code[6:0] sel[63:0] ptr[5:0] |
+| Block | File | Ports | Drawn |
+|---|---|---|---|
+| henna_bias | spice/henna_bias.sp | VDD VSS IREF VBN VBC | layout/henna_bias.tcl |
+| henna_sinks | spice/henna_sinks.sp | VSS VBN VBC D1 ... D64 | layout/henna_sinks.tcl |
+| henna_element | spice/henna_element.sp | VDD VSS P SEL D OUTP OUTN | layout/henna_element.tcl |
+| henna_clock | spice/henna_clock.sp | VDD VSS CLK P | no (kit cells) |
+| henna_load | spice/henna_load.sp | VDDLP VDDLN OUTP OUTN VSS | layout/henna_load.tcl |
+| henna_steer (analog top) | spice/henna_steer.sp | VDD VSS VDDLP VDDLN IREF CLK SEL1 ... SEL64 OUTP OUTN | no |
+| henna_dac (top with logic) | spice/henna_dac.sp | VDD VSS VDDLP VDDLN IREF CLK RST_N FREEZE CODE0 ... CODE6 OUTP OUTN | no |
+| henna_select | rtl/henna_select.sv | clk rst_n freeze code[6:0] sel[63:0] ptr[5:0] | routed by the stock OpenROAD flow (section 6) |
 
 VDDLP and VDDLN feed the two loads and are tied to VDD in use. They are kept
 apart so that a testbench can sense each side's current.
