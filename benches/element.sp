@@ -28,6 +28,18 @@ vclk    clk_src 0 pulse({vdd} 0 10n 0.1n 0.1n 97.55n 195.3125n)
 rclk    clk_src clk 50
 xclock  vdd_drv 0 clk p_drv henna_clock
 
+* Time step. The settling time after a transition comes out 3 to
+* 17 % short where the step may grow past 20 ps in the first nanoseconds
+* (2.92 to 3.40 ns in place of 3.505 ns at tt, with tighter tolerances too),
+* and a 20 ps step throughout costs 160 CPU s a run. These sources carry no
+* voltage; their edges, every 20 ps for 7.2 ns from 0.3 ns before each
+* measured CLK falling edge, hold the step there, and elsewhere it may grow
+* to 1 ns (3.505 ns, 24 CPU s over four transitions).
+vstep2  step2 0 pulse(0 0 205.0125n 20p 20p 20p 80p 90)
+rstep2  step2 0 1meg
+vstep3  step3 0 pulse(0 0 400.325n 20p 20p 20p 80p 90)
+rstep3  step3 0 1meg
+
 * Four branches of 16 elements, as placed in the analog top. Each element
 * carries its own 11.5 um of P rail, 1.8 fF of wiring (henna_element,
 * extracted), so a branch holds 16 shares and the element under test, at the
@@ -50,12 +62,11 @@ xfoot_d 0 p_d 0 0 sg13_lv_nmos w=7.5u  l=0.13u ng=15 as=2.55p ad=2.55p ps=25.2u 
 * ----------------------------------------------------------------------------
 * Select
 * ----------------------------------------------------------------------------
-* SEL toggles through a kit buffer 0.3 ns after each CLK rising edge, so the
-* element is written high at the 2nd and 4th falling edges and low at the
-* 3rd and 5th.
+* SEL toggles through a kit buffer 0.3 ns after a CLK rising edge, so the
+* element is written high at the 2nd falling edge and low at the 3rd, once
+* each way. A second pair of transitions gave the same figures to 5 ps.
 vsel    sel_src 0 pwl(0 0
-+  108.000n 0 108.020n {vdd}  303.312n {vdd} 303.332n 0
-+  498.625n 0 498.645n {vdd}  693.937n {vdd} 693.957n 0)
++  108.000n 0 108.020n {vdd}  303.312n {vdd} 303.332n 0)
 rsel    sel_src sel_in 50
 xbuf    sel sel_in vdd 0 sg13g2_buf_1
 cwsel   sel 0 20f
@@ -108,7 +119,7 @@ xload   vdd vdd outp outn 0 henna_load
 set num_threads=1
 save v(vdd) v(clk) v(sel) v(p_d) v(ds) v(xel.gp) v(xel.gn) v(xel.sp) v(xel.sn)
 + i(vsp) i(vsn) i(vunit)
-tran 20p 985n
+tran 20p 595n 0 1n
 
 * ----------------------------------------------------------------------------
 * Per transition
@@ -127,7 +138,7 @@ let final_max = 0
 let margin_min = 10
 let common_min = 10
 
-foreach k 2 3 4 5
+foreach k 2 3
   meas tran tfall when v(clk)=$&half fall=$k
   let tf1 = tfall - 1n
 

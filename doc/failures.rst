@@ -642,3 +642,30 @@ runs at typical unless an entry says otherwise.
    Fix: one 0.91 um segment a load with the second segment shorted, and the
    layout build now stops on the generator's length warning. The planted
    0.5 um dummies also needed Metal2 out to the ring (rule M2.d).
+
+7.9 Write margin under three times at slow
+   What failed: with one delay gate in the write-pulse driver, the pulse at
+   the far cell was 0.466 ns wide at ss, 1.08 V, -40 C, and the slave was
+   written 0.158 ns into it, 2.96 times (cell_timing, schematic cell;
+   review finding R16).
+   Cause: one kit delay gate sets the width, and the drawn cell's wiring on
+   sp, sn and the write foot lengthens the write (0.167 ns, element,
+   extracted).
+   Fix: a second delay gate in henna_clock doubles the pulse (1.00 ns at
+   slow, 0.64 ns at fast), and the flow's SDC holds sel until 2.5 ns after
+   CLK falling, where the pulse ends 1.6 ns after it at slow, 85 C.
+
+7.10 Element settling short with a growing time step
+   What failed: the element bench's first cut ran at a 20 ps step
+   throughout, 160 CPU s a run, which with its 16 runs in a sign-off would
+   have cost more than the three ramp runs together. With the step allowed
+   to grow to 0.2 ns or 1 ns, the settling time at tt came out 3.36 and
+   2.92 ns in place of 3.505 ns, and tighter tolerances (reltol 1e-5, or
+   trtol 1) left it at 3.29 to 3.40 ns.
+   Cause: the output current's tail depends on the first nanoseconds after
+   CLK falling, where the cell switches, and a step that the truncation
+   error allows to grow there moves the whole tail by up to 20 %.
+   Fix: sources without a voltage whose edges, every 20 ps for 7.2 ns from
+   each measured CLK falling edge, hold the step there, with up to 1 ns
+   elsewhere: 3.505 ns at 24 CPU s. A second pair of transitions, which
+   repeated the first to 5 ps, was dropped as well.

@@ -270,8 +270,13 @@ def cell_timing():
         figure(f"{net}_wiring_ff", farads)
 
 
+def figures_of_deck():
+    """A deck that prints all its own figures gets its CPU time only."""
+
+
 BENCHES = {"ramp": ramp, "step": step, "dwa": function, "units": units, "noise": noise,
-           "bias_noise": bias_noise, "cell_timing": cell_timing}
+           "bias_noise": bias_noise, "cell_timing": cell_timing,
+           "element": figures_of_deck, "load": figures_of_deck}
 
 
 def main(argv):
