@@ -111,6 +111,12 @@ xfillp  outp vbn 0 0    sg13_lv_nmos w=441u l=9u ng=63 as=149.9p ad=149.9p ps=92
 xfilln  outn vbn 0 0    sg13_lv_nmos w=441u l=9u ng=63 as=149.9p ad=149.9p ps=925u pd=925u
 xload   vdd vdd outp outn 0 henna_load
 
+* The write-pulse driver with CLK high at the start: no pulse. Without a
+* nodeset on every net of the driver, the first Newton pass fails and gmin
+* stepping takes about 2,100 iterations.
+.nodeset v(p_drv)=0 v(p_a)=0 v(p_b)=0 v(p_c)=0 v(p_d)=0 v(xclock.clki)={vdd}
++ v(xclock.clkd1)={vdd} v(xclock.clkd)={vdd} v(xclock.clkdb)=0 v(xclock.pulse)=0
+
 * The element starts on OUTN, as SEL = 0 asks at the first falling edge
 .nodeset v(xel.selb)={vdd} v(xel.sp)={vdd} v(xel.sn)=0 v(xel.gpx)=0 v(xel.gnx)=0
 + v(xel.gp)=0 v(xel.gn)={vdd}

@@ -437,3 +437,94 @@ findings.
      - Low
      - The full ramp at tt is run side by side with 3e001b3.
      - README, section 9: 0.587.
+
+5. Review of the pulsed cell and of the drawn-block plan
+-------------------------------------------------------
+
+The pulsed retiming cell as built (commit 824d100) and the plan to draw the
+element, the loads and the bias were reviewed from the netlists, benches,
+records and the plan. The review changed the plan in four places (the
+element block, the element bench, the pulse width and the bias topology).
+The table below lists the findings. Figures named "element" come from the
+element bench (``benches/element.sp``) through ``signoff sim`` of the tree
+of bd01fd3 at each corner with the drawn element extracted; figures named
+"cell_timing" from ``signoff sim`` of the tree of f0be699, whose cell bench
+and blocks are those of bd01fd3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The write pulse was 2.96 times the write at slow (0.466 ns against
+       0.158 ns), drawn wiring could only lengthen the write, no bench in
+       sign-off read either figure, and the SDC's pulse end (1.0 ns after
+       CLK falling) lay close to the pulse's (0.92 ns).
+     - High
+     - A second delay gate in henna_clock (``doc/failures.rst`` 7.9); the
+       SDC holds sel until 2.5 ns after CLK falling, where the pulse ends
+       1.6 ns after it at slow, 85 C (element).
+     - The element bench prints pulse_ns, write_ns and their ratio, and the
+       project rows write_margin (every corner) and write_margin_mismatch
+       (three samples at slow and at fast) hold the ratio at 3 or more in
+       ``signoff run signoff/henna_element.toml``. Element: 8.18 (tt),
+       6.04 (slow), 10.49 (fast); on the samples 5.73 to 6.20 at slow and
+       10.08 to 10.63 at fast. The crossings record lists both figures of
+       the element bench and of cell_timing at every crossing. The flow
+       bench's hold and setup slacks are judged with the new SDC.
+   * - R17
+     - With the latch and the switch listed apart, the GP and GN wires, the
+       P rail and the tiling would lie in a parent that no check extracts,
+       while their estimated loads were removed.
+     - High
+     - henna_element (retiming cell and switch pair with their wiring) is
+       the listed leaf, drawn by ``layout/henna_element.tcl`` and placed 64
+       times in henna_steer. Its devices are flat (``doc/failures.rst``
+       7.1). The P wire's 50 fF a branch is removed from henna_steer,
+       because each element's rail holds 1.78 fF of it (extracted); the P
+       wire's and the drain tracks' resistances and the select and drain
+       track capacitances between blocks stay.
+     - LVS and DRC of henna_element in ``signoff run
+       signoff/henna_element.toml``. cell_timing on the extracted element
+       against its schematic, crossing level (V), rising then falling:
+       tt 1.0104 against 1.0071 and 1.0000 against 1.0042; slow 0.9368
+       against 0.9379 and 0.9324 against 0.9336; fast 1.1055 against
+       1.1077 and 1.1055 against 1.0962, so at most 9.3 mV apart.
+       cell_timing prints gp_wiring_ff and gn_wiring_ff side by side
+       (6.88 and 7.25 fF). ``tests/test_wiring.py`` holds the reader.
+   * - R18
+     - The locked row judged settling to 0.5 LSB against the element's own
+       final value, with one element into the loads, so a cell about 30
+       times slower, or one with a static split, would pass.
+     - High
+     - element_settling takes the element to within 1/128 of its own step,
+       with the other 63 units' current on both outputs as in cell_timing;
+       the project rows final_current_low and final_current_high hold its
+       settled current against the unit's, crossing_rising and
+       crossing_falling its crossing level and off_switch_margin the off
+       switch's gate.
+     - Element, extracted: 3.66 ns cold and 4.42 ns hot at slow. The
+       schematic element gives 3.08 and 3.70 ns; it has no wiring on GP and
+       GN, where the cell of 824d100 carried a 5 fF estimate on each, and
+       with that estimate added in a copy run once outside CI it gives 3.32
+       and 4.02 ns against cell_timing's 3.37 and 4.07 ns of 824d100. The
+       planted drive slip ``tests/faults/element_pullup_long.patch`` (the
+       gp pull-up 1.3 um long) settles in 13.4 ns at slow, 85 C, under the
+       15 ns of the locked row, so it stays a listed miss
+       (``signoff/pending``); the project row crossing_rising catches it at
+       every corner (0.74 V at slow against 0.85 V).
+   * - R19
+     - A reference drawn as ten strings of eight would no longer match the
+       schematic, and matching it by changing the schematic would remove
+       the level nets that every stimulus names in its nodesets.
+     - Medium
+     - ``layout/henna_bias.tcl`` draws the shared-level topology: eight
+       levels of 10 units on the seven level nets that the nodesets name,
+       each level's units spread so that its centroid is the block's.
+     - LVS of henna_bias in ``signoff run signoff/henna_bias.toml``, and
+       the planted level-map typo that LVS catches. RESULT_R19

@@ -150,11 +150,15 @@ def bias_nodesets(instance="xdut"):
     return [f".nodeset v({prefix}{node})={volts}" for node, volts in BIAS_NODESETS.items()]
 
 
-# Write-pulse driver and wire with CLK held low: no pulse. Nodes inside the
-# kit's cells are left out, because a planted fault that swaps a cell
-# removes them and ngspice stops on a nodeset of a missing node.
+# Write-pulse driver and wire with CLK held low: no pulse. Every net of the
+# driver is named: without clkd1, between its two delay gates, the first
+# Newton pass fails and gmin stepping takes over 2,000 iterations (105 CPU s
+# of a ramp run at tt). Nodes inside the kit's cells are left out, because
+# a planted fault that swaps a cell removes them and ngspice stops on a
+# nodeset of a missing node.
 CLOCK_LOW = {"p_drv": 0, "p_a": 0, "p_b": 0, "p_c": 0, "p_d": 0,
-             "xclock.clki": 0, "xclock.clkd": 0, "xclock.clkdb": HIGH, "xclock.pulse": 0}
+             "xclock.clki": 0, "xclock.clkd1": 0, "xclock.clkd": 0, "xclock.clkdb": HIGH,
+             "xclock.pulse": 0}
 
 
 def clock_nodesets(instance="xdut"):

@@ -133,14 +133,18 @@ sign-off run, which reruns the row that they aim at (same run).
 
 ## 3. Retiming cell
 
-Each element's retiming cell (`spice/henna_latch.sp`, 17 devices) is a
-static latch that is written only during a short pulse P after CLK falls.
-The clock driver `spice/henna_clock.sp` buffers CLK, delays it by one kit
-delay gate, and makes P = NOR(CLK, not delayed CLK), so P rises as CLK falls
-and falls one gate delay later. P reaches the 64 cells in four branches
+Each element's retiming cell is a static latch that is written only during
+a short pulse P after CLK falls. It sits with the element's switch pair in
+`spice/henna_element.sp` (17 devices of the cell and the two switches, flat,
+so that the cell's nodes keep their names in the extracted element). The
+clock driver `spice/henna_clock.sp` buffers CLK, delays it by two kit delay
+gates, and makes P = NOR(CLK, not delayed CLK), so P rises as CLK falls and
+falls two gate delays later. P reaches the 64 cells in four branches
 through one kit buffer. It never moves at CLK rising, when the logic
 launches SEL, so no edge of SEL can reach the switches then, and SEL has
-been steady for half a period when P comes.
+been steady for half a period when P comes. The second delay gate doubles
+the pulse of the earlier driver, which was 2.96 times the write at slow
+(review finding R16, `doc/failures.rst` 7.9).
 
 Inside the cell, an inverter makes the complement of SEL, and two NMOS
 write stacks with one clocked device at their shared foot pull the slave
@@ -155,46 +159,52 @@ threshold, and a long PMOS diode from VDD on each gate feeds the low one a
 fraction of a microamp so that the level is held over the cycle. Only one
 device of the 17 is gated by a clock.
 
-The table gives the cell's figures from `cell_timing` (one cell and its
-switch pair, biased from henna_bias through element 1 of the drawn array,
-the driver loaded with the write-foot devices of 63 more cells; `signoff sim`
-of commit 496f933 at each corner, schematic cell, extracted array).
+The table gives the cell's figures from `cell_timing` (one element, biased
+from henna_bias through element 1 of the array, the driver loaded with the
+write-foot devices and P rails of 63 more elements), through `signoff sim`
+of the tree of f0be699 at each corner without mismatch, on the extracted
+blocks and, in brackets, on the schematic blocks.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Write pulse at the far cell (ns) | 0.36 | 0.47 | 0.31 |
-| Pulse start after CLK falling (ns) | 0.30 | 0.45 | 0.21 |
-| Slave written after the pulse starts (ns) | 0.082 | 0.158 | 0.048 |
-| Switch gates cross after CLK falling (ns) | 0.67 | 1.03 | 0.48 |
-| Crossing level (V) | 1.005 | 0.934 | 1.095 |
-| Low gate level one cycle on (V) | 0.258 | 0.335 | 0.185 |
-| Common node less the low level (V) | 0.501 | 0.242 | 0.750 |
-| Common node dip at the transition (mV) | 29.4 | 31.7 | 25.9 |
-| Element current settled to 1/128 (ns) | 3.26 | 3.37 | 3.19 |
-| Largest move of either gate, CLK rising to CLK falling (mV) | 3.3 | 2.5 | 6.2 |
-| The same, the gate that is high (mV) | 0.64 | 0.55 | 0.86 |
-| Cell power (uW) | 0.64 | 0.31 | 1.12 |
-| Driver power for 64 cells (uW) | 2.7 | 2.1 | 3.5 |
+| Write pulse at the far cell (ns) | 0.72 (0.72) | 0.94 (0.94) | 0.62 (0.62) |
+| Pulse start after CLK falling (ns) | 0.27 (0.27) | 0.41 (0.40) | 0.19 (0.19) |
+| Slave written after the pulse starts (ns) | 0.095 (0.071) | 0.166 (0.129) | 0.063 (0.044) |
+| Switch gates cross after CLK falling (ns) | 0.70 (0.58) | 1.07 (0.88) | 0.51 (0.42) |
+| Crossing level, GP rising (V) | 1.010 (1.007) | 0.937 (0.938) | 1.105 (1.108) |
+| Crossing level, GP falling (V) | 1.000 (1.004) | 0.932 (0.934) | 1.105 (1.096) |
+| Low gate level one cycle on (V) | 0.259 (0.258) | 0.335 (0.335) | 0.185 (0.185) |
+| Common node less the low level (V) | 0.501 (0.501) | 0.242 (0.242) | 0.750 (0.750) |
+| Common node dip at the transition (mV) | 32.7 (36.8) | 35.7 (39.9) | 29.3 (33.1) |
+| Element current settled to 1/128 (ns) | 3.48 (2.63) | 3.63 (2.77) | 3.42 (2.55) |
+| Largest move of either gate, CLK rising to CLK falling (mV) | 8.1 (4.3) | 7.1 (3.2) | 17.0 (8.0) |
+| The same, the gate that is high (mV) | 3.1 (0.8) | 2.6 (0.7) | 3.5 (1.1) |
+| Cell power (uW) | 0.69 (0.59) | 0.35 (0.28) | 1.19 (1.06) |
+| Driver power for 64 cells (uW) | 2.3 (2.3) | 1.8 (1.8) | 3.0 (3.0) |
+| Wiring on GP and GN (fF) | 6.88, 7.25 | 6.88, 7.25 | 6.88, 7.25 |
 
-Until commit 496f933 the bench loaded the write-pulse wire with 1.6 times
-the real write-foot gates (`doc/failures.rst`, 6.15). With that load the
-figures were within 0.02 ns and 5 mV of these, and the driver's power
-0.1 to 0.3 uW higher.
+The crossing level moves by at most 9.3 mV between the schematic and the
+extracted element in either direction (review finding R17). The drawn
+wiring slows the write and the settling, and in the half period before CLK
+falls it lets the gates move more than in the schematic, the gate that is
+high by at most 3.5 mV. The schematic blocks have no wire loads inside
+them, and the array's drain track (23.4 fF, extracted) is missing there
+too, so their settling is the faster. The settling time of the element
+bench, the one that sign-off judges, is in section 2.
 
 In each cycle of the bench, SEL moves through a kit buffer a different time
-after CLK rising, 0.08 to 0.65 ns in all, with no bridge. Neither gate of the
-switch pair moves by more than 7 mV before CLK falls, and the gate that
-carries the element's current by less than 1 mV. A copy of the deck with
-3 ns and 10 ns clock edges, run once on the cell of d556770 (which fed its
-low level from one PMOS between the outputs), gave the same pulse widths,
-0.47 and 0.48 ns at slow and 0.32 and 0.33 ns at fast, because the driver
-buffers CLK before it splits. The crossings record (`doc/crossings.rst`)
-gives the cell's figures at the crossings.
+after CLK rising, 0.08 to 0.65 ns over the three corners, with no bridge. A copy of the deck
+with 3 ns and 10 ns clock edges, run once on the cell of d556770 (which fed
+its low level from one PMOS between the outputs), gave the same pulse
+widths as with 0.1 ns edges, because the driver buffers CLK before it
+splits. The crossings record (`doc/crossings.rst`) gives the cell's figures
+at the crossings.
 
 The flow's SDC holds `sel` at the cells 5 ns before CLK falling and until
-1 ns after it, when the write pulse has ended at every corner, and gives
-`sel` a minimum output delay of 0 against CLK rising as well, which the
-cell's bench covers.
+2.5 ns after it. The pulse has ended 1.6 ns after CLK falling at the far
+cell at slow, 85 C (element bench, extracted element). The SDC also gives
+`sel` a minimum output delay of 0 against CLK rising, which the cell's bench
+covers.
 
 ## 4. Headroom
 
@@ -332,21 +342,72 @@ both corners. The routed logic is shown below (`make flow flow-png`).
 
 ## 7. Layout
 
-The unit-sink array is drawn by `layout/henna_sinks.tcl` from the PDK's Magic
-device generators. The 64 units sit in an 8 x 8 grid inside a ring of 36
-dummy units. Each unit is a 7 / 9 um sink with a 6 / 2 um cascode above it.
-Elements 2k-1 and 2k are point-symmetric about the centre, and the pairs are
-ordered so that the frozen thermometer sequence stays centroid-balanced.
-VBN and VBC run along every row on Metal 2, fed from both sides by Metal 3
-spines, and each drain leaves on its own Metal 3 track to a pin on the top
-edge. VSS is a mesh. Every row boundary has a 3 um Metal 1 rail strapped by a
-Metal 2 rail of the same width, each unit's source drops to it through 24
-cuts, and the rails end in 8 um Metal 3 spines on both sides, each pinned at
-the top and the bottom. The cell is 131.0 um by 190.15 um (24,910 um2), and
-its extraction adds 2,009 fF of wiring capacitance. The picture below is
-generated by `layout/render_png.py` (`make layout-png`).
+Four leaf blocks are drawn, each by one Magic Tcl script in `layout/` from
+the PDK's Magic device generators (`make layout` writes their GDS to
+`build/layout/`). Each is listed in its own configuration, where sign-off
+runs DRC and LVS on it and extracts it with capacitance only, and in
+`signoff/henna_steer.toml`, so that every row of the whole DAC simulates
+its extracted netlist. The table gives each block's size and the wiring
+capacitance that its extraction adds (WIRING_RUN).
+
+| Block | Script | Size (um) | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|
+| henna_sinks | layout/henna_sinks.tcl | 131.0 x 190.15 | 24,910 | WIRING_SINKS |
+| henna_bias | layout/henna_bias.tcl | 192.5 x 127.3 | 24,505 | WIRING_BIAS |
+| henna_load | layout/henna_load.tcl | 123.14 x 26.97 | 3,321 | WIRING_LOAD |
+| henna_element | layout/henna_element.tcl | 11.5 x 10.4 | 119.6 (7,654 for 64) | WIRING_ELEMENT |
+| Drawn blocks of the core | | | 60,390 | |
+
+The core's total is the sum of the drawn blocks with 64 elements. The
+assembled core (the blocks placed with their ground plan, the write-pulse
+driver of kit cells and the wiring between blocks) is not drawn
+(`signoff/pending`, core_assembly), so that sum leaves out its routing and
+spacing, and the select logic's routed 26,995 um2 (section 6) lies beside
+it. The pictures below are generated from the built GDS by
+`henna/render_png.py` (`make layout-png`).
+
+**henna_sinks.** The unit-sink array. The 64 units sit in an 8 x 8 grid
+inside a ring of 36 dummy units. Each unit is a 7 / 9 um sink with a
+6 / 2 um cascode above it. Elements 2k-1 and 2k are point-symmetric about
+the centre, and the pairs are ordered so that the frozen thermometer
+sequence stays centroid-balanced. VBN and VBC run along every row on Metal 2,
+fed from both sides by Metal 3 spines, and each drain leaves on its own
+Metal 3 track to a pin on the top edge. VSS is a mesh. Every row boundary
+has a 3 um Metal 1 rail strapped by a Metal 2 rail of the same width, each
+unit's source drops to it through 24 cuts, and the rails end in 8 um
+Metal 3 spines on both sides, each pinned at the top and the bottom.
 
 ![henna_sinks layout](doc/henna_sinks.png)
+
+**henna_bias.** The reference is eight levels of 10 units in series on the
+seven level nets ref_s1 to ref_s7 that the nodesets name, the same
+topology as the schematic (review finding R19). The level map is
+point-symmetric, each column and each row holds every level once, so every
+level's centroid is the block's. A ring of dummy units surrounds the
+reference. The cascode-gate generator with its PMOS mirror and the two
+filters (the VBN filter's rppd resistor and four cap_cmim capacitors, the
+VBC filter's resistor and one capacitor) sit beside it.
+
+![henna_bias layout](doc/henna_bias.png)
+
+**henna_load.** The two 600 ohm rppd loads are two 11.28 um segments each,
+in one row between two shorted dummies (dummy, A1, B1, A2, B2, dummy). Load
+B's wiring is load A's turned through 180 degrees, so both have the same
+segments, neighbours, links and stubs. The two 1 pF cap_cmim capacitors sit
+beside the row.
+
+![henna_load layout](doc/henna_load.png)
+
+**henna_element.** One retiming cell and its switch pair, which tile in
+rows of 16, one row for each branch of the write-pulse wire. VDD and VSS
+(Metal 1) and P (Metal 3, over VDD) run the full width, so neighbours abut
+on them. SEL enters at the top edge, and D, OUTP and OUTN leave at the
+bottom edge on Metal 2. The two switch devices sit side by side, and the gp
+side of the cell mirrors the gn side about the centre line, so GP and GN
+are routed alike (6.88 and 7.25 fF of wiring, cell_timing). The width is
+set by the 10 um PMOS diodes that hold the low level.
+
+![henna_element layout](doc/henna_element.png)
 
 Sign-off cannot judge the array's ground. Its extraction is capacitance
 only, and the PDK's Magic resistance extraction makes every p+ tap part of
