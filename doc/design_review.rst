@@ -514,7 +514,7 @@ and blocks are those of bd01fd3.
        with that estimate added in a copy run once outside CI it gives 3.32
        and 4.02 ns against cell_timing's 3.37 and 4.07 ns of 824d100. The
        planted drive slip ``tests/faults/element_pullup_long.patch`` (the
-       gp pull-up 1.3 um long) settles in 13.4 ns at slow, 85 C, under the
+       gp pull-up 1.3 um long) settles in 14.2 ns at slow, 85 C, under the
        15 ns of the locked row, so it stays a listed miss
        (``signoff/pending``); the project row crossing_rising catches it at
        every corner (0.74 V at slow against 0.85 V).
