@@ -36,35 +36,38 @@ on sg13_lv devices, rppd and cap_cmim.
 
 ::
 
-   CODE[6:0] FREEZE RST_N        SEL1..64             GP/GN 1..64
-   ----------------> henna_select -------> 64 x henna_latch -------> 64 x henna_switch ==> OUTP, OUTN
-   CLK ------------> (CLK rising)          (pulse P at CLK falling)      | D1..64          |
-                                                                         v                 v
+   CODE[6:0] FREEZE RST_N        SEL1..64
+   ----------------> henna_select -------> 64 x henna_element ==> OUTP, OUTN
+   CLK ------------> (CLK rising)          (retiming cell and switch pair,
+          |                                 write pulse P at CLK falling)
+          +--> henna_clock --P (4 branches of 16)--^      ^ D1..64
+                                                          |
    IREF 10 uA --> henna_bias --VBN (RC filter), VBC--> henna_sinks (64 x 8 uA)   henna_load (2 x 600 ohm, 2 x 1 pF)
 
-The blocks are listed in the table below.
+The blocks are listed in the table below. Four are drawn (section 12) and
+simulated from their extracted layouts in every row.
 
-============  ==========================================================
-Block         Contents
-============  ==========================================================
-henna_bias    reference device (8 in series by 10 fingers of the unit
-              sink), replica cascode, wide-swing VBC generator, rppd and
-              cap_cmim filter on the sink gate line VBN
-henna_sinks   64 cascoded NMOS unit sinks of 8 uA (7 / 9 um sink,
-              6 / 2 um cascode) in an 8 x 8 common-centroid grid with a
-              ring of dummies; drawn and extracted
-henna_switch  differential NMOS switch pair, one an element
-henna_latch   retiming cell: static latch written during the pulse P,
-              then a cross-coupled output latch driving the switch gates
-              at reduced swing, one an element (17 devices)
-henna_clock   write-pulse driver: CLK buffered, delayed by one kit delay
-              gate and combined into a pulse P after CLK falling, one
-              kit buffer for the 64 cells
-henna_load    two 600 ohm rppd loads, 10 um wide, and 1 pF cap_cmim on
-              each side
-henna_select  binary-to-thermometer stage, 64-wide rotator, pointer
-              register and rotation freeze (SystemVerilog)
-============  ==========================================================
+=============  ==========================================================
+Block          Contents
+=============  ==========================================================
+henna_bias     reference device (8 levels in series of 10 units of the
+               unit sink each), replica cascode, wide-swing VBC generator,
+               rppd and cap_cmim filters on VBN and VBC; drawn
+henna_sinks    64 cascoded NMOS unit sinks of 8 uA (7 / 9 um sink,
+               6 / 2 um cascode) in an 8 x 8 common-centroid grid with a
+               ring of dummies; drawn
+henna_element  one element's retiming cell (a static latch written during
+               the pulse P, then a cross-coupled output latch driving the
+               switch gates at reduced swing, 17 devices) and its
+               differential NMOS switch pair; drawn, 64 placed
+henna_clock    write-pulse driver: CLK buffered, delayed by two kit delay
+               gates and combined into a pulse P after CLK falling, one
+               kit buffer for the 64 cells
+henna_load     two 600 ohm rppd loads, 10 um wide, and 1 pF cap_cmim on
+               each side; drawn
+henna_select   binary-to-thermometer stage, 64-wide rotator, pointer
+               register and rotation freeze (SystemVerilog)
+=============  ==========================================================
 
 3. Pins
 =======
@@ -241,7 +244,8 @@ fast    85 C, 1.32 V        109.1     377.2     -62.3       -753.5
 =========
 
 The code is registered on CLK rising. The clock driver makes a write pulse P
-of 0.31 to 0.47 ns that starts 0.22 to 0.46 ns after CLK falls, and each
+of 0.62 to 0.94 ns at the far cell that starts 0.19 to 0.41 ns after CLK
+falls (cell_timing, extracted element, tree of f0be699), and each
 retiming cell takes its select line during that pulse, about 97 ns after the
 logic launched it. No write path of the cell is open near CLK rising. The
 output changes once a cycle, just after CLK falls, and settles to 0.5 LSB of

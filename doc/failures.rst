@@ -669,3 +669,14 @@ runs at typical unless an entry says otherwise.
    each measured CLK falling edge, hold the step there, with up to 1 ns
    elsewhere: 3.505 ns at 24 CPU s. A second pair of transitions, which
    repeated the first to 5 ps, was dropped as well.
+
+7.11 Ground check stopped on the shared array deck
+   What failed: the CI run of 5b10131 stopped in ``make ground`` with a
+   KeyError on 'blocks'.
+   Cause: the array and bias benches' shared deck gained the blocks it
+   includes and the bias nodesets as fields, and the ground check, which
+   formats the same deck, was not given them. No test built the ground
+   check's deck without running Magic and ngspice.
+   Fix: the ground check gives the same blocks and nodesets, through one
+   function that a test formats; its figures are unchanged (0.0716 mV and
+   0.0445 % at slow).

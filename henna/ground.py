@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from henna.array import DECK, unit_currents, worst_deviation
+from henna.array import BIAS, DECK, ELEMENT, nodesets, unit_currents, worst_deviation
 from henna.netlist import MOS, element_stacks, subckt_body
 from henna.waves import operating_point_control, read_point, run_deck
 from model import selection
@@ -369,6 +369,19 @@ def misses(found, largest):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+def ground_deck(cell_netlist, sources):
+    """The array bench's deck on the resistive array, reading each source."""
+    columns = {f"unit{k}": f"@rsource{k}[i]" for k in sources}
+    columns.update({f"source{k}": f"v(xdut.{piece})" for k, piece in sources.items()})
+    return DECK.format(
+        header="header.spice", netlist=cell_netlist, root=ROOT,
+        blocks="\n".join(f".include {path}" for path in (BIAS, ELEMENT)),
+        nodesets=nodesets(),
+        drains=" ".join(ports()[3:]),
+        sources="\n".join(f"rsource{k} level d{k} {{source_ohm}}" for k in sources),
+        control=operating_point_control(columns, "ground.dat"))
+
+
 def solve(run, corner, kit_path, cell_netlist, sources):
     """Operating point of the array at one corner, as {name: value}."""
     run = Path(run)
@@ -379,13 +392,7 @@ def solve(run, corner, kit_path, cell_netlist, sources):
     shutil.copy(spiceinit, run / ".spiceinit")
     (run / "header.spice").write_text(header(corner, kit_path))
 
-    columns = {f"unit{k}": f"@rsource{k}[i]" for k in sources}
-    columns.update({f"source{k}": f"v(xdut.{piece})" for k, piece in sources.items()})
-    deck = DECK.format(
-        header="header.spice", netlist=cell_netlist, root=ROOT,
-        drains=" ".join(ports()[3:]),
-        sources="\n".join(f"rsource{k} level d{k} {{source_ohm}}" for k in sources),
-        control=operating_point_control(columns, "ground.dat"))
+    deck = ground_deck(cell_netlist, sources)
     (run / "ground.sp").write_text(deck)
     (run / "ground.dat").unlink(missing_ok=True)
 

@@ -5,6 +5,7 @@
 import math
 import os
 import stat
+from pathlib import Path
 
 import klayout.db as klayout
 import pytest
@@ -292,3 +293,13 @@ def test_taps_removed_and_child_labels_dropped(tmp_path):
     assert contacts == [klayout.Box(0, 0, 160, 160)]
     labels = [shape.text_string for shape in flat.each_shape(copy.find_layer(8, 25))]
     assert labels == ["VSS"]
+
+
+def test_ground_deck_includes_the_bias_and_element_with_their_nodesets():
+    text = ground.ground_deck(Path("array.spice"), {1: "s1", 2: "s2"})
+    assert "{blocks}" not in text and "{nodesets}" not in text
+    assert f".include {ground.BIAS}" in text
+    assert f".include {ground.ELEMENT}" in text
+    assert "v(xreplica.gp)" in text and "v(xbias.ref_s1)" in text
+    assert "rsource2 level d2 {source_ohm}" in text
+    assert "v(xdut.s2)" in text

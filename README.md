@@ -437,11 +437,12 @@ The commands below cover the work.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic library, the stimulus and the array's GDS, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures. |
+| `make` | Builds the logic library, the stimulus and the four drawn blocks' GDS, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures. |
 | `make test` | Builds, runs the measurement tests (pytest) and the ground check, runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (20 to 24 minutes on 8 cores in the CI runs of e25af69 and 81f4bd0). |
 | `make ground` | Extracts the drawn array's ground with resistance, without its tap contacts, and solves it at every corner (about 10 CPU s); run by `make test`. |
 | `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (about 13 minutes on 3 cores). |
-| `make layout-png` | Renders `doc/henna_sinks.png` from the built GDS. |
+| `make layout` | Draws the four leaf blocks from their scripts into `build/layout/` (also part of `make build`). |
+| `make layout-png` | Renders `doc/henna_sinks.png`, `doc/henna_bias.png`, `doc/henna_load.png` and `doc/henna_element.png` from the built GDS. |
 | `make flow` | Runs the PDK's stock OpenROAD flow on the select logic (`flow/henna_select/`) into `build/flow`; `make flow-png` renders `doc/henna_select.png` from it. |
 | `make records` | Runs the model records that are too long for CI from the model runs of a sign-off (`RUN_FOLDER`, default `build/signoff/henna_steer`) and writes `doc/records.rst`, failures included. |
 | `make datasheet` | Makes the datasheet's plots in `doc/` from the same sign-off run; `RUN_NAME` names the run on every plot. |
