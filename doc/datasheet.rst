@@ -135,32 +135,42 @@ Added output noise      Reference density
 
 The table gives every row of the specification and the project's own rows,
 with the least and greatest figure over the corners and samples, from the
-CI run of e25af69 (``bash .ci/run`` on a clean clone, ``signoff run`` of both
-configurations). The CI run of 81f4bd0, with the same circuits, benches and
-configurations, gave the same figures. The unit-sink array is simulated from
-its drawn layout, extracted with capacitance only, in every row. The other analog blocks are
-schematic, with junction areas and estimated wire loads. Model figures come
-from the Python model fed by static decks of the same run.
+CI run of af159cb (``bash .ci/run`` on a clean clone, ``signoff run`` of
+every configuration). The unit-sink array, the bias, the loads and the 64
+elements are simulated from their drawn layouts, extracted with capacitance
+only, in every row; the write-pulse driver and the wiring between blocks
+are schematic with estimated wire loads. Model figures come from the Python
+model fed by static decks of the same run. The function rows have no value
+at tt and slow in that run, because the dwa bench did not finish there
+(section 13).
 
 ==============================  ===================  =======  ========  ==========================  ==========================================
 Row                             Limit                Least    Greatest  Where                       Source
 ==============================  ===================  =======  ========  ==========================  ==========================================
-full_scale (uA)                 471.04 to 552.96     508.59   514.17    every corner                ramp, extracted array
-inl (LSB)                       at most 0.5          0.0006   0.0014    every corner                ramp, extracted array
-monotonic, smallest step (LSB)  at least 0           0.9992   0.9996    every corner                ramp, extracted array
-unit_mismatch (%)               at most 0.5 each     0.349    0.418     tt, 10 samples              units, extracted array
-settling (ns)                   at most 15           5.41     5.83      slow, -40 C and 85 C        step, extracted array
-noise (nA rms)                  at most 20           8.39     8.50      every corner                noise, extracted array, .noise estimate
-noise_stretch (nA rms)          at most 12, stretch  8.50     8.50      tt                          noise, extracted array, .noise estimate
-dwa_gain (dB)                   at least 20 each     53.1     60.7      tt, 5 samples               model, units from the extracted array
-model_inl (LSB)                 at most 0.15 each    0.00089  0.00196   every corner, 3 samples     model against transistors, extracted array
-model_discrimination            at most 0.2 each     0.030    0.038     tt, 3 samples               model against transistors, extracted array
-power (mW)                      at most 1.5          0.730    0.730     tt                          power, extracted array, logic included
-function_tt (wrong cycles)      0                    0        0         tt                          dwa, extracted array
-function (wrong cycles)         0                    0        0         every corner                dwa, extracted array
-array_full_scale (uA)           471.04 to 552.96     508.60   514.18    every corner                array, extracted array alone
-headroom_sink (mV)              at least 50          72.0     111.7     every corner, 4 conditions  headroom, extracted array
-headroom_cascode (mV)           at least 50          67.1     499.1     every corner, 4 conditions  headroom, extracted array
+full_scale (uA)                 471.04 to 552.96     508.72   514.24    every corner                ramp
+inl (LSB)                       at most 0.5          0.0006   0.0014    every corner                ramp
+monotonic, smallest step (LSB)  at least 0           0.9992   0.9996    every corner                ramp
+unit_mismatch (%)               at most 0.5 each     0.343    0.446     tt, 10 samples              units
+settling (ns)                   at most 15           5.53     5.93      slow, -40 C and 85 C        step
+noise (nA rms)                  at most 20           8.39     8.51      every corner                noise, .noise estimate
+noise_stretch (nA rms)          at most 12, stretch  8.51     8.51      tt                          noise, .noise estimate
+dwa_gain (dB)                   at least 20 each     51.7     60.5      tt, 5 samples               model
+model_inl (LSB)                 at most 0.15 each    0.00092  0.00192   every corner, 3 samples     model against transistors
+model_discrimination            at most 0.2 each     0.023    0.048     tt, 3 samples               model against transistors
+power (mW)                      at most 1.5          0.732    0.732     tt                          power, logic included
+function_tt (wrong cycles)      0                    no value           tt                          dwa did not finish
+function (wrong cycles)         0                    0        0         fast only                   dwa did not finish at tt and slow
+array_full_scale (uA)           471.04 to 552.96     508.60   514.18    every corner                array alone
+bias_full_scale (uA)            471.04 to 552.96     508.72   514.24    every corner                drawn bias, 64 units
+load_noise (nA rms)             at most 20           1.38     1.60      every corner                the two loads alone
+element_settling (ns)           at most 15           3.66     4.42      slow, -40 C and 85 C        element
+write_margin                    at least 3           6.04     10.49     every corner                element
+write_margin_mismatch           at least 3 each      5.73     10.63     slow and fast, 3 samples    element
+crossing_rising (V)             at least 0.85        0.936    1.109     every corner                element
+crossing_falling (V)            at least 0.85        0.936    1.108     every corner                element
+off_switch_margin (V)           at least 0.1         0.242    0.750     every corner                element
+headroom_sink (mV)              at least 50          73.2     75.4      every corner, 4 conditions  headroom (worst of each corner)
+headroom_cascode (mV)           at least 50          65.5     162.8     every corner, 4 conditions  headroom (worst of each corner)
 logic_bench (failures)          0                    0        0         one run                     logic, RTL in Verilator
 logic_reset (unknown bits)      0                    0        0         one run                     logic, RTL in Icarus
 logic_setup_slack (ns)          at least 0           91.47    92.04     slow and fast, 5 % derate   flow, routed logic
@@ -188,24 +198,25 @@ The noise at code 64 is a ``.noise`` estimate of a static code, because
 ngspice has no periodic noise analysis and its devices are silent in a
 transient. It is V(OUTP, OUTN) divided by the load resistance of the same
 operating point. The table gives the split among the parts of the DAC
-(noise bench, CI run of e25af69).
+(noise bench, CI run of af159cb, drawn blocks extracted).
 
 ==================================================  =====  =====  =====
 Part (nA rms, 20 Hz to 20 kHz)                      tt     slow   fast
 ==================================================  =====  =====  =====
-Reference device and mirror                         7.53   7.38   7.52
+Reference device and mirror                         7.54   7.38   7.52
 VBN filter resistor                                 1.65   1.86   1.46
-Rest of the bias (cascode gate branch, replica)     1.38   1.45   1.16
+Rest of the bias (cascode gate branch, replica)     1.39   1.46   1.17
 64 sinks                                            2.94   3.14   2.77
-Cascodes                                            0.13   0.15   0.12
-Load on OUTP (carries 512 uA at code 64)            1.30   1.23   1.36
+Cascodes                                            0.13   0.14   0.11
+Load on OUTP (carries 512 uA at code 64)            1.29   1.22   1.36
 Load on OUTN                                        0.74   0.63   0.85
-Switches, retiming cells, wires                     0.10   0.11   0.09
-Total                                               8.50   8.48   8.39
+Switches, retiming cells, wires                     0.11   0.12   0.10
+Total                                               8.51   8.48   8.39
 ==================================================  =====  =====  =====
 
-The model predicts 3.21 nA at code 32, where the shared bias noise
-cancels between the two outputs (model, tt, mismatch sample 1). It splits
+The model predicted 3.21 nA at code 32, where the shared bias noise
+cancels between the two outputs (model, tt, mismatch sample 1, CI run of
+e25af69 on schematic blocks). It splits
 each load's noise into its thermal part and its flicker part and scales the
 flicker power with the square of that load's current. The output
 noise density at code 64 is plotted below by part.
@@ -219,7 +230,10 @@ VBC comes from a diode at about 13 times the cascode's current density, fed
 through a PMOS mirror, so the sink drains follow their own Vdsat over
 process and temperature. The table gives the worst of the 64 element
 stacks at codes 64 and 0, as Vds less the device's own Vdsat (headroom
-bench, CI run of e25af69). The on switch runs in triode when hot, which is tolerable
+bench, CI run of e25af69, schematic blocks but the array; the CI run of
+af159cb on the drawn blocks gave worst sink margins of 74.5, 75.4 and
+73.2 mV and worst cascode margins of 114.4, 65.5 and 162.8 mV at tt, slow
+and fast). The on switch runs in triode when hot, which is tolerable
 because the cascode below it sets the current.
 
 ======  ==================  ========  ========  ==========  ==============
@@ -279,7 +293,7 @@ middle of a run, and random codes), and by a reset test in Icarus Verilog
 that counts every unknown output bit. It is laid out by the PDK's stock
 OpenROAD flow (``make flow``) with the select outputs constrained against CLK
 falling, when the cells take them, and against CLK rising. The table gives
-the flow's results (flow bench, CI run of e25af69). The worst setup path
+the flow's results (flow bench, CI run of af159cb, the same figures as the CI run of e25af69). The worst setup path
 ends at sel[20] and the worst hold path at the pointer register ptr[5], at
 both corners.
 
@@ -310,7 +324,8 @@ It predicts the curve as I_k = I_mean (1 + e_k) + g_k (V - V_k) through the
 loads, and compares the INL code by code. The gap with the unit currents
 shuffled is printed beside it, because the INL at 0.4 % mismatch is small
 enough that a model predicting nothing would also pass 0.15 LSB. The table
-gives the model's figures (model bench, CI run of e25af69). The transistor
+gives the model's figures (model bench, CI run of e25af69, schematic
+blocks but the array; section 5 gives the rows of the CI run of af159cb). The transistor
 curve runs only in the samples whose rows read it (tt samples 1 to 3, slow
 and fast).
 
@@ -358,85 +373,76 @@ tolerance tenfold moved its INL by 3.5e-06 LSB.
 
 Each block's shortest bench ran once outside CI at the crossings that the
 ranges allow (ss at 1.08 V cold and hot, ff at 1.08 V hot, each with
-passives bcs and wcs, and ff at 1.32 V, 85 C with passives wcs). Every bench
-met every row there. The retiming cell crossed at 0.918 V or higher and held
-its low level at 0.335 V or lower. The record is ``doc/crossings.rst``
-(``make crossings``, commit 496f933).
+passives bcs and wcs, and ff at 1.32 V, 85 C with passives wcs), on the
+extracted blocks. Every bench met every row there. The retiming cell
+crossed at 0.916 V or higher (cell_timing) and held its low level at
+0.335 V or lower. The write pulse at the far cell was 0.62 ns or wider and
+at least 6.0 times the write, and the element settled to 1/128 of its step
+within 4.56 ns (element). The record is ``doc/crossings.rst`` (``make
+crossings``, commit 5b10131).
 
 12. Layout
 ==========
 
-The unit-sink array is drawn by ``layout/henna_sinks.tcl`` from the PDK's
-Magic device generators. The 64 units sit in an 8 x 8 grid inside a ring of
-36 dummy units, elements 2k-1 and 2k point-symmetric about the centre. VBN
-and VBC run along every row from both sides, and each drain leaves on its
-own track to a pin on the top edge. VSS is a mesh of 3 um Metal1 rails
-strapped on Metal2 at every row boundary, ending in 8 um Metal3 spines on
-both sides that are pinned at the top and the bottom. The cell is 131.0 um
-by 190.15 um (24,910 um2), DRC clean and LVS matched. The ground check
-(``make ground``) extracts the array with resistance and without its tap
-contacts, and puts the 64 sink sources within 0.072 mV of each other and
-every unit within 0.045 % of the mean at every corner (limits 0.15 mV and
-0.1 %), where the earlier ladder ground read up to 2.27 mV and 1.57 %.
+Four leaf blocks are drawn, each by one Magic Tcl script in ``layout/`` from
+the PDK's Magic device generators, each DRC clean and LVS matched in its own
+sign-off, and simulated from its extraction (capacitance only) in every
+row. The table gives their sizes. The assembled core (the blocks placed
+with their ground plan, the write-pulse driver and the wiring between
+blocks) is not drawn yet, so the total is the sum of the blocks' areas, to
+which the core's routing and spacing will add.
+
+=============  ===============  ==========  ===============================
+Block          Size (um)        Area (um2)  Arrangement
+=============  ===============  ==========  ===============================
+henna_sinks    131.0 x 190.15   24,910      8 x 8 units in a ring of 36
+                                            dummies, VSS mesh
+henna_bias     192.5 x 127.3    24,505      reference of 8 levels of 10
+                                            units, every level's centroid
+                                            at the block's, dummy ring
+henna_load     123.14 x 26.97   3,321       two rppd loads of two
+                                            interleaved segments between
+                                            dummies, two cap_cmim
+henna_element  11.5 x 10.4      119.6       tiles in rows of 16 on VDD,
+                                            VSS and P rails; 7,654 for 64
+Total                           60,390      without the core's routing
+=============  ===============  ==========  ===============================
+
+The ground check (``make ground``) extracts the array with resistance and
+without its tap contacts, and puts the 64 sink sources within 0.072 mV of
+each other and every unit within 0.045 % of the mean at every corner
+(limits 0.15 mV and 0.1 %), where the earlier ladder ground read up to
+2.27 mV and 1.57 %.
 
 .. image:: henna_sinks.png
+
+.. image:: henna_bias.png
+
+.. image:: henna_load.png
+
+.. image:: henna_element.png
 
 13. Verification status
 =======================
 
-The sign-off's verdicts of the CI run of e25af69 are given below; the CI run
-of 81f4bd0 gave the same verdicts. The pending list has since gained the
-parts of the plan not built yet.
+The sign-off's verdicts of the CI run of af159cb are given below.
 
-The last lines of the two sign-offs were these.
+- ``SIGNOFF PASS henna_bias``, ``SIGNOFF PASS henna_load`` and ``SIGNOFF
+  PASS henna_sinks``: DRC clean, LVS matched, every row met, each planted
+  layout fault caught by LVS.
+- ``SIGNOFF OPEN henna_element``: DRC clean, LVS matched, every row met;
+  open only on the listed miss pullup_long_settling.
+- ``SIGNOFF FAIL henna_steer``: 17 of 19 rows met at every corner; the dwa
+  bench did not finish within 30 minutes at tt and slow, so function_tt and
+  function have no value there, and the planted clock fault, aimed at
+  function_tt, could not be judged. These three now stand in
+  ``signoff/pending``. The cause is not found (``doc/failures.rst`` 7.13).
+  The whole sign-off's CPU time could not be summed for the same reason.
 
-- ``SIGNOFF PASS henna_sinks: 6 passed; not applicable: lef, rebuilt, goals``
-- ``SIGNOFF OPEN henna_steer (not signed off): 2 passed; open: faults; not
-  applicable: logic, liberty, arcs, reference, rebuilt, goals``
+Every item that is not met stands in ``signoff/pending`` with its reason,
+which CI prints: the listed misses narrow_loads, inverted_nodesets and
+pullup_long_settling; function_tt, function and latch_clock_inverted; the
+ground check as a 'tool:' item (judged by ``make ground``, which passed);
+and the assembled core, which is not drawn.
 
-Every row was met at every corner. Every item that is not met stands in
-``signoff/pending`` with its reason, which CI prints. They are listed in the
-table below.
-
-=================================  ==================================================
-Item                               Reason
-=================================  ==================================================
-faults: narrow_loads               listed miss; loads 0.5 um wide read 17.65 nA at
-                                   worst, under the 20 nA noise row
-faults: inverted_nodesets          listed miss; every noise run is voided, which
-                                   sign-off does not count as a catch
-ground_check                       tool: sign-off extracts capacitance only, so the
-                                   array's ground is judged by ``make ground``,
-                                   which CI runs and which passed
-element_cell_layout                not built; the element cell is simulated from
-                                   its schematic
-load_layout                        not built; the loads are simulated from their
-                                   schematic
-bias_layout                        not built; the bias is simulated from its
-                                   schematic
-core_assembly                      not built; the assembled core and its ground
-                                   plan are not drawn
-=================================  ==================================================
-
-The whole sign-off took 4.16 times its three ramp runs' CPU time in the CI
-run of e25af69 and 5.06 times in the CI run of 81f4bd0, and its ramp at tt
-costs 0.587 of the earlier 38-device cell's, measured side by side, so the
-sign-off costs 0.435 to 0.529 of the earlier one's. The model's
-transistor curve is not timed on its own. The whole model run with its
-curve costs 0.32 to 0.45 of the ramp run at the same corner, against 0.3
-for the curve alone (``doc/failures.rst``, 5.10).
-
-The planted faults are listed in the table below with their results.
-
-======================  ==========================================  ====================  ==========
-Fault                   Slip                                        Row aimed at          Result
-======================  ==========================================  ====================  ==========
-latch_clock_inverted    the cells' write pulse inverted             function_tt           caught
-switch_outputs_swapped  element 20's switch drains swapped          model_discrimination  caught
-small_reference         reference device of 1.25 units              noise                 caught
-narrow_loads            loads 0.5 um wide at 600 ohm                noise                 not caught
-inverted_nodesets       nodesets of cells 33 to 64 inverted         noise                 not caught
-model_units_reversed    model reads the unit currents reversed      model_discrimination  caught
-logic_clamp_dropped     select logic without the clamp to 64        logic_bench           caught
-cascode_gate_on_vbn     one cascode gate strapped to VBN (layout)   lvs (henna_sinks)     caught
-======================  ==========================================  ====================  ==========
+The planted faults and their results are listed in the README, section 2.

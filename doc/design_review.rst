@@ -527,4 +527,12 @@ and blocks are those of bd01fd3.
        levels of 10 units on the seven level nets that the nodesets name,
        each level's units spread so that its centroid is the block's.
      - LVS of henna_bias in ``signoff run signoff/henna_bias.toml``, and
-       the planted level-map typo that LVS catches. RESULT_R19
+       the planted level-map typo that LVS catches (CI run of af159cb:
+       23 devices and 5 ports match, and the typo is caught). In the
+       same run, units on the ten samples at tt and noise at every
+       corner ran on the extracted bias with no unresolved pair and no
+       gmin stepping (19 operating-point iterations for units, 32 to 56
+       for noise). Until 14e7d09 the net between the write-pulse driver's two
+       delay gates had no nodeset, and a ramp's first Newton pass failed
+       and took 2,365 iterations of gmin stepping (``doc/failures.rst``
+       7.12).

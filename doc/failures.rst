@@ -680,3 +680,33 @@ runs at typical unless an entry says otherwise.
    Fix: the ground check gives the same blocks and nodesets, through one
    function that a test formats; its figures are unchanged (0.0716 mV and
    0.0445 % at slow).
+
+7.12 Operating point by gmin stepping after the second delay gate
+   What failed: a ramp at tt cost 1.31 times one of e25af69 run beside it
+   (628 against 479 CPU s), where the drawn blocks add about 5 % a time
+   point; 105 CPU s of it went to the operating point, 2,365 iterations of
+   gmin stepping in place of 20. The element and cell benches stepped gmin
+   too (2,119 iterations).
+   Cause: the second delay gate of the write-pulse driver added the net
+   clkd1, which no nodeset named, and the first Newton pass failed on the
+   driver's chain.
+   Fix: the nodesets name clkd1 with the driver's other nets, and the
+   element and cell benches set the driver's nets for CLK high at the
+   start: 20 and 23 iterations.
+
+7.13 Function bench does not finish at tt and slow on the drawn blocks
+   What failed: in the CI run of af159cb the dwa bench at tt and at slow
+   had not finished after 30 minutes, so function_tt and function have no
+   value there; at fast it finished in 205 CPU s.
+   Cause: not found yet. From the first time point at tt, with rotation
+   on and reset low, each time point needs about 28 Newton iterations (76
+   points and 2,158 iterations in the first 20 ns) where the schematic
+   blocks need 3 (16 points, 48 iterations). The operating point itself
+   converges in 18 iterations. Putting back the schematic of any one of
+   henna_element, henna_load or henna_sinks cures it, and that of
+   henna_bias does not. A 1e12 ohm shunt on every node, gmin 1e-15, the
+   Sparse solver in place of KLU, a 1 ns step, itl4 50 and the
+   trapezoidal method each left it within 30 % (runs of the CI's deck cut
+   to 20 ns, outside CI). The ramp, step and power benches, which start
+   from the same nodesets out of reset, run normally.
+   Fix: none yet; the two rows stand in ``signoff/pending``.

@@ -50,86 +50,103 @@ apart so that a testbench can sense each side's current.
 ## 2. Results
 
 The table gives every row of the specification with the figures of the CI
-run of 2026-12-24 at commit e25af69 (`.ci/run` on a clean clone with an empty
-HOME, which runs `signoff run` on `signoff/henna_steer.toml` and
-`signoff/henna_sinks.toml`). The CI run of 81f4bd0, whose circuits, benches
-and configurations are those of e25af69, gave the same figures to the digits
-shown. The unit-sink array henna_sinks is simulated
-from its drawn layout, extracted with capacitance only, in every row. Every
-other block is schematic, with junction areas and estimated wire loads.
-The corner runs have no mismatch except unit_mismatch and the model rows,
+run of 2026-12-24 at commit af159cb (`.ci/run` on a clean clone with an
+empty HOME, which runs `signoff run` on every configuration in `signoff/`).
+Every row simulates henna_sinks, henna_bias, henna_load and henna_element
+from their drawn layouts, extracted with capacitance only; henna_clock (kit
+cells) and the wiring between blocks are schematic with estimated wire
+loads (the P wire's and the drain tracks' resistances, the select lines'
+and drain tracks' capacitances). The corner runs have no mismatch except
+unit_mismatch, the model rows and the element's write_margin_mismatch,
 which run on mismatch samples. The corners are tt (1.20 V, 27 C), slow (ss,
 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
+**This run is not green.** The dwa bench did not finish within 30 minutes
+at tt and at slow on the drawn blocks, so function_tt and function have no
+value there (`doc/failures.rst` 7.13, cause not found), and `signoff run`
+of henna_steer ended in an error on those two rows. Both stand in
+`signoff/pending`. Every other row was met at every corner.
+
 | Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| full_scale | 471.04 to 552.96 uA | 512.10 | 508.59 | 514.17 | ramp | met, extracted array |
-| inl | at most 0.5 LSB | 0.0007 | 0.0006 | 0.0014 | ramp | met, extracted array |
-| monotonic (smallest step) | at least 0 LSB | 0.9995 | 0.9996 | 0.9992 | ramp | met, extracted array |
-| unit_mismatch, 10 samples | at most 0.5 % in each | 0.349 to 0.418 | | | units | met, extracted array |
-| settling | at most 15 ns | | 5.41 (-40 C), 5.83 (85 C) | | step | met, extracted array |
-| noise, 20 Hz to 20 kHz | at most 20 nA | 8.50 | 8.48 | 8.39 | noise | met, extracted array, `.noise` estimate |
-| noise_stretch | at most 12 nA | 8.50 | | | noise | met, extracted array, `.noise` estimate |
-| power, logic included | at most 1.5 mW | 0.730 | | | power | met, extracted array |
-| function_tt (wrong cycles) | 0 | 0 | | | dwa | met, extracted array |
-| function (wrong cycles) | 0 | 0 | 0 | 0 | dwa | met, extracted array |
-| array_full_scale (array alone) | 471.04 to 552.96 uA | 512.11 | 508.60 | 514.18 | array | met, extracted array |
-| headroom_sink (project row) | at least 50 mV | 73.2 | 74.0 | 72.0 | headroom | met, extracted array |
-| headroom_cascode (project row) | at least 50 mV | 115.9 | 67.1 | 164.3 | headroom | met, extracted array |
-| dwa_gain, 5 samples | at least 20 dB in each | 53.1 to 60.7 | | | model | met, units from the extracted array |
-| model_inl, 3 samples a corner | at most 0.15 LSB in each | 0.0011 to 0.0012 | 0.0009 to 0.0010 | 0.0019 to 0.0020 | model | met, model against the transistors |
-| model_discrimination (project row), 3 samples | at most 0.2 in each | 0.030 to 0.038 | | | model | met |
+| full_scale | 471.04 to 552.96 uA | 512.20 | 508.72 | 514.24 | ramp | met |
+| inl | at most 0.5 LSB | 0.0007 | 0.0006 | 0.0014 | ramp | met |
+| monotonic (smallest step) | at least 0 LSB | 0.9995 | 0.9996 | 0.9992 | ramp | met |
+| unit_mismatch, 10 samples | at most 0.5 % in each | 0.343 to 0.446 | | | units | met |
+| settling | at most 15 ns | | 5.53 (-40 C), 5.93 (85 C) | | step | met |
+| noise, 20 Hz to 20 kHz | at most 20 nA | 8.51 | 8.48 | 8.39 | noise | met, `.noise` estimate |
+| noise_stretch | at most 12 nA | 8.51 | | | noise | met, `.noise` estimate |
+| power, logic included | at most 1.5 mW | 0.732 | | | power | met |
+| function_tt (wrong cycles) | 0 | no value | | | dwa | not finished in 30 minutes; pending |
+| function (wrong cycles) | 0 | no value | no value | 0 | dwa | not finished at tt and slow; pending |
+| array_full_scale (array alone) | 471.04 to 552.96 uA | | 508.60 (worst) | | array | met (508.60 to 514.18) |
+| bias_full_scale (drawn bias, 64 units) | 471.04 to 552.96 uA | | 508.72 (worst) | | bias | met (508.72 to 514.24) |
+| load_noise (two loads alone) | at most 20 nA | | | 1.60 (worst) | load | met (1.38 to 1.60) |
+| element_settling | at most 15 ns | | 3.66 (-40 C), 4.42 (85 C) | | element | met |
+| headroom_sink (project row) | at least 50 mV | 74.5 | 75.4 | 73.2 | headroom | met |
+| headroom_cascode (project row) | at least 50 mV | 114.4 | 65.5 | 162.8 | headroom | met |
+| write_margin (project row) | at least 3 | 8.18 | 6.04 | 10.49 | element | met |
+| write_margin_mismatch (project row), 3 samples | at least 3 in each | | 5.73 to 6.20 | 10.08 to 10.63 | element | met |
+| final_current_low / high (project rows) | at least -1 % / at most 0.1 % | | -0.0001 to 0.0000 | | element | met at every corner |
+| crossing_rising / falling (project rows) | at least 0.85 V | 1.010 / 1.009 | 0.936 / 0.936 | 1.109 / 1.108 | element | met |
+| off_switch_margin (project row) | at least 0.1 V | 0.501 | 0.242 | 0.750 | element | met |
+| dwa_gain, 5 samples | at least 20 dB in each | 51.7 to 60.5 | | | model | met |
+| model_inl, 3 samples a corner | at most 0.15 LSB in each | 0.0011 to 0.0012 | 0.0009 to 0.0010 | 0.0019 | model | met, model against the transistors |
+| model_discrimination (project row), 3 samples | at most 0.2 in each | 0.023 to 0.048 | | | model | met |
 | logic_bench (failures) | 0 | 0 | | | logic | met, RTL in Verilator |
 | logic_reset (unknown bits) | 0 | 0 | | | logic | met, RTL in Icarus |
-| logic_setup_slack | at least 0 ns | 91.47 (slow), 92.04 (fast) | | | flow | met, routed logic, 5 % derate |
+| logic_setup_slack | at least 0 ns | 91.47 (slow), 92.04 (fast) | | | flow | met, routed logic, 5 % derate, SDC pulse end 2.5 ns |
 | logic_hold_slack | at least 0 ns | 0.405 (slow), 0.186 (fast) | | | flow | met, routed logic, 5 % derate |
 | logic_route (violations) | 0 | 0 | | | flow | met, routed logic |
 
 The headroom rows are the worst over four runs at each corner (-40 C and
-85 C, each at 1.08 V and 1.32 V). The worst of the ten mismatch samples is
-0.418 %. henna_sinks ended SIGNOFF PASS with zero DRC errors and an LVS
-match, and its own ground check read at most 0.072 mV and 0.045 % (section
-7). henna_steer ended SIGNOFF OPEN, with every
-row met at every corner and only the two listed misses among the planted
-faults open (`signoff/pending`).
+85 C, each at 1.08 V and 1.32 V). henna_sinks, henna_bias and henna_load
+ended SIGNOFF PASS with zero DRC errors and an LVS match, and the ground
+check read at most 0.072 mV and 0.045 % (section 7). henna_element ended
+SIGNOFF OPEN with DRC and LVS clean and every row met, open only on its
+listed miss: the planted drive slip (the gp pull-up drawn 1.3 um long)
+settles in 14.2 ns at slow, 85 C, under the locked 15 ns, and is caught by
+the project row crossing_rising instead (0.66 V at fast against 0.85 V).
+The figures of the element rows come from that sign-off.
 
 `signoff/pending` also lists the ground check as a 'tool:' item (section 7)
-and the parts of the plan not built yet: the element cell, the loads and
-the bias are not drawn, so every row simulates them from their schematics,
-and the assembled core with its ground plan is not drawn either.
+and the assembled core with its ground plan, which is not drawn.
 
-The noise at code 64 splits as follows (noise, extracted array, same run).
-The bias reference device dominates, as planned.
+The noise at code 64 splits as follows (noise, same run). The bias
+reference device dominates, as planned.
 
 | Source | tt | slow | fast |
 |---|---|---|---|
-| Reference device and mirror | 7.53 | 7.38 | 7.52 |
+| Reference device and mirror | 7.54 | 7.38 | 7.52 |
 | VBN filter resistor | 1.65 | 1.86 | 1.46 |
-| Rest of the bias (cascode gate branch, replica) | 1.38 | 1.45 | 1.16 |
+| Rest of the bias (bias_rest: cascode gate branch, replica) | 1.39 | 1.46 | 1.17 |
 | 64 sinks | 2.94 | 3.14 | 2.77 |
-| Cascodes | 0.13 | 0.15 | 0.12 |
-| Load on OUTP (carries 512 uA) | 1.30 | 1.23 | 1.36 |
+| Cascodes | 0.13 | 0.14 | 0.11 |
+| Load on OUTP (carries 512 uA) | 1.29 | 1.22 | 1.36 |
 | Load on OUTN | 0.74 | 0.63 | 0.85 |
-| Switches, retiming cells, wires | 0.10 | 0.11 | 0.09 |
-| Total (nA rms) | 8.50 | 8.48 | 8.39 |
+| Switches, retiming cells, wires | 0.11 | 0.12 | 0.10 |
+| Total (nA rms) | 8.51 | 8.48 | 8.39 |
 
-Power at typical is 0.689 mW in the transistors (bias, array, retiming cells,
-write-pulse driver and select buffers) and 0.041 mW in the logic (power at
-tt, a -6 dBFS sine of 64 codes with rotation on).
+Power at typical is 0.732 mW in all, transistors and logic (power at tt, a
+-6 dBFS sine of 64 codes with rotation on, same run).
 
 The planted faults below are each applied to a copy of the project by the
 sign-off run, which reruns the row that they aim at (same run).
 
 | Fault | Slip | Row aimed at | Result |
 |---|---|---|---|
-| latch_clock_inverted | write-pulse driver ends in an inverter, so the cells' clock is inverted | function_tt | caught, 26 wrong cycles |
-| small_reference | reference device of 1.25 units (79 um2) | noise | caught, 22.1 nA at slow |
-| narrow_loads | loads 0.5 um wide at 600 ohm | noise | not caught, 17.65 nA at worst; listed miss |
+| latch_clock_inverted | write-pulse driver ends in an inverter, so the cells' clock is inverted | function_tt | not judged: function_tt has no value without the fault (dwa did not finish); pending |
+| small_reference | reference device of 1.25 units, drawn as one 8.75 um finger | noise | caught, 22.13 nA at slow (19.38 to 22.13) |
+| narrow_loads | loads 0.5 um wide at 600 ohm, in the schematic and the layout | noise | not caught, 17.64 nA at worst; listed miss |
 | inverted_nodesets | nodesets of cells 33 to 64 inverted | noise | every run voided (32 pairs unresolved), which sign-off does not count as a catch; listed miss |
-| cascode_gate_on_vbn (henna_sinks) | element 37's cascode gate strapped to VBN | lvs | caught |
-| switch_outputs_swapped | OUTP and OUTN drains of element 20's switch pair swapped | model_discrimination | caught, gap ratio 0.99 to 1.00 (0.030 to 0.038 without it) |
-| model_units_reversed | the model reads the 64 unit currents in reversed order | model_discrimination | caught, gap ratio 0.54 to 1.52 |
+| switch_outputs_swapped | OUTP and OUTN drains of element 20's switch pair swapped | model_discrimination | caught, gap ratio 0.99 to 1.01 (0.023 to 0.048 without it) |
+| model_units_reversed | the model reads the 64 unit currents in reversed order | model_discrimination | caught, gap ratio 0.76 to 1.27 |
 | logic_clamp_dropped | the code's clamp to 64 left out of the select logic | logic_bench | caught, 1,739 failing cycles |
+| cascode_gate_on_vbn (henna_sinks) | element 37's cascode gate strapped to VBN in the layout | lvs | caught |
+| bias_level_map_typo (henna_bias) | one entry of the reference's level map typed 5 where 6 belongs, so level 5 has eleven units and level 6 nine | lvs | caught |
+| load_pins_swapped (henna_load) | the second load's pin names swapped in the layout script's wiring table, so the 1 pF hangs on VDDLN | lvs | caught |
+| pullup_long_settling (henna_element) | the gp pull-up drawn 1.3 um long in place of 0.13 um, schematic and layout | element_settling | not caught, 14.24 ns at slow, 85 C; listed miss |
+| pullup_long_crossing (henna_element) | the same slip | crossing_rising | caught, 0.66 to 0.74 V |
 
 ## 3. Retiming cell
 
@@ -277,12 +294,12 @@ thermal part and its flicker part, and the model scales the flicker power
 with the square of that load's current. At code 32, where the shared bias
 noise cancels, the model predicts 3.21 nA.
 
-The curve's own CPU time is not printed. The figure `curve_cpu_s` is
-ngspice's 'Transient analysis time', which counts elapsed time and exceeds
-the whole run's CPU on a loaded machine. The whole model run with its curve
-costs 0.32 to 0.45 of the ramp run at the same corner, so the curve alone
-costs less than that. The earlier cell's curve cost 0.42 to 0.51 alone
-against the budget of 0.3 (`doc/failures.rst`, 5.10).
+The figure `curve_cpu_s` is the curve run's own CPU time, ngspice's
+loading, expansion, parsing and analysis times of that run. In the CI run
+of af159cb it was 214 to 231 CPU s at tt, 201 to 209 at slow and 209 to 237
+at fast, against 467 CPU s for the ramp at tt (0.43 to 0.49), over the
+budget of 0.3 that the earlier cell's curve missed too (`doc/failures.rst`,
+5.10).
 
 At 0.4 % mismatch the transistors' INL is a few hundredths of an LSB, so
 a model that predicted nothing would also pass the 0.15 LSB row. The gap
@@ -348,14 +365,14 @@ the PDK's Magic device generators (`make layout` writes their GDS to
 runs DRC and LVS on it and extracts it with capacitance only, and in
 `signoff/henna_steer.toml`, so that every row of the whole DAC simulates
 its extracted netlist. The table gives each block's size and the wiring
-capacitance that its extraction adds (WIRING_RUN).
+capacitance that its extraction adds (sign-off, CI run of af159cb).
 
 | Block | Script | Size (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
-| henna_sinks | layout/henna_sinks.tcl | 131.0 x 190.15 | 24,910 | WIRING_SINKS |
-| henna_bias | layout/henna_bias.tcl | 192.5 x 127.3 | 24,505 | WIRING_BIAS |
-| henna_load | layout/henna_load.tcl | 123.14 x 26.97 | 3,321 | WIRING_LOAD |
-| henna_element | layout/henna_element.tcl | 11.5 x 10.4 | 119.6 (7,654 for 64) | WIRING_ELEMENT |
+| henna_sinks | layout/henna_sinks.tcl | 131.0 x 190.15 | 24,910 | 2,009 |
+| henna_bias | layout/henna_bias.tcl | 192.5 x 127.3 | 24,505 | 2,199 |
+| henna_load | layout/henna_load.tcl | 123.14 x 26.97 | 3,321 | 128 |
+| henna_element | layout/henna_element.tcl | 11.5 x 10.4 | 119.6 (7,654 for 64) | 20.2 (1,295 for 64) |
 | Drawn blocks of the core | | | 60,390 | |
 
 The core's total is the sum of the drawn blocks with 64 elements. The
@@ -438,9 +455,9 @@ The commands below cover the work.
 | Command | What it does |
 |---|---|
 | `make` | Builds the logic library, the stimulus and the four drawn blocks' GDS, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures. |
-| `make test` | Builds, runs the measurement tests (pytest) and the ground check, runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (20 to 24 minutes on 8 cores in the CI runs of e25af69 and 81f4bd0). |
+| `make test` | Builds, runs the measurement tests (pytest) and the ground check, runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (about 70 minutes on 8 cores in the CI run of af159cb, an hour of it in the henna_steer sign-off, which waited 30 minutes on each dwa run that did not finish). |
 | `make ground` | Extracts the drawn array's ground with resistance, without its tap contacts, and solves it at every corner (about 10 CPU s); run by `make test`. |
-| `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (about 13 minutes on 3 cores). |
+| `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (31 minutes on 3 cores for commit 5b10131). |
 | `make layout` | Draws the four leaf blocks from their scripts into `build/layout/` (also part of `make build`). |
 | `make layout-png` | Renders `doc/henna_sinks.png`, `doc/henna_bias.png`, `doc/henna_load.png` and `doc/henna_element.png` from the built GDS. |
 | `make flow` | Runs the PDK's stock OpenROAD flow on the select logic (`flow/henna_select/`) into `build/flow`; `make flow-png` renders `doc/henna_select.png` from it. |
@@ -472,57 +489,56 @@ find each element's sink and cascode by their connections in the netlist
 that they are given, because the extracted array renames its devices.
 
 The table gives each bench's runs in a sign-off and their CPU time, from the
-`cpu_s` figure that every run prints, as `make test` printed it in the CI run
-of 81f4bd0 (8 cores, 20 minutes, 2026-12-24). The whole sign-off took 5,292
-CPU seconds, 5.06 times the three ramp runs (1,047 s). The CI run of e25af69,
-with the same circuits and benches on another machine, took 6,273 CPU
-seconds, 4.16 times its ramp runs (1,507 s): its ramp and step runs cost
-1.44 and 1.75 times those of 81f4bd0, while its model, dwa and power runs
-cost within 6 % of them. The ratio to the ramp runs thus moved by a fifth between two runs of
-one design, and the larger, 5.06, is the one reckoned below.
+`cpu_s` figure that every run prints, in the CI run of af159cb (8 cores,
+2026-12-24). `make test` could not print the sum: three dwa runs (tt and
+slow, and the planted clock fault at tt) were stopped by sign-off after 30
+minutes without a `cpu_s` figure, and `henna/cputime.py` fails on a run
+without one, as it should. The runs that finished took 7,329 CPU s, 5.21
+times the three ramp runs (1,407 s).
 
-| Bench | What it does | Runs | CPU s, all runs | CPU s, longest run |
-|---|---|---|---|---|
-| ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1047 | 360 |
-| step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 258 | 131 |
-| dwa | henna_dac, rotation on, 26 codes after reset | 3 | 449 | 157 |
-| dwa, planted fault | latch_clock_inverted | 1 | 144 | 144 |
-| power | henna_dac on a 64-code sine, plus the logic's share from Yosys and OpenSTA | 1 | 348 | 348 |
-| model | static deck (elements, noise) at every sample, curve deck in 3 samples a corner; 5 samples at tt, 3 at slow and fast | 11 | 1596 | 232 |
-| model, planted faults | model_units_reversed, switch_outputs_swapped | 6 | 932 | 168 |
-| units | static code 32, 64 element currents, mismatch | 10 | 64 | 8.2 |
-| noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 28 | 10 |
-| noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 83 | 11 |
-| headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 112 | 11 |
-| flow | the stock OpenROAD flow on the select logic, slow and fast corners | 1 | 212 | 212 |
-| logic | Verilator testbench and Icarus reset test | 1 | 8 | 8 |
-| logic, planted fault | logic_clamp_dropped | 1 | 9 | 9 |
-| array | henna_sinks alone, 64 drain currents | 3 | 3.6 | 1.6 |
-| cell_timing | one retiming cell and switch pair | by `make` only | | |
-| bias_noise | the bias with one unit, noise split and the gate line's pole | by `make` only | | |
+| Configuration: bench | What it does | Runs | CPU s, all runs |
+|---|---|---|---|
+| henna_steer: ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1407 |
+| henna_steer: step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 372 |
+| henna_steer: dwa | henna_dac, rotation on, 26 codes after reset | 1 of 3 finished (fast) | 212 |
+| henna_steer: dwa, planted fault | latch_clock_inverted | 0 of 1 finished | |
+| henna_steer: power | henna_dac on a 64-code sine, plus the logic's share | 1 | 452 |
+| henna_steer: model | static deck at every sample, curve deck in 3 samples a corner | 11 | 2351 |
+| henna_steer: model, planted faults | model_units_reversed, switch_outputs_swapped | 6 | 1516 |
+| henna_steer: units | static code 32, 64 element currents, mismatch | 10 | 79 |
+| henna_steer: noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 34 |
+| henna_steer: noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 120 |
+| henna_steer: headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 185 |
+| henna_steer: flow | the stock OpenROAD flow on the select logic | 1 | 232 |
+| henna_steer: logic, with its planted fault | Verilator testbench and Icarus reset test | 2 | 17 |
+| henna_element: element | one drawn element at the far end of its branch | 11 | 248 |
+| henna_element: element, planted faults | pullup_long_settling, pullup_long_crossing | 5 | 95 |
+| henna_sinks: array | the array alone, 64 drain currents | 3 | 4.1 |
+| henna_bias: bias | the drawn bias setting the array's 64 units | 3 | 4.1 |
+| henna_load: load | the two loads alone with 512 uA in OUTP | 3 | 0.7 |
+| cell_timing, bias_noise | one element; the bias's noise split | by `make` only | |
 
-The earlier 38-device retiming cell and the new one were compared by one ramp
-run at tt each, side by side on one machine: a clean tree of e25af69 and one
-of 3e001b3, started together with `signoff sim ... ramp --corner tt`, while
-`make crossings` ran on three more cores. The new ramp took 365.1 CPU s and
-the old 622.5 CPU s, a ratio of 0.587, against 0.65 allowed. The 16-device
-cell of d556770 gave 0.525 in the same way (344.1 against 655.8 s). A run
-of d556770 with twelve processes on the 8 cores gave 0.681 (592.1 against
-869.4 s), and is not the measurement, because an oversubscribed machine
-slowed each run by a different share. The whole sign-off is reckoned
-against the CI run of 3e001b3 (ratio 5.61 to its ramp runs) as its own
-ratio over 5.61 times the side-by-side ramp ratio.
+The ramp at tt was run side by side with 3e001b3 on one machine (a clean
+tree of 3e001b3 and this one, started together with `signoff sim ... ramp
+--corner tt`, while `make crossings` ran on three more cores): 437.8 CPU s
+against 614.5 CPU s, a ratio of 0.712 (tree of 5b10131, whose ramp is that
+of af159cb). The same ramp on the extracted blocks and on the schematic
+blocks, side by side on the tree of f0be699, took 464.8 and 416.7 CPU s, a
+ratio of 1.115. Two earlier side-by-side runs of the tree of bd01fd3 gave
+0.80 and 0.86, before the write-pulse driver's nodesets were completed
+(`doc/failures.rst` 7.12), and a run of e25af69 beside them gave 0.65 where
+it had given 0.587 before, so one measurement moves by about a tenth.
 
 | Factor | Value | Run |
 |---|---|---|
-| Ratio of the whole sign-off to its ramp runs | 5.06 | CI run of 81f4bd0 |
-| The same ratio, an earlier run of the same circuits | 4.16 | CI run of e25af69 |
+| Ratio of the whole sign-off to its ramp runs | not measured; 5.21 without the three dwa runs that did not finish | CI run of af159cb |
 | The same ratio of 3e001b3 | 5.61 | CI run of 3e001b3 |
-| Ramp at tt, new cell over old cell | 0.587 | side by side, e25af69 against 3e001b3 |
-| Whole sign-off against 3e001b3's, (5.06 / 5.61) x 0.587 | 0.529 | at most 0.75 allowed; 0.435 with the run of e25af69 |
+| Ramp at tt, this tree over 3e001b3 | 0.712 | side by side, 5b10131 against 3e001b3 |
+| Whole sign-off against 3e001b3's, (ratio / 5.61) x 0.712 | not reckoned (at most 0.75 allowed) | |
 
-The tt ramp of the CI run of 81f4bd0 took 357.8 CPU s, close to the 365.1 s
-of the side-by-side run.
+If the three dwa runs cost what the one at fast did (212 CPU s), the ratio
+would be about 5.66 and the reckoning about 0.72; that is an estimate, not
+a measurement, and stands until the dwa bench runs at tt and slow.
 
 `signoff run` runs only the benches that a row uses, so cell_timing and
 bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
