@@ -698,15 +698,15 @@ runs at typical unless an entry says otherwise.
    What failed: in the CI run of af159cb the dwa bench at tt and at slow
    had not finished after 30 minutes, so function_tt and function have no
    value there; at fast it finished in 205 CPU s.
-   Cause: not found yet. From the first time point at tt, with rotation
-   on and reset low, each time point needs about 28 Newton iterations (76
-   points and 2,158 iterations in the first 20 ns) where the schematic
-   blocks need 3 (16 points, 48 iterations). The operating point itself
-   converges in 18 iterations. Putting back the schematic of any one of
-   henna_element, henna_load or henna_sinks cures it, and that of
-   henna_bias does not. A 1e12 ohm shunt on every node, gmin 1e-15, the
-   Sparse solver in place of KLU, a 1 ns step, itl4 50 and the
-   trapezoidal method each left it within 30 % (runs of the CI's deck cut
-   to 20 ns, outside CI). The ramp, step and power benches, which start
-   from the same nodesets out of reset, run normally.
+   Cause: not found yet. Seen so far (copies of the CI's decks cut to
+   20 ns, run outside CI): on the drawn blocks each early time point needs
+   about 28 Newton iterations (76 points and 2,158 iterations in the first
+   20 ns at tt) where the schematic blocks need 3, and putting back the
+   schematic of any one of henna_element, henna_load or henna_sinks cures
+   that, while the bias's does not; a 1e12 ohm shunt on every node, gmin
+   1e-15, the Sparse solver, a 1 ns step, itl4 50 and the trapezoidal
+   method did not. The ramp deck at tt shows the same start (69 points and
+   2,002 iterations in 20 ns) and still finished in 467 CPU s, so that
+   start alone does not explain the time-out; where the dwa run stalls
+   later has not been looked at.
    Fix: none yet; the two rows stand in ``signoff/pending``.
