@@ -33,7 +33,10 @@ while k <= 64
   let k = k + 1
 end
 set xtrtol=7
-tran 0.2n $&stop_time 0 10n
+* A 1 ns step, as in the ramp: with 0.2 ns the drawn blocks needed about 27
+* Newton iterations a time point from the start (269 CPU s for the first
+* 200 ns at tt, 7 s with 1 ns), and the run did not finish in 30 minutes.
+tran 1n $&stop_time 0 10n
 
 * Gate difference of every switch pair
 let idiff = i(vsensep) - i(vsensen)

@@ -698,15 +698,13 @@ runs at typical unless an entry says otherwise.
    What failed: in the CI run of af159cb the dwa bench at tt and at slow
    had not finished after 30 minutes, so function_tt and function have no
    value there; at fast it finished in 205 CPU s.
-   Cause: not found yet. Seen so far (copies of the CI's decks cut to
-   20 ns, run outside CI): on the drawn blocks each early time point needs
-   about 28 Newton iterations (76 points and 2,158 iterations in the first
-   20 ns at tt) where the schematic blocks need 3, and putting back the
-   schematic of any one of henna_element, henna_load or henna_sinks cures
-   that, while the bias's does not; a 1e12 ohm shunt on every node, gmin
-   1e-15, the Sparse solver, a 1 ns step, itl4 50 and the trapezoidal
-   method did not. The ramp deck at tt shows the same start (69 points and
-   2,002 iterations in 20 ns) and still finished in 467 CPU s, so that
-   start alone does not explain the time-out; where the dwa run stalls
-   later has not been looked at.
-   Fix: none yet; the two rows stand in ``signoff/pending``.
+   Cause: the dwa deck's transient step of 0.2 ns, where the ramp's is
+   1 ns. On the drawn blocks the small step left each time point needing
+   about 27 Newton iterations from the start: the CI's deck cut to 200 ns
+   took 269 CPU s and 21,226 iterations at tt, and 7 s and 469 iterations
+   with a 1 ns step. (Decks cut to 20 ns misled at first, because their
+   short span limits the step by itself, and the ramp's looked as stiff.)
+   Fix: the dwa deck steps at 1 ns, as the ramp does. Run by ``signoff
+   sim`` outside CI on the tree of 7187fb4 with that change: 0 wrong
+   cycles at tt, slow and fast (191, 192 and 216 CPU s), and the planted
+   inverted clock gives 26 wrong cycles at tt.

@@ -62,10 +62,15 @@ which run on mismatch samples. The corners are tt (1.20 V, 27 C), slow (ss,
 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 **This run is not green.** The dwa bench did not finish within 30 minutes
-at tt and at slow on the drawn blocks, so function_tt and function have no
-value there (`doc/failures.rst` 7.13, cause not found), and `signoff run`
-of henna_steer ended in an error on those two rows. Both stand in
-`signoff/pending`. Every other row was met at every corner.
+at tt and at slow on the drawn blocks, so function_tt and function had no
+value there, and `signoff run` of henna_steer failed on those two rows and
+on the planted clock fault aimed at one of them. The cause was the dwa
+deck's 0.2 ns step (`doc/failures.rst` 7.13). With the ramp's 1 ns step,
+`signoff sim` of the dwa bench outside CI (tree of 7187fb4 with that
+change) gave 0 wrong cycles at tt, slow and fast, and 26 wrong cycles with
+the planted inverted clock at tt; those figures stand in the function rows
+below. No CI has run since that change. Every other row was met at every
+corner in the CI run.
 
 | Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -77,8 +82,8 @@ of henna_steer ended in an error on those two rows. Both stand in
 | noise, 20 Hz to 20 kHz | at most 20 nA | 8.51 | 8.48 | 8.39 | noise | met, `.noise` estimate |
 | noise_stretch | at most 12 nA | 8.51 | | | noise | met, `.noise` estimate |
 | power, logic included | at most 1.5 mW | 0.732 | | | power | met |
-| function_tt (wrong cycles) | 0 | no value | | | dwa | not finished in 30 minutes; pending |
-| function (wrong cycles) | 0 | no value | no value | 0 | dwa | not finished at tt and slow; pending |
+| function_tt (wrong cycles) | 0 | 0 | | | dwa | met in `signoff sim` after the step fix; no value in the CI run |
+| function (wrong cycles) | 0 | 0 | 0 | 0 | dwa | met in `signoff sim` after the step fix; fast also in the CI run |
 | array_full_scale (array alone) | 471.04 to 552.96 uA | | 508.60 (worst) | | array | met (508.60 to 514.18) |
 | bias_full_scale (drawn bias, 64 units) | 471.04 to 552.96 uA | | 508.72 (worst) | | bias | met (508.72 to 514.24) |
 | load_noise (two loads alone) | at most 20 nA | | | 1.60 (worst) | load | met (1.38 to 1.60) |
@@ -135,7 +140,7 @@ sign-off run, which reruns the row that they aim at (same run).
 
 | Fault | Slip | Row aimed at | Result |
 |---|---|---|---|
-| latch_clock_inverted | write-pulse driver ends in an inverter, so the cells' clock is inverted | function_tt | not judged: function_tt has no value without the fault (dwa did not finish); pending |
+| latch_clock_inverted | write-pulse driver ends in an inverter, so the cells' clock is inverted | function_tt | not judged in the CI run (dwa did not finish); 26 wrong cycles in `signoff sim` after the step fix |
 | small_reference | reference device of 1.25 units, drawn as one 8.75 um finger | noise | caught, 22.13 nA at slow (19.38 to 22.13) |
 | narrow_loads | loads 0.5 um wide at 600 ohm, in the schematic and the layout | noise | not caught, 17.64 nA at worst; listed miss |
 | inverted_nodesets | nodesets of cells 33 to 64 inverted | noise | every run voided (32 pairs unresolved), which sign-off does not count as a catch; listed miss |
@@ -490,17 +495,19 @@ that they are given, because the extracted array renames its devices.
 
 The table gives each bench's runs in a sign-off and their CPU time, from the
 `cpu_s` figure that every run prints, in the CI run of af159cb (8 cores,
-2026-12-24). `make test` could not print the sum: three dwa runs (tt and
-slow, and the planted clock fault at tt) were stopped by sign-off after 30
-minutes without a `cpu_s` figure, and `henna/cputime.py` fails on a run
-without one, as it should. The runs that finished took 7,329 CPU s, 5.21
-times the three ramp runs (1,407 s).
+2026-12-24). `make test` could not print the sum:
+three dwa runs (tt and slow, and the planted clock fault at tt) were
+stopped by sign-off after 30 minutes without a `cpu_s` figure, and
+`henna/cputime.py` fails on a run without one, as it should. The runs that
+finished took 7,329 CPU s, 5.21 times the three ramp runs (1,407 s). With
+the dwa deck's step fixed, its runs took 191 (tt), 192 (slow), 216 (fast)
+and 197 CPU s (planted fault) in `signoff sim` outside CI.
 
 | Configuration: bench | What it does | Runs | CPU s, all runs |
 |---|---|---|---|
 | henna_steer: ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1407 |
 | henna_steer: step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 372 |
-| henna_steer: dwa | henna_dac, rotation on, 26 codes after reset | 1 of 3 finished (fast) | 212 |
+| henna_steer: dwa | henna_dac, rotation on, 26 codes after reset | 1 of 3 finished (fast) | 212 (599 for three after the step fix, outside CI) |
 | henna_steer: dwa, planted fault | latch_clock_inverted | 0 of 1 finished | |
 | henna_steer: power | henna_dac on a 64-code sine, plus the logic's share | 1 | 452 |
 | henna_steer: model | static deck at every sample, curve deck in 3 samples a corner | 11 | 2351 |
@@ -534,11 +541,14 @@ it had given 0.587 before, so one measurement moves by about a tenth.
 | Ratio of the whole sign-off to its ramp runs | not measured; 5.21 without the three dwa runs that did not finish | CI run of af159cb |
 | The same ratio of 3e001b3 | 5.61 | CI run of 3e001b3 |
 | Ramp at tt, this tree over 3e001b3 | 0.712 | side by side, 5b10131 against 3e001b3 |
-| Whole sign-off against 3e001b3's, (ratio / 5.61) x 0.712 | not reckoned (at most 0.75 allowed) | |
+| Whole sign-off against 3e001b3's, (ratio / 5.61) x 0.712 | not reckoned from CI; 0.71 from runs outside CI (at most 0.75 allowed) | |
 
-If the three dwa runs cost what the one at fast did (212 CPU s), the ratio
-would be about 5.66 and the reckoning about 0.72; that is an estimate, not
-a measurement, and stands until the dwa bench runs at tt and slow.
+Adding the dwa runs as they cost after the step fix (599 CPU s for the
+three in `signoff sim`, 197 for the planted fault) to the finished runs,
+less the one dwa run at fast that the CI run did finish, gives 7,913 CPU s,
+5.63 times the ramp runs, and (5.63 / 5.61) x 0.712 = 0.71. That is a
+reckoning from runs outside CI, not a CI measurement; it stands until the
+next CI run.
 
 `signoff run` runs only the benches that a row uses, so cell_timing and
 bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
