@@ -486,9 +486,11 @@ and blocks are those of bd01fd3.
        the listed leaf, drawn by ``layout/henna_element.tcl`` and placed 64
        times in henna_steer. Its devices are flat (``doc/failures.rst``
        7.1). The P wire's 50 fF a branch is removed from henna_steer,
-       because each element's rail holds 1.78 fF of it (extracted); the P
-       wire's and the drain tracks' resistances and the select and drain
-       track capacitances between blocks stay.
+       because the 16 elements' rails hold 28.5 fF of it (1.78 fF each,
+       extracted); the P wire's and the drain tracks' resistances and the
+       select and drain track capacitances between blocks stay. The feed
+       from the driver to each row lost its share of the estimate with it
+       and is listed as p_wire_feed in ``signoff/pending``.
      - LVS and DRC of henna_element in ``signoff run
        signoff/henna_element.toml``. cell_timing on the extracted element
        against its schematic, crossing level (V), rising then falling:

@@ -34,9 +34,12 @@ xsinks VSS vbn vbc
 * The write pulse reaches the cells in four branches of 16 cells.
 xclock VDD VSS CLK p_drv henna_clock
 
-* Each branch is about 250 um of Metal2 over 16 cells. Its wiring
-* capacitance is drawn in each element's P rail (henna_element), so only
-* the branch's resistance is estimated here.
+* Each branch was estimated as about 250 um of Metal2 over 16 cells, 50 fF.
+* The 16 elements' P rails (184 um, 16 x 1.78 fF, henna_element extracted)
+* now hold that part, so only the branch's resistance is estimated here.
+* The feed from the driver to each row's first element is in no drawn
+* block and carries no estimate until the core is assembled
+* (signoff/pending, p_wire_feed).
 rwp_a p_drv p_a 20
 rwp_b p_drv p_b 20
 rwp_c p_drv p_c 20
