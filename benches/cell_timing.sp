@@ -32,16 +32,19 @@ xclock  vdd_drv 0 clk p_drv henna_clock
 * devices (0.5 / 0.13 um) of 16 cells, lumped here as one device of 16
 * fingers (15 on branch d). Each element carries its own 11.5 um of P rail,
 * 1.8 fF of wiring (henna_element, extracted), lumped in the same way; the
-* element under test brings its own when it is drawn.
+* element under test brings its own when it is drawn. The feed from the
+* driver to each branch's first element, 21.5 fF, is estimated as in the
+* analog top.
 .param prail = 1.8f
+.param pfeed = 21.5f
 rwp_a   p_drv p_a 20
-cwp_a   p_a   0   {16 * prail}
+cwp_a   p_a   0   {pfeed + 16 * prail}
 rwp_b   p_drv p_b 20
-cwp_b   p_b   0   {16 * prail}
+cwp_b   p_b   0   {pfeed + 16 * prail}
 rwp_c   p_drv p_c 20
-cwp_c   p_c   0   {16 * prail}
+cwp_c   p_c   0   {pfeed + 16 * prail}
 rwp_d   p_drv p_d 20
-cwp_d   p_d   0   {15 * prail}
+cwp_d   p_d   0   {pfeed + 15 * prail}
 xldp_a  0 p_a 0 0 sg13_lv_nmos w=8u    l=0.13u ng=16 as=2.72p ad=2.72p ps=26.9u pd=26.9u
 xldp_b  0 p_b 0 0 sg13_lv_nmos w=8u    l=0.13u ng=16 as=2.72p ad=2.72p ps=26.9u pd=26.9u
 xldp_c  0 p_c 0 0 sg13_lv_nmos w=8u    l=0.13u ng=16 as=2.72p ad=2.72p ps=26.9u pd=26.9u

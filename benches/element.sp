@@ -43,17 +43,20 @@ rstep3  step3 0 1meg
 * Four branches of 16 elements, as placed in the analog top. Each element
 * carries its own 11.5 um of P rail, 1.8 fF of wiring (henna_element,
 * extracted), so a branch holds 16 shares and the element under test, at the
-* far end of branch d, adds its own. The write-foot devices (0.5 / 0.13 um)
-* of the other elements are lumped as one device a branch.
+* far end of branch d, adds its own. The feed from the driver to each
+* branch's first element, 21.5 fF, is estimated as in the analog top.
+* The write-foot devices (0.5 / 0.13 um) of the other elements are lumped
+* as one device a branch.
 .param prail = 1.8f
+.param pfeed = 21.5f
 rwp_a   p_drv p_a 20
-cwp_a   p_a   0   {16 * prail}
+cwp_a   p_a   0   {pfeed + 16 * prail}
 rwp_b   p_drv p_b 20
-cwp_b   p_b   0   {16 * prail}
+cwp_b   p_b   0   {pfeed + 16 * prail}
 rwp_c   p_drv p_c 20
-cwp_c   p_c   0   {16 * prail}
+cwp_c   p_c   0   {pfeed + 16 * prail}
 rwp_d   p_drv p_d 20
-cwp_d   p_d   0   {15 * prail}
+cwp_d   p_d   0   {pfeed + 15 * prail}
 xfoot_a 0 p_a 0 0 sg13_lv_nmos w=8u    l=0.13u ng=16 as=2.72p ad=2.72p ps=26.9u pd=26.9u
 xfoot_b 0 p_b 0 0 sg13_lv_nmos w=8u    l=0.13u ng=16 as=2.72p ad=2.72p ps=26.9u pd=26.9u
 xfoot_c 0 p_c 0 0 sg13_lv_nmos w=8u    l=0.13u ng=16 as=2.72p ad=2.72p ps=26.9u pd=26.9u

@@ -485,12 +485,12 @@ and blocks are those of bd01fd3.
      - henna_element (retiming cell and switch pair with their wiring) is
        the listed leaf, drawn by ``layout/henna_element.tcl`` and placed 64
        times in henna_steer. Its devices are flat (``doc/failures.rst``
-       7.1). The P wire's 50 fF a branch is removed from henna_steer,
-       because the 16 elements' rails hold 28.5 fF of it (1.78 fF each,
-       extracted); the P wire's and the drain tracks' resistances and the
-       select and drain track capacitances between blocks stay. The feed
-       from the driver to each row lost its share of the estimate with it
-       and is listed as p_wire_feed in ``signoff/pending``.
+       7.1). Of the P wire's 50 fF a branch, the 16 elements' rails hold
+       28.5 fF (1.78 fF each, extracted), so henna_steer, cell_timing and
+       element keep only the rest, 21.5 fF, for the feed from the driver
+       to each row, which lies in no drawn block; the P wire's and the
+       drain tracks' resistances and the select and drain track
+       capacitances between blocks stay.
      - LVS and DRC of henna_element in ``signoff run
        signoff/henna_element.toml``. cell_timing on the extracted element
        against its schematic, crossing level (V), rising then falling:

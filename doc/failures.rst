@@ -708,3 +708,17 @@ runs at typical unless an entry says otherwise.
    sim`` outside CI on the tree of 7187fb4 with that change: 0 wrong
    cycles at tt, slow and fast (191, 192 and 216 CPU s), and the planted
    inverted clock gives 26 wrong cycles at tt.
+
+7.14 Write-pulse feed lost its estimate with the drawn rails
+   What failed: with the element drawn, the P wire's 50 fF a branch was
+   removed from the analog top and from the cell and element benches,
+   though the 16 elements' rails hold only 28.5 fF of it; the feed from
+   the driver to each row's first element lies in no drawn block, so
+   every row ran with it unloaded.
+   Cause: the branch estimate lumped the rails and the feed in one
+   capacitor, and it was removed whole.
+   Fix: the feed keeps the rest of the estimate, 21.5 fF a branch, in the
+   analog top and in both benches. ``signoff sim`` of element on the tree
+   with the change: write time at slow 0.197 ns in place of 0.165 ns,
+   pulse over write 5.02 in place of 6.04 (4.76 on the worst of three
+   mismatch samples), settling 4.50 ns at 85 C in place of 4.42 ns.

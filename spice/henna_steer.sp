@@ -36,14 +36,18 @@ xclock VDD VSS CLK p_drv henna_clock
 
 * Each branch was estimated as about 250 um of Metal2 over 16 cells, 50 fF.
 * The 16 elements' P rails (184 um, 16 x 1.78 fF, henna_element extracted)
-* now hold that part, so only the branch's resistance is estimated here.
-* The feed from the driver to each row's first element is in no drawn
-* block and carries no estimate until the core is assembled
-* (signoff/pending, p_wire_feed).
+* now hold 28.5 fF of it. The feed from the driver to each row's first
+* element (the other 66 um) lies in no drawn block, so it keeps the rest of
+* the estimate, 21.5 fF, until the core is assembled. The branch's
+* resistance stays estimated.
 rwp_a p_drv p_a 20
+cwf_a p_a VSS 21.5f
 rwp_b p_drv p_b 20
+cwf_b p_b VSS 21.5f
 rwp_c p_drv p_c 20
+cwf_c p_c VSS 21.5f
 rwp_d p_drv p_d 20
+cwf_d p_d VSS 21.5f
 
 * ----------------------------------------------------------------------------
 * Elements
