@@ -135,40 +135,37 @@ Added output noise      Reference density
 
 The table gives every row of the specification and the project's own rows,
 with the least and greatest figure over the corners and samples, from the
-CI run of af159cb (``bash .ci/run`` on a clean clone, ``signoff run`` of
+CI run of a564d1b (``bash .ci/run`` on a clean clone, ``signoff run`` of
 every configuration). The unit-sink array, the bias, the loads and the 64
 elements are simulated from their drawn layouts, extracted with capacitance
 only, in every row; the write-pulse driver and the wiring between blocks
 are schematic with estimated wire loads. Model figures come from the Python
-model fed by static decks of the same run. The function rows had no value
-at tt and slow in that run, because the dwa bench did not finish there;
-their figures here come from ``signoff sim`` of the dwa bench after its
-step was fixed (section 13).
+model fed by static decks of the same run.
 
 ==============================  ===================  =======  ========  ==========================  ==========================================
 Row                             Limit                Least    Greatest  Where                       Source
 ==============================  ===================  =======  ========  ==========================  ==========================================
-full_scale (uA)                 471.04 to 552.96     508.72   514.24    every corner                ramp
+full_scale (uA)                 471.04 to 552.96     508.71   514.24    every corner                ramp
 inl (LSB)                       at most 0.5          0.0006   0.0014    every corner                ramp
 monotonic, smallest step (LSB)  at least 0           0.9992   0.9996    every corner                ramp
 unit_mismatch (%)               at most 0.5 each     0.343    0.446     tt, 10 samples              units
-settling (ns)                   at most 15           5.53     5.93      slow, -40 C and 85 C        step
+settling (ns)                   at most 15           5.60     6.03      slow, -40 C and 85 C        step
 noise (nA rms)                  at most 20           8.39     8.51      every corner                noise, .noise estimate
 noise_stretch (nA rms)          at most 12, stretch  8.51     8.51      tt                          noise, .noise estimate
 dwa_gain (dB)                   at least 20 each     51.7     60.5      tt, 5 samples               model
 model_inl (LSB)                 at most 0.15 each    0.00092  0.00192   every corner, 3 samples     model against transistors
 model_discrimination            at most 0.2 each     0.023    0.048     tt, 3 samples               model against transistors
-power (mW)                      at most 1.5          0.732    0.732     tt                          power, logic included
-function_tt (wrong cycles)      0                    0        0         tt                          dwa, signoff sim after the step fix
-function (wrong cycles)         0                    0        0         every corner                dwa, signoff sim after the step fix
+power (mW)                      at most 1.5          0.733    0.733     tt                          power, logic included
+function_tt (wrong cycles)      0                    0        0         tt                          dwa
+function (wrong cycles)         0                    0        0         every corner                dwa
 array_full_scale (uA)           471.04 to 552.96     508.60   514.18    every corner                array alone
 bias_full_scale (uA)            471.04 to 552.96     508.72   514.24    every corner                drawn bias, 64 units
 load_noise (nA rms)             at most 20           1.38     1.60      every corner                the two loads alone
-element_settling (ns)           at most 15           3.66     4.42      slow, -40 C and 85 C        element
-write_margin                    at least 3           6.04     10.49     every corner                element
-write_margin_mismatch           at least 3 each      5.73     10.63     slow and fast, 3 samples    element
-crossing_rising (V)             at least 0.85        0.936    1.109     every corner                element
-crossing_falling (V)            at least 0.85        0.936    1.108     every corner                element
+element_settling (ns)           at most 15           3.74     4.50      slow, -40 C and 85 C        element
+write_margin                    at least 3           5.02     9.57      every corner                element
+write_margin_mismatch           at least 3 each      4.76     9.78      slow and fast, 3 samples    element
+crossing_rising (V)             at least 0.85        0.937    1.109     every corner                element
+crossing_falling (V)            at least 0.85        0.935    1.108     every corner                element
 off_switch_margin (V)           at least 0.1         0.242    0.750     every corner                element
 headroom_sink (mV)              at least 50          73.2     75.4      every corner, 4 conditions  headroom (worst of each corner)
 headroom_cascode (mV)           at least 50          65.5     162.8     every corner, 4 conditions  headroom (worst of each corner)
@@ -199,7 +196,7 @@ The noise at code 64 is a ``.noise`` estimate of a static code, because
 ngspice has no periodic noise analysis and its devices are silent in a
 transient. It is V(OUTP, OUTN) divided by the load resistance of the same
 operating point. The table gives the split among the parts of the DAC
-(noise bench, CI run of af159cb, drawn blocks extracted).
+(noise bench, CI run of a564d1b, drawn blocks extracted).
 
 ==================================================  =====  =====  =====
 Part (nA rms, 20 Hz to 20 kHz)                      tt     slow   fast
@@ -215,9 +212,9 @@ Switches, retiming cells, wires                     0.11   0.12   0.10
 Total                                               8.51   8.48   8.39
 ==================================================  =====  =====  =====
 
-The model predicted 3.21 nA at code 32, where the shared bias noise
+The model predicted 3.22 nA at code 32, where the shared bias noise
 cancels between the two outputs (model, tt, mismatch sample 1, CI run of
-e25af69 on schematic blocks). It splits
+a564d1b on the drawn blocks). It splits
 each load's noise into its thermal part and its flicker part and scales the
 flicker power with the square of that load's current. The output
 noise density at code 64 is plotted below by part.
@@ -231,36 +228,33 @@ VBC comes from a diode at about 13 times the cascode's current density, fed
 through a PMOS mirror, so the sink drains follow their own Vdsat over
 process and temperature. The table gives the worst of the 64 element
 stacks at codes 64 and 0, as Vds less the device's own Vdsat (headroom
-bench, CI run of e25af69, schematic blocks but the array; the CI run of
-af159cb on the drawn blocks gave worst sink margins of 74.5, 75.4 and
-73.2 mV and worst cascode margins of 114.4, 65.5 and 162.8 mV at tt, slow
-and fast). The on switch runs in triode when hot, which is tolerable
+bench, CI run of a564d1b, drawn blocks extracted). The on switch runs in triode when hot, which is tolerable
 because the cascode below it sets the current.
 
 ======  ==================  ========  ========  ==========  ==============
 Corner  Temperature, VDD    Sink      Cascode   On switch   Off switch Vgs
                             (mV)      (mV)      (mV)        (mV)
 ======  ==================  ========  ========  ==========  ==============
-tt      -40 C, 1.08 V       73.2      237.0     39.4        -326.8
-tt      -40 C, 1.32 V       85.1      447.9     59.1        -522.3
-tt      85 C, 1.08 V        96.1      115.9     -67.7       -476.2
-tt      85 C, 1.32 V        110.7     326.4     -48.4       -671.7
-slow    -40 C, 1.08 V       74.0      187.0     57.0        -243.8
-slow    -40 C, 1.32 V       86.8      397.0     76.9        -434.9
-slow    85 C, 1.08 V        95.6      67.1      -51.3       -395.0
-slow    85 C, 1.32 V        111.7     275.1     -31.3       -585.9
-fast    -40 C, 1.08 V       72.0      287.3     24.0        -408.4
-fast    -40 C, 1.32 V       83.2      499.1     43.3        -608.2
-fast    85 C, 1.08 V        95.6      164.3     -80.6       -553.2
-fast    85 C, 1.32 V        109.1     377.2     -62.3       -753.5
+tt      -40 C, 1.08 V       74.5      235.7     39.2        -326.7
+tt      -40 C, 1.32 V       86.2      446.8     58.9        -522.3
+tt      85 C, 1.08 V        97.7      114.4     -67.4       -476.3
+tt      85 C, 1.32 V        112.0     325.2     -48.1       -671.8
+slow    -40 C, 1.08 V       75.4      185.6     57.2        -243.8
+slow    -40 C, 1.32 V       87.9      395.8     77.1        -434.9
+slow    85 C, 1.08 V        97.3      65.5      -50.7       -395.1
+slow    85 C, 1.32 V        113.0     273.9     -30.6       -586.0
+fast    -40 C, 1.08 V       73.2      286.0     23.5        -408.4
+fast    -40 C, 1.32 V       84.2      498.0     42.8        -608.2
+fast    85 C, 1.08 V        97.0      162.8     -80.6       -553.2
+fast    85 C, 1.32 V        110.3     376.0     -62.3       -753.5
 ======  ==================  ========  ========  ==========  ==============
 
 8. Timing
 =========
 
 The code is registered on CLK rising. The clock driver makes a write pulse P
-of 0.62 to 0.94 ns at the far cell that starts 0.19 to 0.41 ns after CLK
-falls (cell_timing, extracted element, tree of f0be699), and each
+of 0.61 to 0.93 ns at the far cell that starts 0.21 to 0.45 ns after CLK
+falls (cell_timing, extracted element, tree of a564d1b), and each
 retiming cell takes its select line during that pulse, about 97 ns after the
 logic launched it. No write path of the cell is open near CLK rising. The
 output changes once a cycle, just after CLK falls, and settles to 0.5 LSB of
@@ -294,7 +288,8 @@ middle of a run, and random codes), and by a reset test in Icarus Verilog
 that counts every unknown output bit. It is laid out by the PDK's stock
 OpenROAD flow (``make flow``) with the select outputs constrained against CLK
 falling, when the cells take them, and against CLK rising. The table gives
-the flow's results (flow bench, CI run of af159cb, the same figures as the CI run of e25af69). The worst setup path
+the flow's results (flow bench, CI run of a564d1b, the same figures as
+the CI runs of af159cb and e25af69). The worst setup path
 ends at sel[20] and the worst hold path at the pointer register ptr[5], at
 both corners.
 
@@ -325,30 +320,31 @@ It predicts the curve as I_k = I_mean (1 + e_k) + g_k (V - V_k) through the
 loads, and compares the INL code by code. The gap with the unit currents
 shuffled is printed beside it, because the INL at 0.4 % mismatch is small
 enough that a model predicting nothing would also pass 0.15 LSB. The table
-gives the model's figures (model bench, CI run of e25af69, schematic
-blocks but the array; section 5 gives the rows of the CI run of af159cb). The transistor
+gives the model's figures (model bench, CI run of a564d1b, drawn blocks
+extracted). The transistor
 curve runs only in the samples whose rows read it (tt samples 1 to 3, slow
 and fast).
 
-=========================================  ==============  ===============  ================
-Figure                                     tt, 5 samples   slow, 3 samples  fast, 3 samples
-=========================================  ==============  ===============  ================
-DWA gain (dB)                              53.1 to 60.7    54.7 to 60.5     54.3 to 60.8
-INL gap, model against transistors (LSB)   0.0011          0.0009 to 0.0010 0.0019 to 0.0020
-Gap with the unit currents shuffled (LSB)  0.029 to 0.039  0.036 to 0.047   0.024 to 0.034
-Ratio of the two gaps                      0.030 to 0.038  0.020 to 0.025   0.058 to 0.079
-Transistor INL, largest (LSB)              0.019 to 0.034  0.025 to 0.042   0.015 to 0.030
-Unit sigma seen by the model (%)           0.36 to 0.41    0.49 to 0.50     0.34 to 0.35
-Output conductance, mean (nS)              3.7             2.9              6.9
-=========================================  ==============  ===============  ================
+=========================================  ================  ================  ================
+Figure                                     tt, 5 samples     slow, 3 samples   fast, 3 samples
+=========================================  ================  ================  ================
+DWA gain (dB)                              51.7 to 60.5      55.6 to 59.9      55.4 to 60.9
+INL gap, model against transistors (LSB)   0.0011 to 0.0012  0.0009 to 0.0010  0.0019
+Gap with the unit currents shuffled (LSB)  0.025 to 0.048    0.030 to 0.058    0.021 to 0.042
+Ratio of the two gaps                      0.023 to 0.048    0.016 to 0.033    0.044 to 0.092
+Transistor INL, largest (LSB)              0.012 to 0.042    0.013 to 0.049    0.011 to 0.037
+Unit sigma seen by the model (%)           0.34 to 0.45      0.43 to 0.51      0.31 to 0.35
+Output conductance, mean (nS)              3.7               2.9               7.0
+=========================================  ================  ================  ================
 
 The unit sigma is larger when cold, where gm/Id is higher, and reaches
-0.50 % in one of the three samples at the slow corner, although
+0.51 % in one of the three samples at the slow corner, although
 unit_mismatch, judged at typical as the specification states, is at most
-0.418 % there. Sink area is the lever for the cold figure. The model's
-noise split at tt sample 1 is 2.94 nA for the sinks, 7.84 nA for the bias,
-1.49 nA for the loads and under 0.2 nA for the rest, against a ``.noise``
-total of 8.50 nA.
+0.446 % there. Sink area is the lever for the cold figure. The model's
+noise split at tt sample 1 is 2.94 nA for the sinks, 7.85 nA for the bias,
+1.49 nA for the loads and under 0.2 nA for the rest, 8.52 nA in all,
+against the noise bench's ``.noise`` total of 8.51 nA at tt without
+mismatch.
 
 The model's INL is plotted against the transistors' below.
 
@@ -426,19 +422,18 @@ each other and every unit within 0.045 % of the mean at every corner
 13. Verification status
 =======================
 
-The sign-off's verdicts of the CI run of af159cb are given below.
+The sign-off's verdicts of the CI run of a564d1b are given below. The run
+passed (``.ci/run`` exited 0), and only SIGNOFF PASS is signed off.
 
 - ``SIGNOFF PASS henna_bias``, ``SIGNOFF PASS henna_load`` and ``SIGNOFF
   PASS henna_sinks``: DRC clean, LVS matched, every row met, each planted
   layout fault caught by LVS.
 - ``SIGNOFF OPEN henna_element``: DRC clean, LVS matched, every row met;
-  open only on the listed miss pullup_long_settling.
-- ``SIGNOFF FAIL henna_steer``: 17 of 19 rows met at every corner; the dwa
-  bench did not finish within 30 minutes at tt and slow, so function_tt and
-  function had no value there, and the planted clock fault, aimed at
-  function_tt, could not be judged. The cause was the dwa deck's 0.2 ns
-  step; with 1 ns, as the ramp has, ``signoff sim`` outside CI gave 0 wrong
-  cycles at every corner and 26 with the planted fault. No CI has run since.
+  open only on the listed miss pullup_long_settling (14.32 ns at slow,
+  85 C, under the locked 15 ns).
+- ``SIGNOFF OPEN henna_steer``: all 19 rows met at every corner; 5 of the
+  7 planted faults caught; open only on the listed misses narrow_loads
+  and inverted_nodesets.
 
 Every item that is not met stands in ``signoff/pending`` with its reason,
 which CI prints: the listed misses narrow_loads, inverted_nodesets and

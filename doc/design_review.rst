@@ -446,10 +446,9 @@ element, the loads and the bias were reviewed from the netlists, benches,
 records and the plan. The review changed the plan in four places (the
 element block, the element bench, the pulse width and the bias topology).
 The table below lists the findings. Figures named "element" come from the
-element bench (``benches/element.sp``) through ``signoff sim`` of the tree
-of bd01fd3 at each corner with the drawn element extracted; figures named
-"cell_timing" from ``signoff sim`` of the tree of f0be699, whose cell bench
-and blocks are those of bd01fd3.
+element bench (``benches/element.sp``) in the CI run of a564d1b, with the
+drawn element extracted, unless another run is named; figures named
+"cell_timing" from ``signoff sim`` of the tree of a564d1b at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -472,9 +471,9 @@ and blocks are those of bd01fd3.
      - The element bench prints pulse_ns, write_ns and their ratio, and the
        project rows write_margin (every corner) and write_margin_mismatch
        (three samples at slow and at fast) hold the ratio at 3 or more in
-       ``signoff run signoff/henna_element.toml``. Element: 8.18 (tt),
-       6.04 (slow), 10.49 (fast); on the samples 5.73 to 6.20 at slow and
-       10.08 to 10.63 at fast. The crossings record lists both figures of
+       ``signoff run signoff/henna_element.toml``. Element, CI run of
+       a564d1b: 7.06 (tt), 5.02 (slow), 9.57 (fast); on the samples 4.76
+       to 5.19 at slow and 9.14 to 9.78 at fast. The crossings record lists both figures of
        the element bench and of cell_timing at every crossing. The flow
        bench's hold and setup slacks are judged with the new SDC.
    * - R17
@@ -493,10 +492,11 @@ and blocks are those of bd01fd3.
        capacitances between blocks stay.
      - LVS and DRC of henna_element in ``signoff run
        signoff/henna_element.toml``. cell_timing on the extracted element
-       against its schematic, crossing level (V), rising then falling:
-       tt 1.0104 against 1.0071 and 1.0000 against 1.0042; slow 0.9368
-       against 0.9379 and 0.9324 against 0.9336; fast 1.1055 against
-       1.1077 and 1.1055 against 1.0962, so at most 9.3 mV apart.
+       against its schematic (``signoff sim`` of a564d1b), crossing level
+       (V), rising then falling: tt 1.0057 against 1.0114 and 1.0001
+       against 0.9998; slow 0.9368 against 0.9376 and 0.9324 against
+       0.9319; fast 1.1073 against 1.0988 and 1.1001 against 1.1027, so
+       at most 8.6 mV apart.
        cell_timing prints gp_wiring_ff and gn_wiring_ff side by side
        (6.88 and 7.25 fF). ``tests/test_wiring.py`` holds the reader.
    * - R18
@@ -510,13 +510,15 @@ and blocks are those of bd01fd3.
        settled current against the unit's, crossing_rising and
        crossing_falling its crossing level and off_switch_margin the off
        switch's gate.
-     - Element, extracted: 3.66 ns cold and 4.42 ns hot at slow. The
-       schematic element gives 3.08 and 3.70 ns; it has no wiring on GP and
-       GN, where the cell of 824d100 carried a 5 fF estimate on each, and
-       with that estimate added in a copy run once outside CI it gives 3.32
+     - Element, extracted, CI run of a564d1b: 3.74 ns cold and 4.50 ns
+       hot at slow. The schematic element gives 3.15 and 3.77 ns
+       (``signoff sim`` of a564d1b); it has no wiring on GP and GN, where
+       the cell of 824d100 carried a 5 fF estimate on each. With that
+       estimate added, in a copy run once outside CI before the write-pulse
+       feed had its estimate back (``doc/failures.rst`` 7.14), it gave 3.32
        and 4.02 ns against cell_timing's 3.37 and 4.07 ns of 824d100. The
        planted drive slip ``tests/faults/element_pullup_long.patch`` (the
-       gp pull-up 1.3 um long) settles in 14.2 ns at slow, 85 C, under the
+       gp pull-up 1.3 um long) settles in 14.3 ns at slow, 85 C, under the
        15 ns of the locked row, so it stays a listed miss
        (``signoff/pending``); the project row crossing_rising catches it at
        every corner (0.74 V at slow against 0.85 V).
@@ -529,7 +531,7 @@ and blocks are those of bd01fd3.
        levels of 10 units on the seven level nets that the nodesets name,
        each level's units spread so that its centroid is the block's.
      - LVS of henna_bias in ``signoff run signoff/henna_bias.toml``, and
-       the planted level-map typo that LVS catches (CI run of af159cb:
+       the planted level-map typo that LVS catches (CI run of a564d1b:
        23 devices and 5 ports match, and the typo is caught). In the
        same run, units on the ten samples at tt and noise at every
        corner ran on the extracted bias with no unresolved pair and no

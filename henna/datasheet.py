@@ -62,7 +62,7 @@ def inl_plot(folder, output):
         axes.plot(range(65), transfer.inl(levels) * 1e3, marker=".", label=corner)
     axes.set_xlabel("code")
     axes.set_ylabel("end-point INL (mLSB)")
-    axes.set_title("Static INL through the logic, rotation frozen (ramp, extracted array)")
+    axes.set_title("Static INL through the logic, rotation frozen (ramp, extracted blocks)")
     axes.legend()
     finish(figure, axes, output / "inl.png", folder / "ramp")
 
@@ -136,7 +136,7 @@ def step_plot(folder, output):
         source = run.parent
     axes.set_xlabel("time from CLK falling (ns)")
     axes.set_ylabel("I(OUTP) - I(OUTN) (uA)")
-    axes.set_title("Code 0 to 64 step at the slow corner (step, extracted array)")
+    axes.set_title("Code 0 to 64 step at the slow corner (step, extracted blocks)")
     axes.legend()
     finish(figure, axes, output / "step.png", source)
 

@@ -50,7 +50,7 @@ apart so that a testbench can sense each side's current.
 ## 2. Results
 
 The table gives every row of the specification with the figures of the CI
-run of 2026-12-24 at commit af159cb (`.ci/run` on a clean clone with an
+run of 2026-12-24 at commit a564d1b (`.ci/run` on a clean clone with an
 empty HOME, which runs `signoff run` on every configuration in `signoff/`).
 Every row simulates henna_sinks, henna_bias, henna_load and henna_element
 from their drawn layouts, extracted with capacitance only; henna_clock (kit
@@ -61,39 +61,34 @@ unit_mismatch, the model rows and the element's write_margin_mismatch,
 which run on mismatch samples. The corners are tt (1.20 V, 27 C), slow (ss,
 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
-**This run is not green.** The dwa bench did not finish within 30 minutes
-at tt and at slow on the drawn blocks, so function_tt and function had no
-value there, and `signoff run` of henna_steer failed on those two rows and
-on the planted clock fault aimed at one of them. The cause was the dwa
-deck's 0.2 ns step (`doc/failures.rst` 7.13). With the ramp's 1 ns step,
-`signoff sim` of the dwa bench outside CI (tree of 7187fb4 with that
-change) gave 0 wrong cycles at tt, slow and fast, and 26 wrong cycles with
-the planted inverted clock at tt; those figures stand in the function rows
-below. No CI has run since that change. Every other row was met at every
-corner in the CI run.
+The run passed (`.ci/run` exited 0). henna_sinks, henna_bias and henna_load
+ended SIGNOFF PASS. henna_element and henna_steer ended SIGNOFF OPEN: every
+row of the specification was met at every corner, and each is open only on
+planted faults that its rows do not catch, which `signoff/pending` lists as
+misses (below). Neither is signed off.
 
 | Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| full_scale | 471.04 to 552.96 uA | 512.20 | 508.72 | 514.24 | ramp | met |
+| full_scale | 471.04 to 552.96 uA | 512.20 | 508.71 | 514.24 | ramp | met |
 | inl | at most 0.5 LSB | 0.0007 | 0.0006 | 0.0014 | ramp | met |
 | monotonic (smallest step) | at least 0 LSB | 0.9995 | 0.9996 | 0.9992 | ramp | met |
 | unit_mismatch, 10 samples | at most 0.5 % in each | 0.343 to 0.446 | | | units | met |
-| settling | at most 15 ns | | 5.53 (-40 C), 5.93 (85 C) | | step | met |
+| settling | at most 15 ns | | 5.60 (-40 C), 6.03 (85 C) | | step | met |
 | noise, 20 Hz to 20 kHz | at most 20 nA | 8.51 | 8.48 | 8.39 | noise | met, `.noise` estimate |
 | noise_stretch | at most 12 nA | 8.51 | | | noise | met, `.noise` estimate |
-| power, logic included | at most 1.5 mW | 0.732 | | | power | met |
-| function_tt (wrong cycles) | 0 | 0 | | | dwa | met in `signoff sim` after the step fix; no value in the CI run |
-| function (wrong cycles) | 0 | 0 | 0 | 0 | dwa | met in `signoff sim` after the step fix; fast also in the CI run |
+| power, logic included | at most 1.5 mW | 0.733 | | | power | met |
+| function_tt (wrong cycles) | 0 | 0 | | | dwa | met |
+| function (wrong cycles) | 0 | 0 | 0 | 0 | dwa | met |
 | array_full_scale (array alone) | 471.04 to 552.96 uA | | 508.60 (worst) | | array | met (508.60 to 514.18) |
 | bias_full_scale (drawn bias, 64 units) | 471.04 to 552.96 uA | | 508.72 (worst) | | bias | met (508.72 to 514.24) |
 | load_noise (two loads alone) | at most 20 nA | | | 1.60 (worst) | load | met (1.38 to 1.60) |
-| element_settling | at most 15 ns | | 3.66 (-40 C), 4.42 (85 C) | | element | met |
+| element_settling | at most 15 ns | | 3.74 (-40 C), 4.50 (85 C) | | element | met |
 | headroom_sink (project row) | at least 50 mV | 74.5 | 75.4 | 73.2 | headroom | met |
 | headroom_cascode (project row) | at least 50 mV | 114.4 | 65.5 | 162.8 | headroom | met |
-| write_margin (project row) | at least 3 | 8.18 | 6.04 | 10.49 | element | met |
-| write_margin_mismatch (project row), 3 samples | at least 3 in each | | 5.73 to 6.20 | 10.08 to 10.63 | element | met |
+| write_margin (project row) | at least 3 | 7.06 | 5.02 | 9.57 | element | met |
+| write_margin_mismatch (project row), 3 samples | at least 3 in each | | 4.76 to 5.19 | 9.14 to 9.78 | element | met |
 | final_current_low / high (project rows) | at least -1 % / at most 0.1 % | | -0.0001 to 0.0000 | | element | met at every corner |
-| crossing_rising / falling (project rows) | at least 0.85 V | 1.010 / 1.009 | 0.936 / 0.936 | 1.109 / 1.108 | element | met |
+| crossing_rising / falling (project rows) | at least 0.85 V | 1.010 / 1.007 | 0.937 / 0.935 | 1.109 / 1.108 | element | met |
 | off_switch_margin (project row) | at least 0.1 V | 0.501 | 0.242 | 0.750 | element | met |
 | dwa_gain, 5 samples | at least 20 dB in each | 51.7 to 60.5 | | | model | met |
 | model_inl, 3 samples a corner | at most 0.15 LSB in each | 0.0011 to 0.0012 | 0.0009 to 0.0010 | 0.0019 | model | met, model against the transistors |
@@ -110,7 +105,7 @@ ended SIGNOFF PASS with zero DRC errors and an LVS match, and the ground
 check read at most 0.072 mV and 0.045 % (section 7). henna_element ended
 SIGNOFF OPEN with DRC and LVS clean and every row met, open only on its
 listed miss: the planted drive slip (the gp pull-up drawn 1.3 um long)
-settles in 14.2 ns at slow, 85 C, under the locked 15 ns, and is caught by
+settles in 14.3 ns at slow, 85 C, under the locked 15 ns, and is caught by
 the project row crossing_rising instead (0.66 V at fast against 0.85 V).
 The figures of the element rows come from that sign-off.
 
@@ -132,7 +127,7 @@ reference device dominates, as planned.
 | Switches, retiming cells, wires | 0.11 | 0.12 | 0.10 |
 | Total (nA rms) | 8.51 | 8.48 | 8.39 |
 
-Power at typical is 0.732 mW in all, transistors and logic (power at tt, a
+Power at typical is 0.733 mW in all, transistors and logic (power at tt, a
 -6 dBFS sine of 64 codes with rotation on, same run).
 
 The planted faults below are each applied to a copy of the project by the
@@ -140,7 +135,7 @@ sign-off run, which reruns the row that they aim at (same run).
 
 | Fault | Slip | Row aimed at | Result |
 |---|---|---|---|
-| latch_clock_inverted | write-pulse driver ends in an inverter, so the cells' clock is inverted | function_tt | not judged in the CI run (dwa did not finish); 26 wrong cycles in `signoff sim` after the step fix |
+| latch_clock_inverted | write-pulse driver ends in an inverter, so the cells' clock is inverted | function_tt | caught, 26 wrong cycles at tt |
 | small_reference | reference device of 1.25 units, drawn as one 8.75 um finger | noise | caught, 22.13 nA at slow (19.38 to 22.13) |
 | narrow_loads | loads 0.5 um wide at 600 ohm, in the schematic and the layout | noise | not caught, 17.64 nA at worst; listed miss |
 | inverted_nodesets | nodesets of cells 33 to 64 inverted | noise | every run voided (32 pairs unresolved), which sign-off does not count as a catch; listed miss |
@@ -150,7 +145,7 @@ sign-off run, which reruns the row that they aim at (same run).
 | cascode_gate_on_vbn (henna_sinks) | element 37's cascode gate strapped to VBN in the layout | lvs | caught |
 | bias_level_map_typo (henna_bias) | one entry of the reference's level map typed 5 where 6 belongs, so level 5 has eleven units and level 6 nine | lvs | caught |
 | load_pins_swapped (henna_load) | the second load's pin names swapped in the layout script's wiring table, so the 1 pF hangs on VDDLN | lvs | caught |
-| pullup_long_settling (henna_element) | the gp pull-up drawn 1.3 um long in place of 0.13 um, schematic and layout | element_settling | not caught, 14.24 ns at slow, 85 C; listed miss |
+| pullup_long_settling (henna_element) | the gp pull-up drawn 1.3 um long in place of 0.13 um, schematic and layout | element_settling | not caught, 14.32 ns at slow, 85 C; listed miss |
 | pullup_long_crossing (henna_element) | the same slip | crossing_rising | caught, 0.66 to 0.74 V |
 
 ## 3. Retiming cell
@@ -183,29 +178,30 @@ device of the 17 is gated by a clock.
 
 The table gives the cell's figures from `cell_timing` (one element, biased
 from henna_bias through element 1 of the array, the driver loaded with the
-write-foot devices and P rails of 63 more elements), through `signoff sim`
-of the tree of f0be699 at each corner without mismatch, on the extracted
-blocks and, in brackets, on the schematic blocks.
+write-foot devices and P rails of 63 more elements and the feed estimate
+of each branch), through `signoff sim` of the tree of a564d1b at each
+corner without mismatch, on the extracted blocks and, in brackets, on the
+schematic blocks.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Write pulse at the far cell (ns) | 0.72 (0.72) | 0.94 (0.94) | 0.62 (0.62) |
-| Pulse start after CLK falling (ns) | 0.27 (0.27) | 0.41 (0.40) | 0.19 (0.19) |
-| Slave written after the pulse starts (ns) | 0.095 (0.071) | 0.166 (0.129) | 0.063 (0.044) |
-| Switch gates cross after CLK falling (ns) | 0.70 (0.58) | 1.07 (0.88) | 0.51 (0.42) |
-| Crossing level, GP rising (V) | 1.010 (1.007) | 0.937 (0.938) | 1.105 (1.108) |
-| Crossing level, GP falling (V) | 1.000 (1.004) | 0.932 (0.934) | 1.105 (1.096) |
+| Write pulse at the far cell (ns) | 0.72 (0.72) | 0.93 (0.93) | 0.61 (0.61) |
+| Pulse start after CLK falling (ns) | 0.30 (0.30) | 0.45 (0.45) | 0.21 (0.21) |
+| Slave written after the pulse starts (ns) | 0.108 (0.081) | 0.198 (0.157) | 0.069 (0.048) |
+| Switch gates cross after CLK falling (ns) | 0.74 (0.62) | 1.15 (0.96) | 0.54 (0.45) |
+| Crossing level, GP rising (V) | 1.006 (1.011) | 0.937 (0.938) | 1.107 (1.099) |
+| Crossing level, GP falling (V) | 1.000 (1.000) | 0.932 (0.932) | 1.100 (1.103) |
 | Low gate level one cycle on (V) | 0.259 (0.258) | 0.335 (0.335) | 0.185 (0.185) |
 | Common node less the low level (V) | 0.501 (0.501) | 0.242 (0.242) | 0.750 (0.750) |
-| Common node dip at the transition (mV) | 32.7 (36.8) | 35.7 (39.9) | 29.3 (33.1) |
-| Element current settled to 1/128 (ns) | 3.48 (2.63) | 3.63 (2.77) | 3.42 (2.55) |
+| Common node dip at the transition (mV) | 32.9 (36.8) | 35.8 (40.0) | 29.4 (33.2) |
+| Element current settled to 1/128 (ns) | 3.53 (2.67) | 3.71 (2.84) | 3.44 (2.58) |
 | Largest move of either gate, CLK rising to CLK falling (mV) | 8.1 (4.3) | 7.1 (3.2) | 17.0 (8.0) |
 | The same, the gate that is high (mV) | 3.1 (0.8) | 2.6 (0.7) | 3.5 (1.1) |
 | Cell power (uW) | 0.69 (0.59) | 0.35 (0.28) | 1.19 (1.06) |
-| Driver power for 64 cells (uW) | 2.3 (2.3) | 1.8 (1.8) | 3.0 (3.0) |
+| Driver power for 64 cells (uW) | 2.9 (2.9) | 2.3 (2.3) | 3.8 (3.8) |
 | Wiring on GP and GN (fF) | 6.88, 7.25 | 6.88, 7.25 | 6.88, 7.25 |
 
-The crossing level moves by at most 9.3 mV between the schematic and the
+The crossing level moves by at most 8.6 mV between the schematic and the
 extracted element in either direction (review finding R17). The drawn
 wiring slows the write and the settling, and in the half period before CLK
 falls it lets the gates move more than in the schematic, the gate that is
@@ -279,32 +275,33 @@ loads.
 The transistor curve runs only in the samples whose rows read it: the three
 samples of model_inl and model_discrimination at each corner. The samples
 that serve dwa_gain alone (tt, 4 and 5) skip it. The table gives the model
-bench's figures (model, CI run of e25af69).
+bench's figures (model, CI run of a564d1b, on the extracted blocks).
 
 | Figure | tt, 5 samples | slow, 3 samples | fast, 3 samples |
 |---|---|---|---|
-| DWA gain (dB) | 53.1 to 60.7 | 54.7 to 60.5 | 54.3 to 60.8 |
-| INL gap, model against transistors (LSB) | 0.0011 to 0.0012 | 0.0009 to 0.0010 | 0.0019 to 0.0020 |
-| Gap with the unit currents shuffled (LSB) | 0.029 to 0.039 | 0.036 to 0.047 | 0.024 to 0.034 |
-| Ratio of the two gaps | 0.030 to 0.038 | 0.020 to 0.025 | 0.058 to 0.079 |
-| Transistor INL, largest (LSB) | 0.019 to 0.034 | 0.025 to 0.042 | 0.015 to 0.030 |
-| Unit sigma seen by the model (%) | 0.36 to 0.41 | 0.49 to 0.50 | 0.34 to 0.35 |
-| Model run CPU s with the curve, over the ramp run's | 163 to 166 / 506 (0.32 to 0.33) | 168 to 178 / 476 (0.35 to 0.37) | 203 to 237 / 526 (0.39 to 0.45) |
-| Model run CPU s without the curve | 9.2 to 10.3 | | |
+| DWA gain (dB) | 51.7 to 60.5 | 55.6 to 59.9 | 55.4 to 60.9 |
+| INL gap, model against transistors (LSB) | 0.0011 to 0.0012 | 0.0009 to 0.0010 | 0.0019 |
+| Gap with the unit currents shuffled (LSB) | 0.025 to 0.048 | 0.030 to 0.058 | 0.021 to 0.042 |
+| Ratio of the two gaps | 0.023 to 0.048 | 0.016 to 0.033 | 0.044 to 0.092 |
+| Transistor INL, largest (LSB) | 0.012 to 0.042 | 0.013 to 0.049 | 0.011 to 0.037 |
+| Unit sigma seen by the model (%) | 0.34 to 0.45 | 0.43 to 0.51 | 0.31 to 0.35 |
+| Curve run CPU s (`curve_cpu_s`) over the ramp run's at the same corner | 185 to 202 / 471 (0.39 to 0.43) | 209 to 234 / 428 (0.49 to 0.55) | 196 to 224 / 511 (0.38 to 0.44) |
+| Model run CPU s without the curve | 12.9 to 14.0 | | |
 
-The model's noise split at tt, sample 1, is 2.94 nA for the sinks, 7.84 nA
-for the bias, 1.49 nA for the loads and the rest below 0.2 nA, beside the
-transistors' `.noise` total of 8.50 nA. Each load's noise is split into its
+The model's noise split at tt, sample 1, is 2.94 nA for the sinks, 7.85 nA
+for the bias, 1.49 nA for the loads and the rest below 0.2 nA, 8.52 nA in
+all, beside the noise bench's `.noise` total of 8.51 nA at tt without
+mismatch. Each load's noise is split into its
 thermal part and its flicker part, and the model scales the flicker power
 with the square of that load's current. At code 32, where the shared bias
-noise cancels, the model predicts 3.21 nA.
+noise cancels, the model predicts 3.22 nA.
 
 The figure `curve_cpu_s` is the curve run's own CPU time, ngspice's
 loading, expansion, parsing and analysis times of that run. In the CI run
-of af159cb it was 214 to 231 CPU s at tt, 201 to 209 at slow and 209 to 237
-at fast, against 467 CPU s for the ramp at tt (0.43 to 0.49), over the
-budget of 0.3 that the earlier cell's curve missed too (`doc/failures.rst`,
-5.10).
+of a564d1b it was 185 to 202 CPU s at tt, 209 to 234 at slow and 196 to 224
+at fast, against 471 CPU s for the ramp at tt (0.39 to 0.43 at tt), over
+the budget of 0.3 that the earlier cell's curve missed too
+(`doc/failures.rst`, 5.10).
 
 At 0.4 % mismatch the transistors' INL is a few hundredths of an LSB, so
 a model that predicted nothing would also pass the 0.15 LSB row. The gap
@@ -370,7 +367,7 @@ the PDK's Magic device generators (`make layout` writes their GDS to
 runs DRC and LVS on it and extracts it with capacitance only, and in
 `signoff/henna_steer.toml`, so that every row of the whole DAC simulates
 its extracted netlist. The table gives each block's size and the wiring
-capacitance that its extraction adds (sign-off, CI run of af159cb).
+capacitance that its extraction adds (sign-off, CI run of a564d1b).
 
 | Block | Script | Size (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
@@ -460,7 +457,7 @@ The commands below cover the work.
 | Command | What it does |
 |---|---|
 | `make` | Builds the logic library, the stimulus and the four drawn blocks' GDS, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures. |
-| `make test` | Builds, runs the measurement tests (pytest) and the ground check, runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (about 70 minutes on 8 cores in the CI run of af159cb, an hour of it in the henna_steer sign-off, which waited 30 minutes on each dwa run that did not finish). |
+| `make test` | Builds, runs the measurement tests (pytest) and the ground check, runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (about 32 minutes on 8 cores in the CI run of a564d1b, 26 of them in the henna_steer sign-off). |
 | `make ground` | Extracts the drawn array's ground with resistance, without its tap contacts, and solves it at every corner (about 10 CPU s); run by `make test`. |
 | `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (31 minutes on 3 cores for commit 5b10131). |
 | `make layout` | Draws the four leaf blocks from their scripts into `build/layout/` (also part of `make build`). |
@@ -494,61 +491,50 @@ find each element's sink and cascode by their connections in the netlist
 that they are given, because the extracted array renames its devices.
 
 The table gives each bench's runs in a sign-off and their CPU time, from the
-`cpu_s` figure that every run prints, in the CI run of af159cb (8 cores,
-2026-12-24). `make test` could not print the sum:
-three dwa runs (tt and slow, and the planted clock fault at tt) were
-stopped by sign-off after 30 minutes without a `cpu_s` figure, and
-`henna/cputime.py` fails on a run without one, as it should. The runs that
-finished took 7,329 CPU s, 5.21 times the three ramp runs (1,407 s). With
-the dwa deck's step fixed, its runs took 191 (tt), 192 (slow), 216 (fast)
-and 197 CPU s (planted fault) in `signoff sim` outside CI.
+`cpu_s` figure that every run prints, in the CI run of a564d1b (8 cores,
+2026-12-24), whose `make test` printed the sum: 7,569 CPU s, 5.36 times
+the three ramp runs (1,411 s).
 
 | Configuration: bench | What it does | Runs | CPU s, all runs |
 |---|---|---|---|
-| henna_steer: ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1407 |
-| henna_steer: step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 372 |
-| henna_steer: dwa | henna_dac, rotation on, 26 codes after reset | 1 of 3 finished (fast) | 212 (599 for three after the step fix, outside CI) |
-| henna_steer: dwa, planted fault | latch_clock_inverted | 0 of 1 finished | |
-| henna_steer: power | henna_dac on a 64-code sine, plus the logic's share | 1 | 452 |
-| henna_steer: model | static deck at every sample, curve deck in 3 samples a corner | 11 | 2351 |
-| henna_steer: model, planted faults | model_units_reversed, switch_outputs_swapped | 6 | 1516 |
-| henna_steer: units | static code 32, 64 element currents, mismatch | 10 | 79 |
-| henna_steer: noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 34 |
-| henna_steer: noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 120 |
-| henna_steer: headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 185 |
-| henna_steer: flow | the stock OpenROAD flow on the select logic | 1 | 232 |
-| henna_steer: logic, with its planted fault | Verilator testbench and Icarus reset test | 2 | 17 |
-| henna_element: element | one drawn element at the far end of its branch | 11 | 248 |
-| henna_element: element, planted faults | pullup_long_settling, pullup_long_crossing | 5 | 95 |
+| henna_steer: ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1411 |
+| henna_steer: step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 357 |
+| henna_steer: dwa | henna_dac, rotation on, 26 codes after reset | 3 | 607 |
+| henna_steer: dwa, planted fault | latch_clock_inverted | 1 | 205 |
+| henna_steer: power | henna_dac on a 64-code sine, plus the logic's share | 1 | 457 |
+| henna_steer: model | static deck at every sample, curve deck in 3 samples a corner | 11 | 2299 |
+| henna_steer: model, planted faults | model_units_reversed, switch_outputs_swapped | 6 | 1267 |
+| henna_steer: units | static code 32, 64 element currents, mismatch | 10 | 70 |
+| henna_steer: noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 29 |
+| henna_steer: noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 102 |
+| henna_steer: headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 197 |
+| henna_steer: flow | the stock OpenROAD flow on the select logic | 1 | 224 |
+| henna_steer: logic, with its planted fault | Verilator testbench and Icarus reset test | 2 | 19 |
+| henna_element: element | one drawn element at the far end of its branch | 11 | 208 |
+| henna_element: element, planted faults | pullup_long_settling, pullup_long_crossing | 5 | 108 |
 | henna_sinks: array | the array alone, 64 drain currents | 3 | 4.1 |
-| henna_bias: bias | the drawn bias setting the array's 64 units | 3 | 4.1 |
+| henna_bias: bias | the drawn bias setting the array's 64 units | 3 | 4.0 |
 | henna_load: load | the two loads alone with 512 uA in OUTP | 3 | 0.7 |
 | cell_timing, bias_noise | one element; the bias's noise split | by `make` only | |
 
 The ramp at tt was run side by side with 3e001b3 on one machine (a clean
-tree of 3e001b3 and this one, started together with `signoff sim ... ramp
---corner tt`, while `make crossings` ran on three more cores): 437.8 CPU s
-against 614.5 CPU s, a ratio of 0.712 (tree of 5b10131, whose ramp is that
-of af159cb). The same ramp on the extracted blocks and on the schematic
-blocks, side by side on the tree of f0be699, took 464.8 and 416.7 CPU s, a
-ratio of 1.115. Two earlier side-by-side runs of the tree of bd01fd3 gave
-0.80 and 0.86, before the write-pulse driver's nodesets were completed
-(`doc/failures.rst` 7.12), and a run of e25af69 beside them gave 0.65 where
-it had given 0.587 before, so one measurement moves by about a tenth.
+tree of 3e001b3 and the tree of a564d1b, started together with `signoff
+sim ... ramp --corner tt`, while three cell_timing runs used three more
+cores): 495.8 CPU s against 672.4 CPU s, a ratio of 0.737. The same pair on
+the tree of 5b10131 had given 0.712 (437.8 against 614.5 CPU s). The same
+ramp on the extracted blocks and on the schematic blocks, side by side on
+the tree of f0be699, took 464.8 and 416.7 CPU s, a ratio of 1.115. Two
+earlier side-by-side runs of the tree of bd01fd3 gave 0.80 and 0.86,
+before the write-pulse driver's nodesets were completed (`doc/failures.rst`
+7.12), and a run of e25af69 beside them gave 0.65 where it had given 0.587
+before, so one measurement moves by about a tenth.
 
 | Factor | Value | Run |
 |---|---|---|
-| Ratio of the whole sign-off to its ramp runs | not measured; 5.21 without the three dwa runs that did not finish | CI run of af159cb |
+| Ratio of the whole sign-off to its ramp runs | 5.36 | CI run of a564d1b |
 | The same ratio of 3e001b3 | 5.61 | CI run of 3e001b3 |
-| Ramp at tt, this tree over 3e001b3 | 0.712 | side by side, 5b10131 against 3e001b3 |
-| Whole sign-off against 3e001b3's, (ratio / 5.61) x 0.712 | not reckoned from CI; 0.71 from runs outside CI (at most 0.75 allowed) | |
-
-Adding the dwa runs as they cost after the step fix (599 CPU s for the
-three in `signoff sim`, 197 for the planted fault) to the finished runs,
-less the one dwa run at fast that the CI run did finish, gives 7,913 CPU s,
-5.63 times the ramp runs, and (5.63 / 5.61) x 0.712 = 0.71. That is a
-reckoning from runs outside CI, not a CI measurement; it stands until the
-next CI run.
+| Ramp at tt, this tree over 3e001b3 | 0.737 | side by side, a564d1b against 3e001b3 |
+| Whole sign-off against 3e001b3's, (5.36 / 5.61) x 0.737 | 0.70 (at most 0.75 allowed) | |
 
 `signoff run` runs only the benches that a row uses, so cell_timing and
 bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
