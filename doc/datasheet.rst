@@ -372,11 +372,11 @@ Each block's shortest bench ran once outside CI at the crossings that the
 ranges allow (ss at 1.08 V cold and hot, ff at 1.08 V hot, each with
 passives bcs and wcs, and ff at 1.32 V, 85 C with passives wcs), on the
 extracted blocks. Every bench met every row there. The retiming cell
-crossed at 0.916 V or higher (cell_timing) and held its low level at
-0.335 V or lower. The write pulse at the far cell was 0.62 ns or wider and
-at least 6.0 times the write, and the element settled to 1/128 of its step
-within 4.56 ns (element). The record is ``doc/crossings.rst`` (``make
-crossings``, commit 5b10131).
+crossed at 0.918 V or higher (cell_timing) and held its low level at
+0.335 V or lower. The write pulse at the far cell was 0.61 ns or wider
+(cell_timing) and at least 5.0 times the write, and the element settled
+to 1/128 of its step within 4.64 ns (element). The record is
+``doc/crossings.rst`` (``make crossings``, commit 1c4408b).
 
 12. Layout
 ==========

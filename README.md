@@ -230,24 +230,24 @@ VBC comes from a diode at about 13 times the cascode's current density, fed
 8 uA through a PMOS mirror from a unit-sized mirror on VBN, so the sinks'
 drains follow their own Vdsat over process and temperature. The table gives
 the worst of the 64 element stacks at codes 64 and 0, as Vds less the PSP
-device's own Vdsat (headroom, extracted array, CI run of e25af69). The on switch runs
+device's own Vdsat (headroom, drawn blocks extracted, CI run of a564d1b). The on switch runs
 in triode when hot. That is tolerable because the cascode below it sets the
 current, and the inl row holds at every corner.
 
 | Corner | Temperature, supply | Sink (mV) | Cascode (mV) | On switch (mV) | Off switch Vgs (mV) |
 |---|---|---|---|---|---|
-| tt | -40 C, 1.08 V | 73.2 | 237.0 | 39.4 | -326.8 |
-| tt | -40 C, 1.32 V | 85.1 | 447.9 | 59.1 | -522.3 |
-| tt | 85 C, 1.08 V | 96.1 | 115.9 | -67.7 | -476.2 |
-| tt | 85 C, 1.32 V | 110.7 | 326.4 | -48.4 | -671.7 |
-| slow (ss, wcs) | -40 C, 1.08 V | 74.0 | 187.0 | 57.0 | -243.8 |
-| slow (ss, wcs) | -40 C, 1.32 V | 86.8 | 397.0 | 76.9 | -434.9 |
-| slow (ss, wcs) | 85 C, 1.08 V | 95.6 | 67.1 | -51.3 | -395.0 |
-| slow (ss, wcs) | 85 C, 1.32 V | 111.7 | 275.1 | -31.3 | -585.9 |
-| fast (ff, bcs) | -40 C, 1.08 V | 72.0 | 287.3 | 24.0 | -408.4 |
-| fast (ff, bcs) | -40 C, 1.32 V | 83.2 | 499.1 | 43.3 | -608.2 |
-| fast (ff, bcs) | 85 C, 1.08 V | 95.6 | 164.3 | -80.6 | -553.2 |
-| fast (ff, bcs) | 85 C, 1.32 V | 109.1 | 377.2 | -62.3 | -753.5 |
+| tt | -40 C, 1.08 V | 74.5 | 235.7 | 39.2 | -326.7 |
+| tt | -40 C, 1.32 V | 86.2 | 446.8 | 58.9 | -522.3 |
+| tt | 85 C, 1.08 V | 97.7 | 114.4 | -67.4 | -476.3 |
+| tt | 85 C, 1.32 V | 112.0 | 325.2 | -48.1 | -671.8 |
+| slow (ss, wcs) | -40 C, 1.08 V | 75.4 | 185.6 | 57.2 | -243.8 |
+| slow (ss, wcs) | -40 C, 1.32 V | 87.9 | 395.8 | 77.1 | -434.9 |
+| slow (ss, wcs) | 85 C, 1.08 V | 97.3 | 65.5 | -50.7 | -395.1 |
+| slow (ss, wcs) | 85 C, 1.32 V | 113.0 | 273.9 | -30.6 | -586.0 |
+| fast (ff, bcs) | -40 C, 1.08 V | 73.2 | 286.0 | 23.5 | -408.4 |
+| fast (ff, bcs) | -40 C, 1.32 V | 84.2 | 498.0 | 42.8 | -608.2 |
+| fast (ff, bcs) | 85 C, 1.08 V | 97.0 | 162.8 | -80.6 | -553.2 |
+| fast (ff, bcs) | 85 C, 1.32 V | 110.3 | 376.0 | -62.3 | -753.5 |
 
 The crossings (ss at 1.08 V cold and hot, ff at 1.08 V hot, each with
 passives bcs and wcs, and ff at 1.32 V, 85 C with passives wcs) are recorded
@@ -341,7 +341,8 @@ them a minimum output delay of 0 against CLK rising as well, and derates by
 (1.32 V, -40 C) corners. Its corner report lists the worst path of every
 path group sorted by slack, beside the worst slack, and the flow bench fails
 when the path it names does not carry the worst slack. The table gives the
-results (flow and logic, CI run of e25af69).
+results (flow and logic, CI run of a564d1b; the same figures as the CI run
+of e25af69).
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
@@ -440,7 +441,8 @@ level. It prints the worst sink-source spread and the worst unit deviation
 from the mean without mismatch, and fails above the limits in
 `signoff/henna_sinks_ground.limits.toml` (0.15 mV and 0.1 %). The item stands
 in `signoff/pending` with a reason that starts with 'tool:'. The table gives
-its readings (`make ground`, CI run of e25af69) beside one run of the earlier
+its readings (`make ground`, CI run of a564d1b, the same as that of
+e25af69) beside one run of the earlier
 ladder ground of 3e001b3 through the same check, which shows that the check
 sees the metal.
 
@@ -459,7 +461,7 @@ The commands below cover the work.
 | `make` | Builds the logic library, the stimulus and the four drawn blocks' GDS, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures. |
 | `make test` | Builds, runs the measurement tests (pytest) and the ground check, runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (about 32 minutes on 8 cores in the CI run of a564d1b, 26 of them in the henna_steer sign-off). |
 | `make ground` | Extracts the drawn array's ground with resistance, without its tap contacts, and solves it at every corner (about 10 CPU s); run by `make test`. |
-| `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (31 minutes on 3 cores for commit 5b10131). |
+| `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (31 minutes on 3 cores for commit 1c4408b). |
 | `make layout` | Draws the four leaf blocks from their scripts into `build/layout/` (also part of `make build`). |
 | `make layout-png` | Renders `doc/henna_sinks.png`, `doc/henna_bias.png`, `doc/henna_load.png` and `doc/henna_element.png` from the built GDS. |
 | `make flow` | Runs the PDK's stock OpenROAD flow on the select logic (`flow/henna_select/`) into `build/flow`; `make flow-png` renders `doc/henna_select.png` from it. |
