@@ -439,7 +439,7 @@ findings.
      - README, section 9: 0.587.
 
 5. Review of the pulsed cell and of the drawn-block plan
--------------------------------------------------------
+--------------------------------------------------------
 
 The pulsed retiming cell as built (commit 824d100) and the plan to draw the
 element, the loads and the bias were reviewed from the netlists, benches,
