@@ -498,7 +498,9 @@ drawn element extracted, unless another run is named; figures named
        0.9319; fast 1.1073 against 1.0988 and 1.1001 against 1.1027, so
        at most 8.6 mV apart.
        cell_timing prints gp_wiring_ff and gn_wiring_ff side by side
-       (6.88 and 7.25 fF). ``tests/test_wiring.py`` holds the reader.
+       (6.88 and 7.25 fF). ``tests/test_wiring.py`` holds the reader, and
+       holds the branch resistance and the feed estimate of the cell and
+       element benches to the analog top's.
    * - R18
      - The locked row judged settling to 0.5 LSB against the element's own
        final value, with one element into the loads, so a cell about 30

@@ -707,7 +707,8 @@ runs at typical unless an entry says otherwise.
    Fix: the dwa deck steps at 1 ns, as the ramp does. Run by ``signoff
    sim`` outside CI on the tree of 7187fb4 with that change: 0 wrong
    cycles at tt, slow and fast (191, 192 and 216 CPU s), and the planted
-   inverted clock gives 26 wrong cycles at tt.
+   inverted clock gives 26 wrong cycles at tt. The CI run of a564d1b gave
+   the same (607 CPU s for the three corners, 205 for the planted fault).
 
 7.14 Write-pulse feed lost its estimate with the drawn rails
    What failed: with the element drawn, the P wire's 50 fF a branch was
@@ -718,7 +719,8 @@ runs at typical unless an entry says otherwise.
    Cause: the branch estimate lumped the rails and the feed in one
    capacitor, and it was removed whole.
    Fix: the feed keeps the rest of the estimate, 21.5 fF a branch, in the
-   analog top and in both benches. ``signoff sim`` of element on the tree
-   with the change: write time at slow 0.197 ns in place of 0.165 ns,
-   pulse over write 5.02 in place of 6.04 (4.76 on the worst of three
-   mismatch samples), settling 4.50 ns at 85 C in place of 4.42 ns.
+   analog top and in both benches, and ``tests/test_wiring.py`` holds the
+   benches' copies to the analog top's. Element in the CI run of a564d1b:
+   write time at slow 0.197 ns in place of 0.165 ns, pulse over write
+   5.02 in place of 6.04 (4.76 on the worst of three mismatch samples),
+   settling 4.50 ns at 85 C in place of 4.42 ns.

@@ -15,8 +15,8 @@ xclkin clki  CLK  VDD VSS sg13g2_buf_2
 * CLK delayed and inverted, about 0.7 ns at typical. One delay gate gave
 * a pulse of 0.466 ns at the far cell at ss, 1.08 V, -40 C, 2.96 times the
 * 0.158 ns write (cell_timing, schematic), and the drawn cell's wiring only
-* lengthens the write, so a second gate doubles the width: 1.00 ns against
-* 0.167 ns there (element, extracted).
+* lengthens the write, so a second gate doubles the width: 0.99 ns against
+* 0.197 ns there (element, extracted, CI run of a564d1b).
 xdly1  clkd1 clki  VDD VSS sg13g2_dlygate4sd3_1
 xdly2  clkd  clkd1 VDD VSS sg13g2_dlygate4sd3_1
 xdlyn  clkdb clkd  VDD VSS sg13g2_inv_1
@@ -26,11 +26,12 @@ xdlyn  clkdb clkd  VDD VSS sg13g2_inv_1
 xpulse pulse clki clkdb VDD VSS sg13g2_nor2_2
 
 * P carries the write-foot gates of 64 cells (0.5 / 0.13 um each, about
-* 0.1 pF in all) and the 64 elements' P rails (1.8 fF each, extracted),
-* about 0.2 pF. With buf_8 the pulse at the far cell is 0.64 ns wide at the
-* fast corner, where it is shortest, ten times the 0.063 ns in which it
-* writes the slave, and 0.50 ns against 0.061 ns at ff, -40 C (element,
-* extracted).
+* 0.1 pF in all), the 64 elements' P rails (1.8 fF each, extracted) and the
+* four feeds to the rows (21.5 fF each, estimated), about 0.3 pF. With
+* buf_8 the pulse at the far cell is 0.63 ns wide at the fast corner, 9.6
+* times the 0.066 ns in which it writes the slave (element, extracted, CI
+* run of a564d1b), and 0.50 ns against 0.066 ns at ff, 1.32 V, -40 C, where
+* it is shortest (element, extracted, signoff sim on the tree of 4bca2dc).
 xdrive P pulse VDD VSS sg13g2_buf_8
 
 .ends henna_clock

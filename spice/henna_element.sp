@@ -27,8 +27,9 @@ xsbn  selb SEL  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p p
 * foot serves both stacks. With the clocked device on the latch nodes
 * instead, each pulse kicked sp and sn in all 64 cells, and the switch gates
 * pumped VBC 21 mV off its level over the first microseconds of a ramp.
-* With these sizes the stack flips the slave 0.17 ns into a 1.0 ns pulse at
-* ss, 1.08 V, -40 C at the far end of a branch (element, extracted).
+* With these sizes the stack flips the slave 0.20 ns into a 0.99 ns pulse at
+* ss, 1.08 V, -40 C at the far end of a branch (element, extracted, CI run
+* of a564d1b).
 xwpd  sp   SEL  foot VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwnd  sn   selb foot VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwe   foot P    VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

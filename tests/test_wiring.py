@@ -1,6 +1,9 @@
 # ============================================================================
-# test_wiring.py   switch-gate wiring read from a run's netlist
+# test_wiring.py   switch-gate wiring read from a run's netlist, and the
+#                  write-pulse wire estimated alike in the decks
 # ============================================================================
+
+import re
 
 import pytest
 
@@ -85,3 +88,39 @@ def test_cell_timing_on_schematic_prints_no_wiring(tmp_path, monkeypatch, capsys
     assert "cpu_s = 4" in captured.out
     assert "wiring" not in captured.out
     assert "schematic" in captured.err
+
+
+# The write-pulse wire is estimated in the analog top and copied, with its
+# other elements lumped, into the cell and element benches. The branch
+# resistance and the feed capacitance must be the same numbers in all three.
+BRANCHES = "abcd"
+
+
+def top_p_wire():
+    text = (ROOT / "spice" / "henna_steer.sp").read_text().lower()
+    resistance = dict(re.findall(r"^rwp_([a-d]) p_drv p_\1 (\S+)$", text, re.M))
+    feed = dict(re.findall(r"^cwf_([a-d]) p_\1 vss (\S+)$", text, re.M))
+    assert set(resistance) == set(BRANCHES), "analog top: a branch resistor is missing"
+    assert set(feed) == set(BRANCHES), "analog top: a feed capacitor is missing"
+    return ({k: spice_value(v) for k, v in resistance.items()},
+            {k: spice_value(v) for k, v in feed.items()})
+
+
+def bench_p_wire(name):
+    text = (ROOT / "benches" / name).read_text().lower()
+    resistance = dict(re.findall(r"^rwp_([a-d])\s+p_drv\s+p_\1\s+(\S+)$", text, re.M))
+    feed = re.findall(r"^\.param pfeed = (\S+)$", text, re.M)
+    loads = re.findall(r"^cwp_([a-d])\s+p_\1\s+0\s+\{pfeed \+ 1[56] \* prail\}$", text, re.M)
+    assert set(resistance) == set(BRANCHES), f"{name}: a branch resistor is missing"
+    assert len(feed) == 1, f"{name}: no single pfeed"
+    assert sorted(loads) == list(BRANCHES), f"{name}: a branch does not carry pfeed"
+    return {k: spice_value(v) for k, v in resistance.items()}, spice_value(feed[0])
+
+
+@pytest.mark.parametrize("bench", ["cell_timing.sp", "element.sp"])
+def test_benches_load_the_p_wire_as_the_analog_top(bench):
+    top_r, top_c = top_p_wire()
+    bench_r, bench_c = bench_p_wire(bench)
+    assert bench_r == top_r
+    assert set(top_c.values()) == {bench_c}
+    assert bench_c == pytest.approx(21.5e-15)
