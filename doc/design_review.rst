@@ -473,9 +473,10 @@ drawn element extracted, unless another run is named; figures named
        (three samples at slow and at fast) hold the ratio at 3 or more in
        ``signoff run signoff/henna_element.toml``. Element, CI run of
        a564d1b: 7.06 (tt), 5.02 (slow), 9.57 (fast); on the samples 4.76
-       to 5.19 at slow and 9.14 to 9.78 at fast. The crossings record lists both figures of
-       the element bench and of cell_timing at every crossing. The flow
-       bench's hold and setup slacks are judged with the new SDC.
+       to 5.19 at slow and 9.14 to 9.78 at fast. The crossings record
+       lists both figures of the element bench and of cell_timing at every
+       crossing. The flow bench's hold and setup slacks are judged with the
+       new SDC.
    * - R17
      - With the latch and the switch listed apart, the GP and GN wires, the
        P rail and the tiling would lie in a parent that no check extracts,
