@@ -538,6 +538,12 @@ before, so one measurement moves by about a tenth.
 | Ramp at tt, this tree over 3e001b3 | 0.737 | side by side, a564d1b against 3e001b3 |
 | Whole sign-off against 3e001b3's, (5.36 / 5.61) x 0.737 | 0.70 (at most 0.75 allowed) | |
 
+Two later CI runs with the same figures (of 4bca2dc and 8b8b581, whose
+decks differ from a564d1b's only in comments) summed 6,892 and 6,340 CPU
+s, 5.41 and 5.63 times their ramp runs (1,275 and 1,125 s), which reckon
+to 0.71 and 0.74. The ratio moves by about 5 % from one CI run to the
+next on the same tree, so the margin to 0.75 is small.
+
 `signoff run` runs only the benches that a row uses, so cell_timing and
 bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
 Every bench takes its LSB as (I(64) - I(0)) / 64 of I(OUTP) - I(OUTN) from
