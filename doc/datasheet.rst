@@ -261,8 +261,10 @@ output changes once a cycle, just after CLK falls, and settles to 0.5 LSB of
 a 0 to 64 step within the time given in section 5. The cell was shown with
 clock edges of 0.1 ns, 3 ns and 10 ns, which give the same pulse, because the
 driver buffers CLK before it forms the pulse. RST_N clears the pointer and
-the selection at once (every element steered to OUTN, code 0), and must be
-released clear of CLK rising, because the logic has no reset synchroniser.
+the select register at once. The elements take the cleared selection at the
+next CLK falling edge, so the output holds its last code while the clock is
+stopped. RST_N must be released clear of CLK rising, because the logic has
+no reset synchroniser.
 
 9. Element-select logic
 =======================
