@@ -1,6 +1,6 @@
 henna-steer element: one element at the far end of its write-pulse branch
 * ============================================================================
-* element.sp   settling and write margin of one element
+* element.sp   settling, write margin and switch conduction of one element
 * ============================================================================
 
 .include spice/henna_bias.sp
@@ -32,12 +32,15 @@ xclock  vdd_drv 0 clk p_drv henna_clock
 * 17 % short where the step may grow past 20 ps in the first nanoseconds
 * (2.92 to 3.40 ns in place of 3.505 ns at tt, with tighter tolerances too),
 * and a 20 ps step throughout costs 160 CPU s a run. These sources carry no
-* voltage; their edges, every 20 ps for 7.2 ns from 0.3 ns before each
+* voltage; their edges, every 20 ps for 14.4 ns from 0.3 ns before each
 * measured CLK falling edge, hold the step there, and elsewhere it may grow
-* to 1 ns (3.505 ns, 24 CPU s over four transitions).
-vstep2  step2 0 pulse(0 0 205.0125n 20p 20p 20p 80p 90)
+* to 1 ns. The window covers the element's settling at every corner: at
+* slow, 85 C it gives 9.145 ns in 28 CPU s, where a 7.2 ns window gave
+* 9.246 ns in 22 CPU s (element, extracted, signoff sim of the cell with
+* its 3 um pull-down stacks).
+vstep2  step2 0 pulse(0 0 205.0125n 20p 20p 20p 80p 180)
 rstep2  step2 0 1meg
-vstep3  step3 0 pulse(0 0 400.325n 20p 20p 20p 80p 90)
+vstep3  step3 0 pulse(0 0 400.325n 20p 20p 20p 80p 180)
 rstep3  step3 0 1meg
 
 * Four branches of 16 elements, as placed in the analog top. Each element
@@ -126,9 +129,17 @@ xload   vdd vdd outp outn 0 henna_load
 
 .control
 set num_threads=1
+* The PSP model's own Vgs and Vth of every switch finger, found by its
+* connections in the netlist of this run, for the post script's conduction
+* figures (henna.post element). setcs keeps the command's case, which set
+* would lower (PYTHONPATH).
+setcs probes = ( `env PYTHONPATH=$ROOT python3 -m henna.netlist probes cells.spice xel` )
 save v(vdd) v(clk) v(sel) v(p_d) v(ds) v(xel.gp) v(xel.gn) v(xel.sp) v(xel.sn)
-+ i(vsp) i(vsn) i(vunit)
++ i(vsp) i(vsn) i(vunit) $probes
 tran 20p 595n 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata switches.dat v(clk) $probes
 
 * ----------------------------------------------------------------------------
 * Per transition

@@ -437,6 +437,14 @@ findings.
      - Low
      - The full ramp at tt is run side by side with 3e001b3.
      - README, section 9: 0.587.
+   * - C4
+     - Both switches fell under threshold together at every transition,
+       -113 mV at tt.
+     - Medium
+     - A 0.15 / 3 um top device in each pull-down stack
+       (``doc/failures.rst`` 7.15).
+     - The project row switch_overdrive and the fault
+       pullup_long_overdrive.
 
 5. Review of the pulsed cell and of the drawn-block plan
 --------------------------------------------------------
@@ -523,7 +531,7 @@ drawn element extracted, unless another run is named; figures named
        planted drive slip ``tests/faults/element_pullup_long.patch`` (the
        gp pull-up 1.3 um long) settles in 14.3 ns at slow, 85 C, under the
        15 ns of the locked row, so it stays a listed miss
-       (``signoff/pending``); the project row crossing_rising catches it at
+       (``signoff/pending``); the project row crossing_rising caught it at
        every corner (0.74 V at slow against 0.85 V).
    * - R19
      - A reference drawn as ten strings of eight would no longer match the

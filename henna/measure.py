@@ -113,6 +113,59 @@ def largest_excursion(time, value, start, stop, reference):
     return float(np.max(np.abs(np.concatenate((value[inside], ends)) - reference)))
 
 
+def switch_conduction(time, drive_p, drive_n, start, stop):
+    """Lowest larger switch drive over start to stop, and the time both are off.
+
+    drive_p and drive_n are the two switches' Vgs - Vth, read as straight
+    lines between samples. The larger of the two is the drive of whichever
+    switch conducts more; it is below zero only while both are under
+    threshold. The span must hold one transition: the leading switch at
+    stop is not the one at start, so a span in which nothing changed gives
+    no figure.
+    Returns (lowest larger drive, time below zero).
+    """
+    time = finite(time, "time")
+    drive_p = finite(drive_p, "GP drive")
+    drive_n = finite(drive_n, "GN drive")
+    if not time.shape == drive_p.shape == drive_n.shape:
+        raise ValueError("time and drives differ in length")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("the judged span lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    p = np.concatenate((value_at(time, drive_p, [start]), drive_p[inside],
+                        value_at(time, drive_p, [stop])))
+    n = np.concatenate((value_at(time, drive_n, [start]), drive_n[inside],
+                        value_at(time, drive_n, [stop])))
+    if (p[0] > n[0]) == (p[-1] > n[-1]):
+        raise ValueError("the same switch leads at both ends of the span: no transition")
+    # Where the drives cross, the larger one turns a corner between samples
+    meet = crossings(t, p - n)
+    order = np.argsort(np.concatenate((t, meet)), kind="stable")
+    p = np.concatenate((p, np.interp(meet, t, p)))[order]
+    n = np.concatenate((n, np.interp(meet, t, n)))[order]
+    t = np.concatenate((t, meet))[order]
+    larger = np.maximum(p, n)
+    step = np.diff(t)
+    first, second = larger[:-1], larger[1:]
+    under = np.where((first < 0) & (second < 0), step, 0.0)
+    crossing = (first < 0) != (second < 0)
+    negative = np.where(first < 0, first, second)
+    positive = np.where(first < 0, second, first)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        part = np.where(crossing, step * -negative / (positive - negative), 0.0)
+    return float(larger.min()), float(np.sum(under + part))
+
+
+def worst_conduction(time, drive_p, drive_n, spans):
+    """Lowest larger drive and longest time both are off, over several spans."""
+    if not spans:
+        raise ValueError("no span to judge")
+    figures = [switch_conduction(time, drive_p, drive_n, start, stop)
+               for start, stop in spans]
+    return min(low for low, _ in figures), max(off for _, off in figures)
+
+
 # ----------------------------------------------------------------------------
 # Function with rotation
 # ----------------------------------------------------------------------------

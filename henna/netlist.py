@@ -3,6 +3,8 @@
 # ============================================================================
 
 import re
+import sys
+from pathlib import Path
 
 from model import selection
 from model.noise import PARTS
@@ -246,3 +248,41 @@ def wiring_ff(text, cell="henna_element", nets=("gp", "gn")):
             if net in (first, second) and first != second:
                 totals[net] += farads
     return {net: farads * 1e15 for net, farads in totals.items()}
+
+
+# ----------------------------------------------------------------------------
+# Switch probes of an element
+# ----------------------------------------------------------------------------
+# The kit's MOS is a subcircuit around one PSP device, named after the model
+DEVICE = "n" + MOS
+SWITCH_READINGS = ("vgs", "vth")
+
+
+def switch_probes(text, instance, cell="henna_element"):
+    """{side: [device path]} of the switch fingers of `instance`, a `cell`.
+
+    The paths are those of ngspice's @ vectors, such as n.xel.x12.nsg13_lv_nmos
+    for instance xel: @PATH[vgs] and @PATH[vth] read a finger's gate drive
+    and threshold. The sides are gp (the OUTP switch) and gn.
+    """
+    _, devices = subckt_devices(text, cell)
+    fingers_p, fingers_n = switch_pair(devices)
+    return {side: [f"n.{instance.lower()}.{name}.{DEVICE}" for name in names]
+            for side, names in (("gp", fingers_p), ("gn", fingers_n))}
+
+
+def main(argv):
+    """python3 -m henna.netlist probes NETLIST INSTANCE
+
+    Prints the @ vectors that read the gate drive and threshold of every
+    switch finger of the element INSTANCE, for a deck's save and wrdata.
+    """
+    if len(argv) != 4 or argv[1] != "probes":
+        sys.exit("usage: python3 -m henna.netlist probes NETLIST INSTANCE")
+    probes = switch_probes(Path(argv[2]).read_text(), argv[3])
+    print(" ".join(f"@{path}[{reading}]" for paths in probes.values()
+                   for path in paths for reading in SWITCH_READINGS))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

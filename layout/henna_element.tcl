@@ -11,38 +11,45 @@
 # Size (um)
 # ----------------------------------------------------------------------------
 # The width is the 10 um diode PMOS with its end contacts and the edge straps.
+# The weak pull-downs (3 um long) lie in a band of their own along the
+# bottom edge, under everything else.
 set width        11.5
-set height       10.4
+set band         0.7
+set height       [expr {10.4 + $band}]
 set centre       [expr {$width / 2.0}]
 
 # Rows, by the centre line of each. The rails are 0.6 um wide, as they carry
 # only the cell's own current. The gp and gn buses are 0.6 um apart, which
 # holds their coupling to 1.9 fF (henna_element, extracted); at 0.22 um it
 # was 2.8 fF.
-set switch_y     1.70
-set stack_y      1.4
-set stack_gate_y 2.17
-set vss_rail     {3.23 3.83}
-set gp_bus_y     2.8
-set gn_bus_y     3.7
-set foot_y       4.22
-set nrow_y       4.7
-set gate_y       5.2
-set sp_y         5.7
-set sn_y         6.18
-set prow_y       6.85
-set nwell_bottom 5.6
-set vdd_rail     {7.65 8.25}
-set diode_low_y  8.65
-set diode_high_y 9.65
+set weak_y       0.35
+set weak_gate_y  0.74
+set switch_y     [expr {$band + 1.70}]
+set stack_y      [expr {$band + 1.4}]
+set stack_gate_y [expr {$band + 2.17}]
+set vss_rail     [list [expr {$band + 3.23}] [expr {$band + 3.83}]]
+set gp_bus_y     [expr {$band + 2.8}]
+set gn_bus_y     [expr {$band + 3.7}]
+set foot_y       [expr {$band + 4.22}]
+set nrow_y       [expr {$band + 4.7}]
+set gate_y       [expr {$band + 5.2}]
+set sp_y         [expr {$band + 5.7}]
+set sn_y         [expr {$band + 6.18}]
+set prow_y       [expr {$band + 6.85}]
+set nwell_bottom [expr {$band + 5.6}]
+set vdd_rail     [list [expr {$band + 7.65}] [expr {$band + 8.25}]]
+set diode_low_y  [expr {$band + 8.65}]
+set diode_high_y [expr {$band + 9.65}]
 
 # The P rail is 1 um of third metal over VDD, about 1 ohm an element and
 # 16 ohm along a row of 16.
-set p_rail       {7.45 8.45}
+set p_rail       [list [expr {$band + 7.45}] [expr {$band + 8.45}]]
 
 # Columns, from the centre line
 set switch_dx    1.18
-set stack_n_dx   3.0
+set weak_dx      3.63
+set weak_gate_dx 3.45
+set gpx_riser_dx 2.745
 set stack_l_dx   4.25
 set latch_dx     1.35
 set write_dx     2.4
@@ -119,28 +126,29 @@ load henna_element
 # Switch pair and output stacks
 # ----------------------------------------------------------------------------
 # Two fingers of 2 um each, the outputs in the middle and D outside. The
-# pull-down stacks of the output latch flank the pair.
+# bottom devices of the output latch's pull-down stacks flank the pair, and
+# each stack's weak top device lies in the bottom band.
 set swp [expr {$centre - $switch_dx}]
 set swn [expr {$centre + $switch_dx}]
 device xswp sg13_lv_nmos 2 0.5 2 $swp $switch_y "" {topc 1 botc 0}
 device xswn sg13_lv_nmos 2 0.5 2 $swn $switch_y "" {topc 1 botc 0}
 
-set gpn [expr {$centre - $stack_n_dx}]
 set gpl [expr {$centre - $stack_l_dx}]
-device xgpn sg13_lv_nmos 0.3 0.13 1 $gpn $stack_y h
+set gpw [expr {$centre - $weak_dx}]
 device xgpl sg13_lv_nmos 1 0.5 1 $gpl $stack_y h
-device xgnn sg13_lv_nmos 0.3 0.13 1 [mx $gpn] $stack_y
 device xgnl sg13_lv_nmos 1 0.5 1 [mx $gpl] $stack_y
+device xgpn sg13_lv_nmos 0.15 3 1 $gpw $weak_y
+device xgnn sg13_lv_nmos 0.15 3 1 [mx $gpw] $weak_y
 
 # Common node D: the outer strips of both devices join a bar below them
 set strip_bottom [expr {$switch_y - 1.025}]
 foreach x [list $swp $swn] {
     foreach side {-0.88 0.88} {
         set strip [expr {$x + $side}]
-        rect m1 [expr {$strip - 0.13}] 0.18 [expr {$strip + 0.13}] $strip_bottom
+        rect m1 [expr {$strip - 0.13}] [expr {$band + 0.18}] [expr {$strip + 0.13}] $strip_bottom
     }
 }
-rect m1 [expr {$swp - 1.01}] 0.18 [expr {$swn + 1.01}] 0.48
+rect m1 [expr {$swp - 1.01}] [expr {$band + 0.18}] [expr {$swn + 1.01}] [expr {$band + 0.48}]
 
 # Gate pads of each pair of fingers joined, widened for the cut above
 set gate_bar [expr {$switch_y + 1.045}]
@@ -148,25 +156,27 @@ foreach x [list $swp $swn] {
     rect m1 [expr {$x - 0.67}] $gate_bar [expr {$x + 0.67}] [expr {$gate_bar + 0.25}]
 }
 
-# gpx and gnx between each stack's two devices
-foreach {long short} [list $gpl $gpn [mx $gpl] [mx $gpn]] {
-    set left [expr {min($long, $short)}]
-    set right [expr {max($long, $short)}]
-    rect m1 [expr {$left + 0.31}] [expr {$stack_y - 0.08}] [expr {$right - 0.125}] [expr {$stack_y + 0.08}]
+# gpx and gnx: from the long device's inner diffusion along the stack row
+# and down a first-metal riser to the weak device's inner end
+# The weak device's contacts are 1.72 um either side of its centre.
+set gpx_x [expr {$centre - $gpx_riser_dx}]
+set weak_end 1.72
+foreach {long riser weak sign} [list $gpl $gpx_x $gpw 1 [mx $gpl] [mx $gpx_x] [mx $gpw] -1] {
+    set inner [expr {$long + $sign * 0.31}]
+    set far [expr {$riser + $sign * 0.13}]
+    rect m1 [expr {min($inner, $far)}] [expr {$stack_y - 0.08}] [expr {max($inner, $far)}] [expr {$stack_y + 0.08}]
+    rect m1 [expr {$riser - 0.13}] [expr {$weak_y - 0.08}] [expr {$riser + 0.13}] [expr {$stack_y + 0.08}]
+    set end [expr {$weak + $sign * ($weak_end + 0.13)}]
+    rect m1 [expr {min($riser, $end)}] [expr {$weak_y - 0.08}] [expr {max($riser, $end)}] [expr {$weak_y + 0.08}]
 }
 
-# Stack gates. The short device's gate is taken outwards on poly, so that
-# its contact and the drain's cut each get a second-metal track of their own.
-foreach {long short sign} [list $gpl $gpn 1 [mx $gpl] [mx $gpn] -1] {
+# Stack gates: the long device's on poly above it, the weak device's on a
+# contact above its poly, under the other output's track
+foreach {long sign} [list $gpl 1 [mx $gpl] -1] {
     set contact [expr {$long + $sign * 0.1}]
     rect poly [expr {$long - 0.25}] [expr {$stack_y + 0.5}] [expr {$long + 0.25}] [expr {$stack_gate_y + 0.15}]
     poly_contact $contact $stack_gate_y
-
-    set jog [expr {$short - $sign * 0.45}]
-    rect poly [expr {$short - 0.065}] [expr {$stack_y + 0.15}] [expr {$short + 0.065}] [expr {$stack_gate_y + 0.15}]
-    rect poly [expr {min($jog, $short) - 0.15}] [expr {$stack_gate_y - 0.15}] \
-        [expr {max($jog, $short) + 0.065}] [expr {$stack_gate_y + 0.15}]
-    poly_contact $jog $stack_gate_y
+    poly_contact [expr {$centre - $sign * $weak_gate_dx}] $weak_gate_y
 }
 
 # Long devices' sources rise to the ground rail, clear of the gate contact
@@ -189,16 +199,15 @@ rect psc 0.3 [expr {$low + 0.22}] [expr {$width - 0.3}] [expr {$high - 0.22}]
 # ----------------------------------------------------------------------------
 # Switch-gate wiring
 # ----------------------------------------------------------------------------
-# Each of the eight gate and drain terminals rises on its own second-metal
-# track to both third-metal buses, and joins its own. gp runs on the lower
+# Each of the six gate terminals rises on its own second-metal track to
+# both third-metal buses, and joins its own. gp runs on the lower
 # bus, gn on the upper, and every track ends at the upper one, so that gp
 # and gn have the same length of each metal and cross each other equally.
 set gp_up   [expr {$centre - $riser_dx}]
 set gn_up   [mx $gp_up]
 set tracks [list \
     gp [expr {$gpl + 0.1}] $stack_gate_y \
-    gn [expr {$gpn - 0.45}] $stack_gate_y \
-    gp [expr {$gpn + 0.255}] $stack_y \
+    gn [expr {$centre - $weak_gate_dx}] $weak_gate_y \
     gp $swp [expr {$gate_bar + 0.125}]]
 set mirrored {}
 foreach {net x y} $tracks {
@@ -210,21 +219,24 @@ foreach {net x y} [concat $tracks $mirrored] {
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $track_top
     via 2 $x [expr {$net eq "gp" ? $gp_bus_y : $gn_bus_y}]
 }
-set gp_far [expr {[mx $gpn] + 0.45}]
+set gp_far [expr {$centre + $weak_gate_dx}]
 rect m3 [expr {$gp_up - 0.15}] [expr {$gp_bus_y - 0.15}] [expr {$gp_far + 0.15}] [expr {$gp_bus_y + 0.15}]
 rect m3 [expr {[mx $gp_far] - 0.15}] [expr {$gn_bus_y - 0.15}] [expr {$gn_up + 0.15}] [expr {$gn_bus_y + 0.15}]
 
-# Risers to the drive PMOS and the diodes, both from the lower bus to the
-# upper diode
+# Risers from the weak device's outer end in the bottom band to the drive
+# PMOS and the diodes, past the lower bus to the upper diode
 set riser_top [expr {$diode_high_y + 0.15}]
-foreach x [list $gp_up $gn_up] {
-    rect m2 [expr {$x - 0.15}] [expr {$gp_bus_y - 0.15}] [expr {$x + 0.15}] $riser_top
+foreach {x weak sign} [list $gp_up $gpw 1 $gn_up [mx $gpw] -1] {
+    set end [expr {$weak - $sign * $weak_end}]
+    rect m1 [expr {min($x, $end) - 0.13}] [expr {$weak_y - 0.08}] [expr {max($x, $end) + 0.13}] [expr {$weak_y + 0.08}]
+    via 1 $x $weak_y
+    rect m2 [expr {$x - 0.15}] [expr {$weak_y - 0.15}] [expr {$x + 0.15}] $riser_top
 }
 via 2 $gp_up $gp_bus_y
 via 2 $gn_up $gn_bus_y
 
 # Outputs
-foreach {x y} [list $swp 0.85 $centre 0.33 $swn 0.85] {
+foreach {x y} [list $swp [expr {$band + 0.85}] $centre [expr {$band + 0.33}] $swn [expr {$band + 0.85}]] {
     via 1 $x $y
     rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
@@ -388,8 +400,8 @@ foreach {name layer x y} [list \
     gn   m2 $gn_up [expr {$prow_y - 0.5}] \
     selb m2 $selb_x [expr {$prow_y - 0.5}] \
     foot m2 $centre $foot_y \
-    gpx  m1 [expr {($gpl + $gpn) / 2.0}] $stack_y \
-    gnx  m1 [mx [expr {($gpl + $gpn) / 2.0}]] $stack_y] {
+    gpx  m1 [expr {($gpl + $gpx_x) / 2.0}] $stack_y \
+    gnx  m1 [mx [expr {($gpl + $gpx_x) / 2.0}]] $stack_y] {
     net_label $name $layer $x $y
 }
 

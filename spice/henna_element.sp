@@ -49,29 +49,36 @@ xslnn sn   sp   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p p
 * Output latch
 * ----------------------------------------------------------------------------
 * The slave pulls the rising output up at once, while the other output can
-* only fall through a stack gated by the rising one, so the crossing lies
-* near VDD and both switches conduct through every transition. The bottom
-* device of each stack is gated by the output it pulls down, so its drive
-* fades near one threshold. A long PMOS diode from VDD feeds the low output
-* a fraction of a microamp against it, which holds the low level over the
-* cycle instead of letting it leak away. The high output turns its own
-* diode off. Sizes, for one switch gate of about 30 fF with its wire
-* (cell_timing, schematic):
-*   pull-up PMOS 0.8 um      gate rises 10 to 90 % in 0.48 ns at slow
-*   stack NMOS 0.3 um        crosses at 0.93 V at slow, where 0.5 um
-*                            crossed at 0.90 V in the cell's first form
+* only fall through a stack gated by the rising one. The stack's top device
+* is long and narrow, so that output falls slowly and is still near VDD
+* when the rising one has come within the on switch's overdrive (50 to
+* 70 mV) of VDD: one switch is above threshold at every instant of a
+* transition. The bottom device of each stack is gated by the output it
+* pulls down, so its drive fades near one threshold. A long PMOS diode
+* from VDD feeds the low output a fraction of a microamp against it, which
+* holds the low level over the cycle instead of letting it leak away. The
+* high output turns its own diode off. Sizes, for one switch gate of about
+* 30 fF with its wire:
+*   pull-up PMOS 0.8 um      gate rises 10 to 90 % in 0.26 ns at slow
+*                            (cell_timing, schematic)
+*   stack NMOS 0.15 / 3 um   the larger switch Vgs - Vth stays 24 mV (tt),
+*                            27 mV (slow) and 38 mV (fast) above zero, and
+*                            the gates cross at 1.06 V at slow (element,
+*                            extracted); 0.3 / 0.13 um fell to -113 mV at
+*                            tt, and 0.15 / 2 um kept only 1 mV at ff,
+*                            1.32 V, -40 C (schematic)
 *   bottom NMOS 1 / 0.5 um   the long channel keeps its threshold, and with
 *                            it the low level, 0.24 V or more below the
 *                            common node
 *   diode PMOS 0.15 / 10 um  a fraction of a microamp, low level 0.19 V
 *                            (fast) to 0.34 V (slow) one cycle on
 xgpp  gp   sp   VDD  VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xgpn  gp   gn   gpx  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgpn  gp   gn   gpx  VSS sg13_lv_nmos w=0.15u l=3u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xgpl  gpx  gp   VSS  VSS sg13_lv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgpb  gp   gp   VDD  VDD sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 xgnp  gn   sn   VDD  VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xgnn  gn   gp   gnx  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgnn  gn   gp   gnx  VSS sg13_lv_nmos w=0.15u l=3u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xgnl  gnx  gn   VSS  VSS sg13_lv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgnb  gn   gn   VDD  VDD sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

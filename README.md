@@ -169,8 +169,11 @@ node sp (for OUTP) or sn (for OUTN) low during P. The slave is a pair of
 cross-coupled inverters with long PMOS devices, so the stacks override it.
 The output latch drives the switch gates. The slave pulls the rising gate
 up at once through a PMOS, while the other gate can only fall through a
-stack gated by the rising one, so the crossing lies high and both switches
-conduct through every transition. The bottom device of each stack is a
+stack gated by the rising one, whose long, narrow top device (0.15 / 3 um)
+lets it fall only slowly. The falling gate is still near VDD when the
+rising one has come within the on switch's overdrive of VDD, so one switch
+is above threshold at every instant of a transition (project row
+switch_overdrive). The bottom device of each stack is a
 long NMOS gated by the gate it pulls down, so the low level stops near its
 threshold, and a long PMOS diode from VDD on each gate feeds the low one a
 fraction of a microamp so that the level is held over the cycle. Only one
