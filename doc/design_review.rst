@@ -444,7 +444,7 @@ findings.
      - A 0.15 / 3 um top device in each pull-down stack
        (``doc/failures.rst`` 7.15).
      - The project row switch_overdrive and the fault
-       pullup_long_overdrive.
+       pullup_long_overdrive (CI run of cb142c0).
 
 5. Review of the pulsed cell and of the drawn-block plan
 --------------------------------------------------------

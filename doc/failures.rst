@@ -732,23 +732,28 @@ runs at typical unless an entry says otherwise.
    the new row), the larger of the two fell to -113 mV at tt, -66 mV at
    slow and -123 mV at fast, and both were under threshold for 181 to
    205 ps. The crossing rows passed, as they judge the crossing against VSS.
-   Cause: the falling gate's pull-down stack is gated by the rising gate,
-   starts once that gate passes an NMOS threshold, and with its 0.3 / 0.13
-   um top device fell as fast as the rising gate rose, so they crossed at
-   1.01 V at tt, where each switch needs its gate within 50 to 70 mV of
-   VDD. Attempts, schematic element at slow unless named: a 0.15 / 1 um top
-   device left -6 mV at tt and -18 mV at tt, -40 C; 0.15 / 2 um met the row
+   Cause: the falling gate's pull-down stack is gated by the rising gate
+   and starts once that gate passes an NMOS threshold. Through its 0.3 /
+   0.13 um top device the falling gate fell as fast as the other rose, so
+   they crossed at 1.01 V at tt, where each switch needs its gate within
+   50 to 70 mV of VDD. Attempts, schematic element at slow unless named: a 0.15 / 1 um top
+   device left -6 mV at tt, 27 C and -18 mV at tt, -40 C; 0.15 / 2 um met the row
    (+18 mV at tt and slow) but let the planted long pull-up settle in
    9.36 ns at 85 C against 12.02 ns for the old cell, a listed miss
    worsened by more than a tenth, and 0.15 / 2.2 um with the bottom device
    0.5 or 0.3 um wide gave 8.90 and 9.07 ns, so both were left out.
-   Fix: the top device of each stack is 0.15 / 3 um (+26 mV at tt and
-   slow, +40 mV at fast, +11 mV at ff, 1.32 V, -40 C; the fault 11.45 ns),
-   drawn in a band of its own along the cell's bottom edge, which makes the
-   cell 11.5 x 11.1 um. The project row switch_overdrive holds the figure
-   at 0 V or more; the element bench finds the switch fingers by their
-   connections and its post script prints overdrive_min_v and both_off_ps.
-   The element now settles later (9.15 ns at slow, 85 C, where it took
-   4.50 ns), so the bench's 20 ps window is 14.4 ns long. The slip's
-   crossing stays above 0.85 V, so pullup_long_crossing is a listed miss,
-   and pullup_long_overdrive aims the slip at switch_overdrive.
+   Fix: the top device of each stack is 0.15 / 3 um (schematic: +26 mV at
+   tt and slow, +40 mV at fast, +11 mV at ff, 1.32 V, -40 C, and the fault
+   11.45 ns), drawn in a band of its own along the cell's bottom edge,
+   which makes the cell 11.5 x 11.1 um. The project row switch_overdrive
+   holds the figure at 0 V or more; the element bench finds the switch
+   fingers by their connections, and its post script prints
+   overdrive_min_v and both_off_ps. In the CI run of cb142c0 (element,
+   extracted) the row reads +23.5 mV at tt, +26.5 mV at slow and +37.8 mV
+   at fast, with no time under threshold. The element settles later, in
+   9.14 ns at slow, 85 C, where it took 4.50 ns, so the bench's 20 ps
+   window is 14.4 ns long. The planted long pull-up settles in 14.23 ns
+   there (listed 14.32 ns), and its crossing stays above 0.85 V (0.93 V at
+   slow), so pullup_long_crossing is a listed miss, and
+   pullup_long_overdrive aims the slip at switch_overdrive, which catches
+   it at tt and fast.
