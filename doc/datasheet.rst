@@ -383,7 +383,7 @@ crossed at 1.053 V or higher (cell_timing) and held its low level at
 (cell_timing) and at least 5.0 times the write, the element settled to
 1/128 of its step within 9.15 ns, and the larger switch Vgs - Vth stayed
 23 mV or more above zero through every transition (element). The record
-is ``doc/crossings.rst`` (``make crossings``, commit cb142c0).
+is ``doc/crossings.rst`` (``make crossings``, commit c5b071d).
 
 12. Layout
 ==========

@@ -757,3 +757,21 @@ runs at typical unless an entry says otherwise.
    slow), so pullup_long_crossing is a listed miss, and
    pullup_long_overdrive aims the slip at switch_overdrive, which catches
    it at tt and fast.
+
+7.16 Switch probes lost with the case of the command
+   What failed: the first element run with the conduction row gave no
+   figure; its post script found no switch column in switches.dat.
+   Cause: the deck set its probe list with ``set`` from a backquoted
+   command, and ngspice lowered the command's case, so PYTHONPATH reached
+   Python as pythonpath and the probe command found no henna package.
+   Fix: the deck uses ``setcs``, which keeps the case; a missing column
+   still fails the run.
+
+7.17 Lock check failed on a new locked file
+   What failed: ``signoff run signoff/henna_element.toml`` failed its lock
+   check on the tree of 98907ce: one of six locked files was missing.
+   Cause: the lock had gained ``signoff/henna_core.limits.toml`` (the drawn
+   core's limits), and the project's copy was older.
+   Fix: the lock copied again with ``rsync -rl --exclude pending``; the
+   core is not drawn, so its row core_settling stands in
+   ``signoff/pending`` as not built.

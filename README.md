@@ -476,7 +476,7 @@ The commands below cover the work.
 | `make` | Builds the logic library, the stimulus and the four drawn blocks' GDS, then runs every bench of the whole circuit at typical in one `signoff sim` and prints its figures. |
 | `make test` | Builds, runs the measurement tests (pytest) and the ground check, runs `signoff run` on each configuration in `signoff/` that is not a limits file, and prints `signoff/pending`, the summed CPU time and its ratio to the ramp runs (about 35 minutes on 8 cores in the CI run of cb142c0, 31 of them in the henna_steer sign-off). |
 | `make ground` | Extracts the drawn array's ground with resistance, without its tap contacts, and solves it at every corner (about 10 CPU s); run by `make test`. |
-| `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (36 minutes on 3 cores for commit cb142c0). |
+| `make crossings` | Runs the shortest bench of each block once at every crossing, outside CI, and writes `doc/crossings.rst` (39 minutes on 3 cores, beside a CI run, for commit c5b071d). |
 | `make layout` | Draws the four leaf blocks from their scripts into `build/layout/` (also part of `make build`). |
 | `make layout-png` | Renders `doc/henna_sinks.png`, `doc/henna_bias.png`, `doc/henna_load.png` and `doc/henna_element.png` from the built GDS. |
 | `make flow` | Runs the PDK's stock OpenROAD flow on the select logic (`flow/henna_select/`) into `build/flow`; `make flow-png` renders `doc/henna_select.png` from it. |
