@@ -156,7 +156,7 @@ foreach x [list $swp $swn] {
     rect m1 [expr {$x - 0.67}] $gate_bar [expr {$x + 0.67}] [expr {$gate_bar + 0.25}]
 }
 
-# gpx and gnx: from the long device's inner diffusion along the stack row
+# gpx and gnx: from the bottom device's inner diffusion along the stack row
 # and down a first-metal riser to the weak device's inner end
 # The weak device's contacts are 1.72 um either side of its centre.
 set gpx_x [expr {$centre - $gpx_riser_dx}]
@@ -170,7 +170,7 @@ foreach {long riser weak sign} [list $gpl $gpx_x $gpw 1 [mx $gpl] [mx $gpx_x] [m
     rect m1 [expr {min($riser, $end)}] [expr {$weak_y - 0.08}] [expr {max($riser, $end)}] [expr {$weak_y + 0.08}]
 }
 
-# Stack gates: the long device's on poly above it, the weak device's on a
+# Stack gates: the bottom device's on poly above it, the weak device's on a
 # contact above its poly, under the other output's track
 foreach {long sign} [list $gpl 1 [mx $gpl] -1] {
     set contact [expr {$long + $sign * 0.1}]
@@ -179,7 +179,7 @@ foreach {long sign} [list $gpl 1 [mx $gpl] -1] {
     poly_contact [expr {$centre - $sign * $weak_gate_dx}] $weak_gate_y
 }
 
-# Long devices' sources rise to the ground rail, clear of the gate contact
+# Bottom devices' sources rise to the ground rail, clear of the gate contact
 foreach {x sign} [list $gpl 1 [mx $gpl] -1] {
     set outer [expr {$x - $sign * 0.57}]
     set inner [expr {$x - $sign * 0.33}]

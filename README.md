@@ -536,8 +536,8 @@ the three ramp runs (1,562 s).
 
 The ramp at tt was run side by side with 3e001b3 on one machine (a clean
 clone of cb142c0 and a clean tree of 3e001b3, started together with
-`signoff sim ... ramp --corner tt`, while the crossings ran on three more
-cores): 571.5 CPU s against 746.2 CPU s, a ratio of 0.766, where the tree
+`signoff sim ... ramp --corner tt`, while make crossings, three cell_timing
+runs and then make records used up to seven more cores): 571.5 CPU s against 746.2 CPU s, a ratio of 0.766, where the tree
 of a564d1b had given 0.737. Side by side with the tree of 98907ce, the
 cell of this tree costs the ramp at tt 1.039 and 1.104 times as much in
 two pairs (511.7 against 492.6 and 586.1 against 531.1 CPU s), with 2.6 %
@@ -554,7 +554,10 @@ measurement moves by about a tenth.
 | Whole sign-off against 3e001b3's, (5.63 / 5.61) x 0.766 | 0.77, over the 0.75 that held for the earlier cell | |
 
 The earlier cell reckoned to 0.70 to 0.74 over three CI runs (of a564d1b,
-4bca2dc and 8b8b581). The ratio moves by about 5 % from one CI run to the
+4bca2dc and 8b8b581). A later CI run of this cell (of cbe6640, whose decks
+and circuits are those of cb142c0, with the same row figures) summed
+13,201 CPU s in 51 minutes on the same machine, 5.53 times its ramp runs
+(2,386 s), which reckons to 0.76. The ratio moves by about 5 % from one CI run to the
 next on the same tree. The run time stands in `signoff/pending` as unmet
 (run_time).
 
