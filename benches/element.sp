@@ -1,6 +1,6 @@
 henna-steer element: one element at the far end of its write-pulse branch
 * ============================================================================
-* element.sp   settling, write margin and switch conduction of one element
+* element.sp   settling, write margin and crossing of one element
 * ============================================================================
 
 .include spice/henna_bias.sp
@@ -129,17 +129,9 @@ xload   vdd vdd outp outn 0 henna_load
 
 .control
 set num_threads=1
-* The PSP model's own Vgs and Vth of every switch finger, found by its
-* connections in the netlist of this run, for the post script's conduction
-* figures (henna.post element). setcs keeps the command's case, which set
-* would lower (PYTHONPATH).
-setcs probes = ( `env PYTHONPATH=$ROOT python3 -m henna.netlist probes cells.spice xel` )
 save v(vdd) v(clk) v(sel) v(p_d) v(ds) v(xel.gp) v(xel.gn) v(xel.sp) v(xel.sn)
-+ i(vsp) i(vsn) i(vunit) $probes
++ i(vsp) i(vsn) i(vunit)
 tran 20p 595n 0 1n
-set wr_singlescale
-set wr_vecnames
-wrdata switches.dat v(clk) $probes
 
 * ----------------------------------------------------------------------------
 * Per transition

@@ -39,8 +39,8 @@ MAIN_FIGURES = {
                     "pulse_min_ns", "write_ns", "settle_ns", "gp_wiring_ff", "gn_wiring_ff",
                     "cell_uw", "cpu_s"],
     "element":     ["settle_ns", "pulse_ns", "write_ns", "pulse_over_write", "cross_rise_v",
-                    "cross_fall_v", "final_min_pct", "off_margin_v", "overdrive_min_v",
-                    "cpu_s"],
+                    "cross_fall_v", "final_min_pct", "off_margin_v", "cpu_s"],
+    "conduction":  ["overdrive_outp_v", "overdrive_outn_v", "both_off_ps", "cpu_s"],
     "noise":       ["op_idiff_ua", "op_vbn_v", "inband_na", "reference_na", "sinks_na",
                     "loadp_na", "cpu_s"],
     "units":       ["mean_ua", "op_vbn_v", "op_unresolved", "cpu_s"],
@@ -54,6 +54,7 @@ EXTRA_COLUMNS = 8
 ABOUT = {
     "cell_timing": "one retiming cell with its switch pair",
     "element":     "the drawn element at the far end of its branch of the write pulse",
+    "conduction":  "the drawn element's switch drive with the other 63 units on one side",
     "noise":       "bias, loads and the whole stack at code 64, a .noise estimate of a static code",
     "units":       "the 64 element currents at code 32",
     "step":        "settling of the whole DAC after a 0 to 64 step",

@@ -275,21 +275,11 @@ def figures_of_deck():
 
 
 SWITCH_SPAN = (-1e-9, 40e-9)           # judged span around a transition's CLK edge
+SWITCH_RUNS = {"outp": "switches_outp.dat", "outn": "switches_outn.dat"}
 
 
-def element():
-    """The deck prints most figures; this adds the switch pair's conduction.
-
-    The deck wrote CLK and, for each switch finger, the PSP model's own Vgs
-    and Vth (with body and drain bias) at every step. A switch's drive is
-    that of its strongest finger. The element changes side at the 2nd and
-    3rd CLK falling edges; over 1 ns before to 40 ns after each, the lowest
-    of the larger drive and the time in which both switches are under
-    threshold are printed, worst of the two transitions.
-    """
-    run = folder()
-    probes = netlist.switch_probes((run / "cells.spice").read_text(), "xel")
-    wave = read_wrdata(run / "switches.dat")
+def switch_drives(wave, probes):
+    """{side: Vgs - Vth of the side's strongest finger} from a wrdata file."""
     drives = {}
     for side, paths in probes.items():
         fingers = []
@@ -297,22 +287,47 @@ def element():
             gate, threshold = (f"@{path}[{reading}]" for reading in netlist.SWITCH_READINGS)
             for name in (gate, threshold):
                 if name not in wave:
-                    raise ValueError(f"switches.dat has no column {name}")
+                    raise ValueError(f"the switch file has no column {name}")
             fingers.append(wave[gate] - wave[threshold])
         drives[side] = np.max(fingers, axis=0)
-    falls = measure.crossings(wave["time"], wave["v(clk)"], supply() / 2, -1)
-    if len(falls) != 3:
-        raise ValueError(f"{len(falls)} CLK falling edges in the run, not 3")
-    spans = [(edge + SWITCH_SPAN[0], edge + SWITCH_SPAN[1]) for edge in falls[1:]]
-    lowest, both_off = measure.worst_conduction(wave["time"], drives["gp"], drives["gn"],
-                                                spans)
-    figure("overdrive_min_v", lowest)
-    figure("both_off_ps", both_off * 1e12)
+    return drives
+
+
+def conduction():
+    """Switch drive through each transition, with the other units on each side.
+
+    The deck ran twice, with the other 63 units on OUTP and then on OUTN, and
+    wrote CLK and, for each switch finger, the PSP model's own Vgs and Vth
+    (with body and drain bias) at every step. The element changes side at
+    the 2nd and 3rd CLK falling edges of each run; over 1 ns before to 40 ns
+    after each, the lowest of the larger drive and the time in which both
+    switches are under threshold are printed for each run and as the worst
+    of both.
+    """
+    run = folder()
+    probes = netlist.switch_probes((run / "cells.spice").read_text(), "xel")
+    lows, offs = [], []
+    for side, name in SWITCH_RUNS.items():
+        wave = read_wrdata(run / name)
+        drives = switch_drives(wave, probes)
+        falls = measure.crossings(wave["time"], wave["v(clk)"], supply() / 2, -1)
+        if len(falls) != 3:
+            raise ValueError(f"{len(falls)} CLK falling edges in {name}, not 3")
+        spans = [(edge + SWITCH_SPAN[0], edge + SWITCH_SPAN[1]) for edge in falls[1:]]
+        lowest, both_off = measure.worst_conduction(wave["time"], drives["gp"],
+                                                    drives["gn"], spans)
+        figure(f"overdrive_{side}_v", lowest)
+        figure(f"both_off_{side}_ps", both_off * 1e12)
+        lows.append(lowest)
+        offs.append(both_off)
+    figure("overdrive_min_v", min(lows))
+    figure("both_off_ps", max(offs) * 1e12)
 
 
 BENCHES = {"ramp": ramp, "step": step, "dwa": function, "units": units, "noise": noise,
            "bias_noise": bias_noise, "cell_timing": cell_timing,
-           "element": element, "load": figures_of_deck}
+           "element": figures_of_deck, "conduction": conduction,
+           "load": figures_of_deck}
 
 
 def main(argv):

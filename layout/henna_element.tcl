@@ -46,10 +46,10 @@ set diode_high_y [expr {$band + 9.65}]
 set p_rail       [list [expr {$band + 7.45}] [expr {$band + 8.45}]]
 
 # Columns, from the centre line
-set switch_dx    1.18
+set switch_dx    1.40
 set weak_dx      3.63
 set weak_gate_dx 3.45
-set gpx_riser_dx 2.745
+set gpx_riser_dx 2.97
 set stack_l_dx   4.25
 set latch_dx     1.35
 set write_dx     2.4
@@ -125,13 +125,13 @@ load henna_element
 # ----------------------------------------------------------------------------
 # Switch pair and output stacks
 # ----------------------------------------------------------------------------
-# Two fingers of 2 um each, the outputs in the middle and D outside. The
-# bottom devices of the output latch's pull-down stacks flank the pair, and
-# each stack's weak top device lies in the bottom band.
+# Two fingers of 2 x 0.75 um each, the outputs in the middle and D
+# outside. The bottom devices of the output latch's pull-down stacks flank
+# the pair, and each stack's weak top device lies in the bottom band.
 set swp [expr {$centre - $switch_dx}]
 set swn [expr {$centre + $switch_dx}]
-device xswp sg13_lv_nmos 2 0.5 2 $swp $switch_y "" {topc 1 botc 0}
-device xswn sg13_lv_nmos 2 0.5 2 $swn $switch_y "" {topc 1 botc 0}
+device xswp sg13_lv_nmos 2 0.75 2 $swp $switch_y "" {topc 1 botc 0}
+device xswn sg13_lv_nmos 2 0.75 2 $swn $switch_y "" {topc 1 botc 0}
 
 set gpl [expr {$centre - $stack_l_dx}]
 set gpw [expr {$centre - $weak_dx}]
@@ -143,17 +143,17 @@ device xgnn sg13_lv_nmos 0.15 3 1 [mx $gpw] $weak_y
 # Common node D: the outer strips of both devices join a bar below them
 set strip_bottom [expr {$switch_y - 1.025}]
 foreach x [list $swp $swn] {
-    foreach side {-0.88 0.88} {
+    foreach side {-1.13 1.13} {
         set strip [expr {$x + $side}]
         rect m1 [expr {$strip - 0.13}] [expr {$band + 0.18}] [expr {$strip + 0.13}] $strip_bottom
     }
 }
-rect m1 [expr {$swp - 1.01}] [expr {$band + 0.18}] [expr {$swn + 1.01}] [expr {$band + 0.48}]
+rect m1 [expr {$swp - 1.26}] [expr {$band + 0.18}] [expr {$swn + 1.26}] [expr {$band + 0.48}]
 
 # Gate pads of each pair of fingers joined, widened for the cut above
 set gate_bar [expr {$switch_y + 1.045}]
 foreach x [list $swp $swn] {
-    rect m1 [expr {$x - 0.67}] $gate_bar [expr {$x + 0.67}] [expr {$gate_bar + 0.25}]
+    rect m1 [expr {$x - 0.92}] $gate_bar [expr {$x + 0.92}] [expr {$gate_bar + 0.25}]
 }
 
 # gpx and gnx: from the bottom device's inner diffusion along the stack row

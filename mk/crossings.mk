@@ -9,7 +9,8 @@ CROSSINGS_GOAL    := $(.DEFAULT_GOAL)
 # CONFIG:BENCH@NAME+NAME at those named. CONFIG is a file in crossings/.
 CROSSINGS_BENCHES := henna_steer:cell_timing henna_steer:noise henna_steer:units \
                      henna_steer:headroom henna_steer:step henna_sinks:array \
-                     henna_element:element henna_load:load henna_bias:bias
+                     henna_element:element henna_element:conduction henna_load:load \
+                     henna_bias:bias
 CROSSINGS_JOBS    := 3
 
 .PHONY: crossings

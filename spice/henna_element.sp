@@ -51,22 +51,21 @@ xslnn sn   sp   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p p
 * The slave pulls the rising output up at once, while the other output can
 * only fall through a stack gated by the rising one. The stack's top device
 * is long and narrow, so that output falls slowly and is still near VDD
-* when the rising one has come within the on switch's overdrive (50 to
-* 70 mV) of VDD: one switch is above threshold at every instant of a
+* when the rising one has come within the on switch's overdrive (67 to
+* 114 mV) of VDD: one switch is above threshold at every instant of a
 * transition. The bottom device of each stack is gated by the output it
 * pulls down, so its drive fades near one threshold. A long PMOS diode
 * from VDD feeds the low output a fraction of a microamp against it, which
 * holds the low level over the cycle instead of letting it leak away. The
-* high output turns its own diode off. Sizes, for one switch gate of about
-* 30 fF with its wire:
-*   pull-up PMOS 0.8 um      gate rises 10 to 90 % in 0.26 ns at slow
-*                            (cell_timing, schematic)
-*   stack NMOS 0.15 / 3 um   the larger switch Vgs - Vth stays 24 mV (tt),
-*                            27 mV (slow) and 38 mV (fast) above zero, and
-*                            the gates cross at 1.06 V at slow (element,
-*                            extracted); 0.3 / 0.13 um fell to -113 mV at
-*                            tt, and 0.15 / 2 um kept only 1 mV at ff,
-*                            1.32 V, -40 C (schematic)
+* high output turns its own diode off. Sizes, for one switch gate of 3 um2
+* with its wire:
+*   pull-up PMOS 0.8 um      gate rises 10 to 90 % in 0.28 ns at slow
+*                            (element, schematic)
+*   stack NMOS 0.15 / 3 um   the gates cross about 30 mV under VDD, and at
+*                            1.05 V at slow (element, extracted); with
+*                            0.3 / 0.13 um they crossed low enough that both
+*                            switches were under threshold at every
+*                            transition
 *   bottom NMOS 1 / 0.5 um   the long channel keeps its threshold, and with
 *                            it the low level, 0.24 V or more below the
 *                            common node
@@ -85,13 +84,16 @@ xgnb  gn   gn   VDD  VDD sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p ad=0.051p p
 * ----------------------------------------------------------------------------
 * Switch pair
 * ----------------------------------------------------------------------------
-* 4 / 0.5 um, two fingers. At ss, 1.08 V and -40 C the on device passes 8 uA
-* with its source D at 0.58 V and its drain at the 0.74 V output, so it needs
-* 0.50 V of gate drive (cell_timing, schematic). The 0.5 um channel needs less
-* of it than the minimum length at this width, and 2 um2 of gate keeps the
-* common node fast. The fingers share the drain, so each output line carries
-* half the junction.
-xswp  OUTP gp   D    VSS sg13_lv_nmos w=4u    l=0.5u  ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xswn  OUTN gn   D    VSS sg13_lv_nmos w=4u    l=0.5u  ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* 4 / 0.75 um, two fingers. Through a transition the common node holds the
+* level that the leaving switch set while the gates cross under VDD, so the
+* leaving switch keeps its steady Vgs - Vth less that drop. At 0.75 um the
+* on switch runs at 67 mV or more when cold, and the larger switch drive
+* stays 12 mV or more above zero at 1.32 V, -40 C with the other 63 units
+* on either side (conduction, extracted). At 0.5 um it ran at 49 mV and both
+* switches fell under threshold together there; 1 um kept 29 mV but cost
+* 10 mV of the cascode's headroom at ss, 85 C, 1.08 V (schematic). The
+* fingers share the drain, so each output line carries half the junction.
+xswp  OUTP gp   D    VSS sg13_lv_nmos w=4u    l=0.75u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xswn  OUTN gn   D    VSS sg13_lv_nmos w=4u    l=0.75u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 .ends henna_element

@@ -143,8 +143,8 @@ def test_probes_command_without_a_switch_fails(tmp_path):
     assert done.returncode != 0 and not done.stdout
 
 
-def element_run(folder, monkeypatch, gaps=(0.2 * NS, 0.3 * NS), falls=3, drop=None):
-    """A run folder whose element changes side at CLK falls 2 and 3.
+def switch_wave(gaps, falls):
+    """Columns of one run whose element changes side at CLK falls 2 and 3.
 
     GP rises at fall 2 and falls at fall 3. Each transition leaves both
     switches under threshold for its gap. The two GN fingers differ by
@@ -171,19 +171,27 @@ def element_run(folder, monkeypatch, gaps=(0.2 * NS, 0.3 * NS), falls=3, drop=No
             gp = np.where(near, np.clip(off, -0.3, 0.05), np.where(after, -0.3, gp))
             gn = np.where(near, np.clip(on, -0.3, 0.05), np.where(after, 0.05, gn))
     vth = 0.35
-    columns = {"time": time, "v(clk)": clk,
-               "@n.xel.x12.nsg13_lv_nmos[vgs]": gp + vth,
-               "@n.xel.x12.nsg13_lv_nmos[vth]": np.full(time.size, vth),
-               "@n.xel.x3.nsg13_lv_nmos[vgs]": gn + vth - 0.01,
-               "@n.xel.x3.nsg13_lv_nmos[vth]": np.full(time.size, vth),
-               "@n.xel.x8.nsg13_lv_nmos[vgs]": gn + vth,
-               "@n.xel.x8.nsg13_lv_nmos[vth]": np.full(time.size, vth)}
-    if drop:
-        del columns[drop]
-    names = list(columns)
-    rows = np.column_stack([columns[n] for n in names])
-    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows)
-    (folder / "switches.dat").write_text(text + "\n")
+    return {"time": time, "v(clk)": clk,
+            "@n.xel.x12.nsg13_lv_nmos[vgs]": gp + vth,
+            "@n.xel.x12.nsg13_lv_nmos[vth]": np.full(time.size, vth),
+            "@n.xel.x3.nsg13_lv_nmos[vgs]": gn + vth - 0.01,
+            "@n.xel.x3.nsg13_lv_nmos[vth]": np.full(time.size, vth),
+            "@n.xel.x8.nsg13_lv_nmos[vgs]": gn + vth,
+            "@n.xel.x8.nsg13_lv_nmos[vth]": np.full(time.size, vth)}
+
+
+def conduction_run(folder, monkeypatch, gaps_p=(0.2 * NS, 0.3 * NS),
+                   gaps_n=(0.1 * NS, 0.1 * NS), falls=3, drop=None):
+    """A run folder of the conduction deck: one file a side of the other units."""
+    for name, gaps in (("switches_outp.dat", gaps_p), ("switches_outn.dat", gaps_n)):
+        columns = switch_wave(gaps, falls)
+        if drop:
+            del columns[drop]
+        names = list(columns)
+        rows = np.column_stack([columns[n] for n in names])
+        text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row)
+                                                  for row in rows)
+        (folder / name).write_text(text + "\n")
     (folder / "cells.spice").write_text(ELEMENT)
     (folder / "run.log").write_text(RUSAGE)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
@@ -196,29 +204,48 @@ def printed(text):
 
 
 @pytest.mark.parametrize("gaps", [(0.2 * NS, 0.3 * NS), (0.3 * NS, 0.2 * NS)])
-def test_element_worst_transition(tmp_path, monkeypatch, capsys, gaps):
-    element_run(tmp_path, monkeypatch, gaps=gaps)
-    post.element()
+def test_conduction_worst_transition(tmp_path, monkeypatch, capsys, gaps):
+    conduction_run(tmp_path, monkeypatch, gaps_p=gaps)
+    post.conduction()
     found = printed(capsys.readouterr().out)
-    assert found["overdrive_min_v"] == pytest.approx(-0.015, abs=1e-6)
-    assert found["both_off_ps"] == pytest.approx(300.0, abs=0.01)
+    assert found["overdrive_outp_v"] == pytest.approx(-0.015, abs=1e-6)
+    assert found["both_off_outp_ps"] == pytest.approx(300.0, abs=0.01)
+    assert found["overdrive_outn_v"] == pytest.approx(-0.005, abs=1e-6)
+    assert found["both_off_outn_ps"] == pytest.approx(100.0, abs=0.01)
 
 
-def test_element_missing_finger_fails(tmp_path, monkeypatch):
-    element_run(tmp_path, monkeypatch, drop="@n.xel.x8.nsg13_lv_nmos[vth]")
+@pytest.mark.parametrize("first, second", [((0.4 * NS, 0.1 * NS), (0.1 * NS, 0.2 * NS)),
+                                           ((0.1 * NS, 0.2 * NS), (0.4 * NS, 0.1 * NS))])
+def test_conduction_worst_side_in_both_orders(tmp_path, monkeypatch, capsys, first, second):
+    conduction_run(tmp_path, monkeypatch, gaps_p=first, gaps_n=second)
+    post.conduction()
+    found = printed(capsys.readouterr().out)
+    assert found["overdrive_min_v"] == pytest.approx(-0.02, abs=1e-6)
+    assert found["both_off_ps"] == pytest.approx(400.0, abs=0.01)
+
+
+def test_conduction_missing_finger_fails(tmp_path, monkeypatch):
+    conduction_run(tmp_path, monkeypatch, drop="@n.xel.x8.nsg13_lv_nmos[vth]")
     with pytest.raises(ValueError, match=r"no column @n.xel.x8.nsg13_lv_nmos\[vth\]"):
-        post.element()
+        post.conduction()
 
 
-def test_element_wrong_clock_count_fails(tmp_path, monkeypatch):
-    element_run(tmp_path, monkeypatch, falls=2)
+def test_conduction_wrong_clock_count_fails(tmp_path, monkeypatch):
+    conduction_run(tmp_path, monkeypatch, falls=2)
     with pytest.raises(ValueError, match="2 CLK falling edges"):
-        post.element()
+        post.conduction()
 
 
-def test_element_garbled_data_fails(tmp_path, monkeypatch):
-    element_run(tmp_path, monkeypatch)
-    data = tmp_path / "switches.dat"
+def test_conduction_missing_run_fails(tmp_path, monkeypatch):
+    conduction_run(tmp_path, monkeypatch)
+    (tmp_path / "switches_outn.dat").unlink()
+    with pytest.raises(OSError):
+        post.conduction()
+
+
+def test_conduction_garbled_data_fails(tmp_path, monkeypatch):
+    conduction_run(tmp_path, monkeypatch)
+    data = tmp_path / "switches_outp.dat"
     data.write_text(data.read_text().replace("e-", "x-", 1))
     with pytest.raises(ValueError):
-        post.element()
+        post.conduction()
