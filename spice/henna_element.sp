@@ -60,7 +60,7 @@ xslnn sn   sp   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p p
 * high output turns its own diode off. Sizes, for one switch gate of 3 um2
 * with its wire:
 *   pull-up PMOS 0.8 um      gate rises 10 to 90 % in 0.28 ns at slow
-*                            (element, schematic)
+*                            (cell_timing, schematic)
 *   stack NMOS 0.15 / 3 um   the gates cross about 30 mV under VDD, and at
 *                            1.05 V at slow (element, extracted); with
 *                            0.3 / 0.13 um they crossed low enough that both
