@@ -135,7 +135,7 @@ Added output noise      Reference density
 
 The table gives every row of the specification and the project's own rows,
 with the least and greatest figure over the corners and samples, from the
-CI run of cb142c0 (``bash .ci/run`` on a clean clone, ``signoff run`` of
+CI run of 8f1bcf1 (``bash .ci/run`` on a clean clone, ``signoff run`` of
 every configuration). The unit-sink array, the bias, the loads and the 64
 elements are simulated from their drawn layouts, extracted with capacitance
 only, in every row; the write-pulse driver and the wiring between blocks
@@ -145,31 +145,32 @@ model fed by static decks of the same run.
 ==============================  ===================  =======  ========  ==========================  ==========================================
 Row                             Limit                Least    Greatest  Where                       Source
 ==============================  ===================  =======  ========  ==========================  ==========================================
-full_scale (uA)                 471.04 to 552.96     508.71   514.24    every corner                ramp
-inl (LSB)                       at most 0.5          0.0006   0.0014    every corner                ramp
-monotonic, smallest step (LSB)  at least 0           0.9992   0.9996    every corner                ramp
+full_scale (uA)                 471.04 to 552.96     508.74   514.23    every corner                ramp
+inl (LSB)                       at most 0.5          0.0005   0.0015    every corner                ramp
+monotonic, smallest step (LSB)  at least 0           0.9991   0.9996    every corner                ramp
 unit_mismatch (%)               at most 0.5 each     0.343    0.446     tt, 10 samples              units
-settling (ns)                   at most 15           5.48     6.84      slow, -40 C and 85 C        step
+settling (ns)                   at most 15           5.61     7.48      slow, -40 C and 85 C        step
 noise (nA rms)                  at most 20           8.39     8.51      every corner                noise, .noise estimate
 noise_stretch (nA rms)          at most 12, stretch  8.51     8.51      tt                          noise, .noise estimate
 dwa_gain (dB)                   at least 20 each     51.7     60.5      tt, 5 samples               model
-model_inl (LSB)                 at most 0.15 each    0.00084  0.00195   every corner, 3 samples     model against transistors
-model_discrimination            at most 0.2 each     0.022    0.043     tt, 3 samples               model against transistors
-power (mW)                      at most 1.5          0.738    0.738     tt                          power, logic included
+model_inl (LSB)                 at most 0.15 each    0.00074  0.00218   every corner, 3 samples     model against transistors
+model_discrimination            at most 0.2 each     0.024    0.042     tt, 3 samples               model against transistors
+power (mW)                      at most 1.5          0.739    0.739     tt                          power, logic included
 function_tt (wrong cycles)      0                    0        0         tt                          dwa
 function (wrong cycles)         0                    0        0         every corner                dwa
 array_full_scale (uA)           471.04 to 552.96     508.62   514.18    every corner                array alone
 bias_full_scale (uA)            471.04 to 552.96     508.74   514.24    every corner                drawn bias, 64 units
 load_noise (nA rms)             at most 20           1.38     1.60      every corner                the two loads alone
-element_settling (ns)           at most 15           5.68     9.14      slow, -40 C and 85 C        element
+element_settling (ns)           at most 15           5.98     9.71      slow, -40 C and 85 C        element
 write_margin                    at least 3           5.04     9.64      every corner                element
-write_margin_mismatch           at least 3 each      4.62     9.90      slow and fast, 3 samples    element
-crossing_rising (V)             at least 0.85        1.055    1.298     every corner                element
-crossing_falling (V)            at least 0.85        1.055    1.298     every corner                element
-off_switch_margin (V)           at least 0.1         0.242    0.747     every corner                element
-switch_overdrive (V)            at least 0           0.0235   0.0378    every corner                element
-headroom_sink (mV)              at least 50          73.2     75.4      every corner, 4 conditions  headroom (worst of each corner)
-headroom_cascode (mV)           at least 50          65.5     162.7     every corner, 4 conditions  headroom (worst of each corner)
+write_margin_mismatch           at least 3 each      4.68     9.53      slow and fast, 3 samples    element
+crossing_rising (V)             at least 0.85        1.054    1.298     every corner                element
+crossing_falling (V)            at least 0.85        1.054    1.298     every corner                element
+off_switch_margin (V)           at least 0.1         0.248    0.741     every corner                element
+switch_overdrive (V)            at least 0           0.0257   0.0323    every corner                conduction
+switch_overdrive_range (V)      at least 0           0.0118   0.0166    every corner, 4 conditions  conduction (worst of each corner)
+headroom_sink (mV)              at least 50          73.3     75.5      every corner, 4 conditions  headroom (worst of each corner)
+headroom_cascode (mV)           at least 50          62.7     156.2     every corner, 4 conditions  headroom (worst of each corner)
 logic_bench (failures)          0                    0        0         one run                     logic, RTL in Verilator
 logic_reset (unknown bits)      0                    0        0         one run                     logic, RTL in Icarus
 logic_setup_slack (ns)          at least 0           91.47    92.04     slow and fast, 5 % derate   flow, routed logic
@@ -177,9 +178,11 @@ logic_hold_slack (ns)           at least 0           0.186    0.405     slow and
 logic_route (violations)        0                    0        0         one run                     flow, routed logic
 ==============================  ===================  =======  ========  ==========================  ==========================================
 
-The headroom rows are the worst over four runs at each corner (-40 C and
-85 C, each at 1.08 V and 1.32 V). The stretch row noise_stretch gates
-nothing.
+The headroom rows and switch_overdrive_range are the worst over four runs
+at each corner (-40 C and 85 C, each at 1.08 V and 1.32 V). The conduction
+bench runs one element with the other 63 units' current on OUTP and then
+on OUTN, as the top level has it at codes 63 and 64 and at 0 and 1. The
+stretch row noise_stretch gates nothing.
 
 The static INL through the logic, rotation frozen, is plotted below at the
 three corners.
@@ -197,7 +200,7 @@ The noise at code 64 is a ``.noise`` estimate of a static code, because
 ngspice has no periodic noise analysis and its devices are silent in a
 transient. It is V(OUTP, OUTN) divided by the load resistance of the same
 operating point. The table gives the split among the parts of the DAC
-(noise bench, CI run of cb142c0, drawn blocks extracted).
+(noise bench, CI run of 8f1bcf1, drawn blocks extracted).
 
 ==================================================  =====  =====  =====
 Part (nA rms, 20 Hz to 20 kHz)                      tt     slow   fast
@@ -209,13 +212,13 @@ Rest of the bias (cascode gate branch, replica)     1.39   1.46   1.17
 Cascodes                                            0.13   0.14   0.11
 Load on OUTP (carries 512 uA at code 64)            1.29   1.22   1.36
 Load on OUTN                                        0.74   0.63   0.85
-Switches, retiming cells, wires                     0.11   0.12   0.10
+Switches, retiming cells, wires                     0.10   0.11   0.09
 Total                                               8.51   8.48   8.39
 ==================================================  =====  =====  =====
 
 The model predicted 3.22 nA at code 32, where the shared bias noise
 cancels between the two outputs (model, tt, mismatch sample 1, CI run of
-cb142c0 on the drawn blocks). It splits
+8f1bcf1 on the drawn blocks). It splits
 each load's noise into its thermal part and its flicker part and scales the
 flicker power with the square of that load's current. The output
 noise density at code 64 is plotted below by part.
@@ -229,25 +232,25 @@ VBC comes from a diode at about 13 times the cascode's current density, fed
 through a PMOS mirror, so the sink drains follow their own Vdsat over
 process and temperature. The table gives the worst of the 64 element
 stacks at codes 64 and 0, as Vds less the device's own Vdsat (headroom
-bench, CI run of cb142c0, drawn blocks extracted). The on switch runs in triode when hot, which is tolerable
+bench, CI run of 8f1bcf1, drawn blocks extracted). The on switch runs in triode when hot, which is tolerable
 because the cascode below it sets the current.
 
 ======  ==================  ========  ========  ==========  ==============
 Corner  Temperature, VDD    Sink      Cascode   On switch   Off switch Vgs
                             (mV)      (mV)      (mV)        (mV)
 ======  ==================  ========  ========  ==========  ==============
-tt      -40 C, 1.08 V       74.5      235.6     39.3        -326.2
-tt      -40 C, 1.32 V       86.2      446.6     59.1        -521.3
-tt      85 C, 1.08 V        97.7      114.3     -67.3       -475.1
-tt      85 C, 1.32 V        112.0     325.1     -48.0       -669.9
-slow    -40 C, 1.08 V       75.4      185.6     57.2        -243.4
-slow    -40 C, 1.32 V       87.9      395.7     77.2        -434.2
-slow    85 C, 1.08 V        97.2      65.5      -50.7       -394.2
-slow    85 C, 1.32 V        113.0     273.8     -30.6       -584.6
-fast    -40 C, 1.08 V       73.2      285.7     23.7        -407.5
-fast    -40 C, 1.32 V       84.2      497.8     43.0        -606.9
-fast    85 C, 1.08 V        97.0      162.7     -80.5       -551.5
-fast    85 C, 1.32 V        110.3     375.9     -62.1       -751.1
+tt      -40 C, 1.08 V       74.6      239.7     28.9        -330.4
+tt      -40 C, 1.32 V       86.3      450.8     48.6        -525.5
+tt      85 C, 1.08 V        97.5      109.6     -73.7       -470.3
+tt      85 C, 1.32 V        111.9     321.1     -54.6       -665.8
+slow    -40 C, 1.08 V       75.5      191.1     44.6        -249.1
+slow    -40 C, 1.32 V       88.0      401.2     64.6        -439.7
+slow    85 C, 1.08 V        97.1      62.7      -59.6       -391.4
+slow    85 C, 1.32 V        112.9     271.6     -39.7       -582.3
+fast    -40 C, 1.08 V       73.3      288.2     15.4        -410.0
+fast    -40 C, 1.32 V       84.2      500.3     34.6        -609.5
+fast    85 C, 1.08 V        96.8      156.2     -84.8       -544.9
+fast    85 C, 1.32 V        110.1     370.0     -66.6       -745.2
 ======  ==================  ========  ========  ==========  ==============
 
 8. Timing
@@ -255,7 +258,7 @@ fast    85 C, 1.32 V        110.3     375.9     -62.1       -751.1
 
 The code is registered on CLK rising. The clock driver makes a write pulse P
 of 0.61 to 0.93 ns at the far cell that starts 0.21 to 0.45 ns after CLK
-falls (cell_timing, extracted element, tree of cb142c0), and each
+falls (cell_timing, extracted element, tree of 8f1bcf1), and each
 retiming cell takes its select line during that pulse, about 97 ns after the
 logic launched it. No write path of the cell is open near CLK rising. The
 output changes once a cycle, just after CLK falls, and settles to 0.5 LSB of
@@ -291,8 +294,8 @@ middle of a run, and random codes), and by a reset test in Icarus Verilog
 that counts every unknown output bit. It is laid out by the PDK's stock
 OpenROAD flow (``make flow``) with the select outputs constrained against CLK
 falling, when the cells take them, and against CLK rising. The table gives
-the flow's results (flow bench, CI run of cb142c0, the same figures as
-the CI runs of a564d1b, af159cb and e25af69). The worst setup path
+the flow's results (flow bench, CI run of 8f1bcf1, the same figures as
+the CI runs of cb142c0, a564d1b, af159cb and e25af69). The worst setup path
 ends at sel[20] and the worst hold path at the pointer register ptr[5], at
 both corners.
 
@@ -323,7 +326,7 @@ It predicts the curve as I_k = I_mean (1 + e_k) + g_k (V - V_k) through the
 loads, and compares the INL code by code. The gap with the unit currents
 shuffled is printed beside it, because the INL at 0.4 % mismatch is small
 enough that a model predicting nothing would also pass 0.15 LSB. The table
-gives the model's figures (model bench, CI run of cb142c0, drawn blocks
+gives the model's figures (model bench, CI run of 8f1bcf1, drawn blocks
 extracted). The transistor
 curve runs only in the samples whose rows read it (tt samples 1 to 3, slow
 and fast).
@@ -331,13 +334,13 @@ and fast).
 =========================================  ================  ================  ================
 Figure                                     tt, 5 samples     slow, 3 samples   fast, 3 samples
 =========================================  ================  ================  ================
-DWA gain (dB)                              51.7 to 60.5      55.5 to 60.0      55.4 to 61.0
-INL gap, model against transistors (LSB)   0.0011            0.0008 to 0.0009  0.0019 to 0.0020
-Gap with the unit currents shuffled (LSB)  0.025 to 0.048    0.030 to 0.058    0.021 to 0.042
-Ratio of the two gaps                      0.022 to 0.043    0.015 to 0.028    0.045 to 0.092
+DWA gain (dB)                              51.7 to 60.5      55.6 to 59.9      55.4 to 60.9
+INL gap, model against transistors (LSB)   0.0010 to 0.0012  0.0007 to 0.0009  0.0021 to 0.0022
+Gap with the unit currents shuffled (LSB)  0.024 to 0.048    0.030 to 0.058    0.021 to 0.043
+Ratio of the two gaps                      0.024 to 0.042    0.016 to 0.025    0.051 to 0.100
 Transistor INL, largest (LSB)              0.012 to 0.042    0.013 to 0.049    0.011 to 0.037
 Unit sigma seen by the model (%)           0.34 to 0.45      0.43 to 0.51      0.31 to 0.35
-Output conductance, mean (nS)              3.7               2.9               7.0
+Output conductance, mean (nS)              4.0               2.7               7.7
 =========================================  ================  ================  ================
 
 The unit sigma is larger when cold, where gm/Id is higher, and reaches
@@ -363,13 +366,13 @@ high-pass, so its in-band part falls by the DWA gain in section 5.
 Records too long for the sign-off (spectra of 2^20 clocks at three levels,
 500 random element sets, and the curve's tolerance check) are in
 ``doc/records.rst``, written by ``make records`` from the CI run of
-cb142c0. Over the five samples at tt the DWA gain is 51.4 to 60.7 dB at
--6 dBFS, 44.3 to 55.7 dB at -20 dBFS and 18.8 to 35.4 dB at -40 dBFS. The
+8f1bcf1. Over the five samples at tt the DWA gain is 51.4 to 60.7 dB at
+-6 dBFS, 44.3 to 55.8 dB at -20 dBFS and 18.8 to 35.4 dB at -40 dBFS. The
 row of 20 dB is stated at -6 dBFS; the records hold every level to it, and
 three samples at -40 dBFS fall under it (18.8, 19.3 and 19.6 dB), which
 ``signoff/pending`` lists (model_records). The records of the CI run of
 e25af69 had read 23.8 dB or more there. Tightening the curve's tolerance
-tenfold moved its INL by 2.7e-06 LSB.
+tenfold moved its INL by 4.1e-06 LSB.
 
 11. Crossings
 =============
@@ -381,9 +384,12 @@ extracted blocks. Every bench met every row there. The retiming cell
 crossed at 1.053 V or higher (cell_timing) and held its low level at
 0.336 V or lower. The write pulse at the far cell was 0.61 ns or wider
 (cell_timing) and at least 5.0 times the write, the element settled to
-1/128 of its step within 9.15 ns, and the larger switch Vgs - Vth stayed
-23 mV or more above zero through every transition (element). The record
-is ``doc/crossings.rst`` (``make crossings``, commit c5b071d).
+1/128 of its step within 9.71 ns (element), and the larger switch
+Vgs - Vth stayed 27 mV or more above zero through every transition with
+the other 63 units on either side (conduction). The record is
+``doc/crossings.rst`` (``make crossings``, commit eee0212). The switch
+drive at 1.32 V and -40 C, where it is least, is judged in every sign-off
+by switch_overdrive_range (section 5).
 
 12. Layout
 ==========
@@ -429,25 +435,25 @@ each other and every unit within 0.045 % of the mean at every corner
 13. Verification status
 =======================
 
-The sign-off's verdicts of the CI run of cb142c0 are given below. The run
+The sign-off's verdicts of the CI run of 8f1bcf1 are given below. The run
 passed (``.ci/run`` exited 0), and only SIGNOFF PASS is signed off.
 
 - ``SIGNOFF PASS henna_bias``, ``SIGNOFF PASS henna_load`` and ``SIGNOFF
   PASS henna_sinks``: DRC clean, LVS matched, every row met, each planted
   layout fault caught by LVS.
 - ``SIGNOFF OPEN henna_element``: DRC clean, LVS matched, every row met;
-  open only on the listed misses pullup_long_settling (14.23 ns at slow,
-  85 C, under the locked 15 ns) and pullup_long_crossing (the same slip
-  crosses at 0.93 V or higher), which the project row switch_overdrive
-  catches (pullup_long_overdrive).
+  open only on the listed miss pullup_long_crossing (the planted long
+  pull-up crosses at 0.93 V or higher), a slip that element_settling and
+  the project row switch_overdrive catch.
 - ``SIGNOFF OPEN henna_steer``: all 19 rows met at every corner; 5 of the
   7 planted faults caught; open only on the listed misses narrow_loads
   and inverted_nodesets.
 
 Every item that is not met stands in ``signoff/pending`` with its reason,
-which CI prints: the listed misses narrow_loads, inverted_nodesets,
-pullup_long_settling and pullup_long_crossing; the ground check as a
-'tool:' item (judged by ``make ground``, which passed); and the assembled
-core, which is not drawn, with its locked row core_settling.
+which CI prints: the listed misses narrow_loads, inverted_nodesets and
+pullup_long_crossing; the ground check as a 'tool:' item (judged by
+``make ground``, which passed); the assembled core, which is not drawn,
+with its locked row core_settling; the run time; and the model records'
+DWA gain at -40 dBFS.
 
 The planted faults and their results are listed in the README, section 2.

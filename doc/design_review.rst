@@ -445,6 +445,13 @@ findings.
        (``doc/failures.rst`` 7.15).
      - The project row switch_overdrive and the fault
        pullup_long_overdrive (CI run of cb142c0).
+   * - C5
+     - With the other 63 units on one side, both switches still fell
+       under threshold at 1.32 V, -40 C (-6.3 mV).
+     - Medium
+     - Switches 4 / 0.75 um (``doc/failures.rst`` 7.18).
+     - Rows switch_overdrive and switch_overdrive_range, bench conduction
+       (CI run of 8f1bcf1).
 
 5. Review of the pulsed cell and of the drawn-block plan
 --------------------------------------------------------

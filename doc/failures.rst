@@ -775,3 +775,41 @@ runs at typical unless an entry says otherwise.
    Fix: the lock copied again with ``rsync -rl --exclude pending``; the
    core is not drawn, so its row core_settling stands in
    ``signoff/pending`` as not built.
+
+7.18 Both switches under threshold under the top level's loads when cold
+   What failed: the element bench loads each output with the other 63
+   elements' 504 uA, so both switch drains sat at the full-scale level and
+   switch_overdrive read +23.5 mV or more. With the other 63 units on one
+   side, as in the top level at codes 0 and 1 or 63 and 64 (conduction
+   bench, extracted, ``signoff sim`` of the tree of 8f07fcd with the new
+   bench), the figure was +3.0 mV at tt, +11.4 mV at slow and +5.4 mV at
+   fast, and at 1.32 V, -40 C it fell to -6.2 mV at tt, -1.3 mV at ss and
+   -6.3 mV at ff, with both switches under threshold for 17 to 68 ps.
+   Cause: the gates cross about 30 mV under VDD, while the common node
+   holds the level that the leaving switch set. The on switch ran at only
+   49 mV of Vgs - Vth when cold, and the worst case is the element joining
+   the loaded side, its leaving switch's drain near VDD.
+   Fix: the switches are 4 / 0.75 um, drawn with the pair 0.22 um further
+   apart on each side and the gpx risers moved out to clear it. The on
+   switch runs at 67 mV or more when cold. On the schematic at tt and ff,
+   1.32 V, -40 C, 0.75 um gave +15 and +14 mV, 1 um gave +30 and +29 mV
+   but left 57.4 mV of cascode headroom at ss, 85 C, 1.08 V (67.2 mV with
+   0.5 um, 64.4 mV with 0.75 um), 3 um wide gave +13 mV, and a 1.2 um
+   pull-up PMOS gave +3 and +2 mV. The bench conduction runs the element
+   with the other units on OUTP and then on OUTN. switch_overdrive reads
+   it at the three corners, and the new row switch_overdrive_range at
+   -40 C and 85 C, each at 1.08 V and 1.32 V. In the CI run of 8f1bcf1
+   they read +25.7, +27.5 and +32.3 mV and +11.8 mV at worst (ff, 1.32 V,
+   -40 C). The element settles in 9.71 ns at slow, 85 C (9.14 ns before),
+   and the planted long pull-up in 15.23 ns, so element_settling now
+   catches it.
+
+7.19 Crossings record without the conduction bench's judged figure
+   What failed: the first ``make crossings`` with the conduction bench
+   (commit 8f1bcf1) wrote its table with an empty Limit line, because the
+   bench's column list named the two runs' figures and not
+   overdrive_min_v, the figure that the rows judge.
+   Cause: ``henna/crossings.py`` shows only the listed columns of a bench
+   that has a list.
+   Fix: overdrive_min_v leads the conduction bench's columns, and the
+   record was written again from commit eee0212.

@@ -91,8 +91,9 @@ def test_cell_timing_on_schematic_prints_no_wiring(tmp_path, monkeypatch, capsys
 
 
 # The write-pulse wire is estimated in the analog top and copied, with its
-# other elements lumped, into the cell and element benches. The branch
-# resistance and the feed capacitance must be the same numbers in all three.
+# other elements lumped, into the cell, element and conduction benches. The
+# branch resistance and the feed capacitance must be the same numbers in all
+# of them.
 BRANCHES = "abcd"
 
 
@@ -117,7 +118,7 @@ def bench_p_wire(name):
     return {k: spice_value(v) for k, v in resistance.items()}, spice_value(feed[0])
 
 
-@pytest.mark.parametrize("bench", ["cell_timing.sp", "element.sp"])
+@pytest.mark.parametrize("bench", ["cell_timing.sp", "element.sp", "conduction.sp"])
 def test_benches_load_the_p_wire_as_the_analog_top(bench):
     top_r, top_c = top_p_wire()
     bench_r, bench_c = bench_p_wire(bench)

@@ -50,9 +50,10 @@ apart so that a testbench can sense each side's current.
 ## 2. Results
 
 The table gives every row of the specification with the figures of the CI
-run of 2026-12-25 at commit cb142c0 (`.ci/run` on a clean clone with an
+run of 2026-12-25 at commit 8f1bcf1 (`.ci/run` on a clean clone with an
 empty HOME, which runs `signoff run` on every configuration in `signoff/`).
-Every row simulates henna_sinks, henna_bias, henna_load and henna_element
+The CI run of eee0212, with the same decks and circuits, gave the same
+figures. Every row simulates henna_sinks, henna_bias, henna_load and henna_element
 from their drawn layouts, extracted with capacitance only; henna_clock (kit
 cells) and the wiring between blocks are schematic with estimated wire
 loads (the P wire's and the drain tracks' resistances, the select lines'
@@ -69,47 +70,52 @@ misses (below). Neither is signed off.
 
 | Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| full_scale | 471.04 to 552.96 uA | 512.20 | 508.71 | 514.24 | ramp | met |
-| inl | at most 0.5 LSB | 0.0007 | 0.0006 | 0.0014 | ramp | met |
-| monotonic (smallest step) | at least 0 LSB | 0.9995 | 0.9996 | 0.9992 | ramp | met |
+| full_scale | 471.04 to 552.96 uA | 512.20 | 508.74 | 514.23 | ramp | met |
+| inl | at most 0.5 LSB | 0.0007 | 0.0005 | 0.0015 | ramp | met |
+| monotonic (smallest step) | at least 0 LSB | 0.9995 | 0.9996 | 0.9991 | ramp | met |
 | unit_mismatch, 10 samples | at most 0.5 % in each | 0.343 to 0.446 | | | units | met |
-| settling | at most 15 ns | | 5.48 (-40 C), 6.84 (85 C) | | step | met |
+| settling | at most 15 ns | | 5.61 (-40 C), 7.48 (85 C) | | step | met |
 | noise, 20 Hz to 20 kHz | at most 20 nA | 8.51 | 8.48 | 8.39 | noise | met, `.noise` estimate |
 | noise_stretch | at most 12 nA | 8.51 | | | noise | met, `.noise` estimate |
-| power, logic included | at most 1.5 mW | 0.738 | | | power | met |
+| power, logic included | at most 1.5 mW | 0.739 | | | power | met |
 | function_tt (wrong cycles) | 0 | 0 | | | dwa | met |
 | function (wrong cycles) | 0 | 0 | 0 | 0 | dwa | met |
 | array_full_scale (array alone) | 471.04 to 552.96 uA | | 508.62 (worst) | | array | met (508.62 to 514.18) |
 | bias_full_scale (drawn bias, 64 units) | 471.04 to 552.96 uA | | 508.74 (worst) | | bias | met (508.74 to 514.24) |
 | load_noise (two loads alone) | at most 20 nA | | | 1.60 (worst) | load | met (1.38 to 1.60) |
-| element_settling | at most 15 ns | | 5.68 (-40 C), 9.14 (85 C) | | element | met |
-| headroom_sink (project row) | at least 50 mV | 74.5 | 75.4 | 73.2 | headroom | met |
-| headroom_cascode (project row) | at least 50 mV | 114.3 | 65.5 | 162.7 | headroom | met |
+| element_settling | at most 15 ns | | 5.98 (-40 C), 9.71 (85 C) | | element | met |
+| headroom_sink (project row) | at least 50 mV | 74.6 | 75.5 | 73.3 | headroom | met |
+| headroom_cascode (project row) | at least 50 mV | 109.6 | 62.7 | 156.2 | headroom | met |
 | write_margin (project row) | at least 3 | 7.10 | 5.04 | 9.64 | element | met |
-| write_margin_mismatch (project row), 3 samples | at least 3 in each | | 4.62 to 5.14 | 8.97 to 9.90 | element | met |
+| write_margin_mismatch (project row), 3 samples | at least 3 in each | | 4.68 to 4.91 | 9.16 to 9.53 | element | met |
 | final_current_low / high (project rows) | at least -1 % / at most 0.1 % | | -0.0001 to 0.0000 | | element | met at every corner |
-| crossing_rising / falling (project rows) | at least 0.85 V | 1.176 / 1.176 | 1.055 / 1.055 | 1.298 / 1.298 | element | met |
-| off_switch_margin (project row) | at least 0.1 V | 0.500 | 0.242 | 0.747 | element | met |
-| switch_overdrive (project row) | at least 0 V | 0.0235 | 0.0265 | 0.0378 | element | met |
+| crossing_rising / falling (project rows) | at least 0.85 V | 1.175 / 1.175 | 1.054 / 1.054 | 1.298 / 1.298 | element | met |
+| off_switch_margin (project row) | at least 0.1 V | 0.500 | 0.248 | 0.741 | element | met |
+| switch_overdrive (project row) | at least 0 V | 0.0257 | 0.0275 | 0.0323 | conduction | met |
+| switch_overdrive_range (project row), -40 C and 85 C at 1.08 V and 1.32 V | at least 0 V | 0.0126 (worst) | 0.0166 (worst) | 0.0118 (worst) | conduction | met |
 | dwa_gain, 5 samples | at least 20 dB in each | 51.7 to 60.5 | | | model | met |
-| model_inl, 3 samples a corner | at most 0.15 LSB in each | 0.0011 | 0.0008 to 0.0009 | 0.0019 to 0.0020 | model | met, model against the transistors |
-| model_discrimination (project row), 3 samples | at most 0.2 in each | 0.022 to 0.043 | | | model | met |
+| model_inl, 3 samples a corner | at most 0.15 LSB in each | 0.0010 to 0.0012 | 0.0007 to 0.0009 | 0.0021 to 0.0022 | model | met, model against the transistors |
+| model_discrimination (project row), 3 samples | at most 0.2 in each | 0.024 to 0.042 | | | model | met |
 | logic_bench (failures) | 0 | 0 | | | logic | met, RTL in Verilator |
 | logic_reset (unknown bits) | 0 | 0 | | | logic | met, RTL in Icarus |
 | logic_setup_slack | at least 0 ns | 91.47 (slow), 92.04 (fast) | | | flow | met, routed logic, 5 % derate, SDC pulse end 2.5 ns |
 | logic_hold_slack | at least 0 ns | 0.405 (slow), 0.186 (fast) | | | flow | met, routed logic, 5 % derate |
 | logic_route (violations) | 0 | 0 | | | flow | met, routed logic |
 
-The headroom rows are the worst over four runs at each corner (-40 C and
-85 C, each at 1.08 V and 1.32 V). henna_sinks, henna_bias and henna_load
+The headroom rows and switch_overdrive_range are the worst over four runs
+at each corner (-40 C and 85 C, each at 1.08 V and 1.32 V). The
+conduction bench runs the element twice, with the other 63 units' current
+on OUTP and then on OUTN, as in the top level at codes 63 and 64 and at 0
+and 1. henna_sinks, henna_bias and henna_load
 ended SIGNOFF PASS with zero DRC errors and an LVS match, and the ground
 check read at most 0.072 mV and 0.045 % (section 7). henna_element ended
-SIGNOFF OPEN with DRC and LVS clean and every row met, open only on its
-listed misses: the planted drive slip (the gp pull-up drawn 1.3 um long)
-settles in 14.2 ns at slow, 85 C, under the locked 15 ns, and its gates
-still cross above the 0.85 V of the project row crossing_rising (0.93 V at
-slow); the project row switch_overdrive catches it (-24 mV at fast,
--13 mV at tt). The figures of the element rows come from that sign-off.
+SIGNOFF OPEN with DRC and LVS clean and every row met, open only on one
+listed miss: the gates of the planted drive slip (the gp pull-up drawn
+1.3 um long) still cross above the 0.85 V of the project row
+crossing_rising (0.93 V at slow). The locked row element_settling catches
+the same slip (15.23 ns at slow, 85 C), and so does the project row
+switch_overdrive (-21 mV at fast, -7.5 mV at tt). The figures of the
+element rows come from that sign-off.
 
 `signoff/pending` also lists the ground check as a 'tool:' item (section 7)
 and the assembled core with its ground plan, which is not drawn, with the
@@ -127,10 +133,10 @@ reference device dominates, as planned.
 | Cascodes | 0.13 | 0.14 | 0.11 |
 | Load on OUTP (carries 512 uA) | 1.29 | 1.22 | 1.36 |
 | Load on OUTN | 0.74 | 0.63 | 0.85 |
-| Switches, retiming cells, wires | 0.11 | 0.12 | 0.10 |
+| Switches, retiming cells, wires | 0.10 | 0.11 | 0.09 |
 | Total (nA rms) | 8.51 | 8.48 | 8.39 |
 
-Power at typical is 0.738 mW in all, transistors and logic (power at tt, a
+Power at typical is 0.739 mW in all, transistors and logic (power at tt, a
 -6 dBFS sine of 64 codes with rotation on, same run).
 
 The planted faults below are each applied to a copy of the project by the
@@ -142,15 +148,15 @@ sign-off run, which reruns the row that they aim at (same run).
 | small_reference | reference device of 1.25 units, drawn as one 8.75 um finger | noise | caught, 22.13 nA at slow (19.38 to 22.13) |
 | narrow_loads | loads 0.5 um wide at 600 ohm, in the schematic and the layout | noise | not caught, 17.64 nA at worst; listed miss |
 | inverted_nodesets | nodesets of cells 33 to 64 inverted | noise | every run voided (32 pairs unresolved), which sign-off does not count as a catch; listed miss |
-| switch_outputs_swapped | OUTP and OUTN drains of element 20's switch pair swapped | model_discrimination | caught, gap ratio 0.99 to 1.01 (0.022 to 0.043 without it) |
-| model_units_reversed | the model reads the 64 unit currents in reversed order | model_discrimination | caught, gap ratio 0.77 to 1.27 |
+| switch_outputs_swapped | OUTP and OUTN drains of element 20's switch pair swapped | model_discrimination | caught, gap ratio 0.99 to 1.01 (0.024 to 0.042 without it) |
+| model_units_reversed | the model reads the 64 unit currents in reversed order | model_discrimination | caught, gap ratio 0.76 to 1.27 |
 | logic_clamp_dropped | the code's clamp to 64 left out of the select logic | logic_bench | caught, 1,739 failing cycles |
 | cascode_gate_on_vbn (henna_sinks) | element 37's cascode gate strapped to VBN in the layout | lvs | caught |
 | bias_level_map_typo (henna_bias) | one entry of the reference's level map typed 5 where 6 belongs, so level 5 has eleven units and level 6 nine | lvs | caught |
 | load_pins_swapped (henna_load) | the second load's pin names swapped in the layout script's wiring table, so the 1 pF hangs on VDDLN | lvs | caught |
-| pullup_long_settling (henna_element) | the gp pull-up drawn 1.3 um long in place of 0.13 um, schematic and layout | element_settling | not caught, 14.23 ns at slow, 85 C; listed miss |
+| pullup_long_settling (henna_element) | the gp pull-up drawn 1.3 um long in place of 0.13 um, schematic and layout | element_settling | caught, 15.23 ns at slow, 85 C |
 | pullup_long_crossing (henna_element) | the same slip | crossing_rising | not caught, 0.93 to 1.10 V; listed miss |
-| pullup_long_overdrive (henna_element) | the same slip | switch_overdrive | caught, -0.024 V at fast and -0.013 V at tt (+0.008 V at slow) |
+| pullup_long_overdrive (henna_element) | the same slip | switch_overdrive | caught, -0.021 V at fast and -0.0075 V at tt (+0.010 V at slow) |
 
 ## 3. Retiming cell
 
@@ -175,9 +181,13 @@ The output latch drives the switch gates. The slave pulls the rising gate
 up at once through a PMOS, while the other gate can only fall through a
 stack gated by the rising one, whose long, narrow top device (0.15 / 3 um)
 lets it fall only slowly. The falling gate is still near VDD when the
-rising one has come within the on switch's overdrive of VDD, so one switch
-is above threshold at every instant of a transition (project row
-switch_overdrive). The bottom device of each stack is a
+rising one has come within the on switch's overdrive of VDD, and the
+switches are 4 / 0.75 um, so that the on switch keeps 67 mV or more of
+Vgs - Vth when cold. One switch is then above threshold at every instant
+of a transition, with the other 63 units on either side, at every corner
+and at both ends of the supply and temperature ranges (project rows
+switch_overdrive and switch_overdrive_range, bench conduction). The bottom
+device of each stack is a
 long NMOS gated by the gate it pulls down, so the low level stops near its
 threshold, and a long PMOS diode from VDD on each gate feeds the low one a
 fraction of a microamp so that the level is held over the cycle. Only one
@@ -186,7 +196,7 @@ device of the 17 is gated by a clock.
 The table gives the cell's figures from `cell_timing` (one element, biased
 from henna_bias through element 1 of the array, the driver loaded with the
 write-foot devices and P rails of 63 more elements and the feed estimate
-of each branch), through `signoff sim` of the tree of cb142c0 at each
+of each branch), through `signoff sim` of the tree of 8f1bcf1 at each
 corner without mismatch, on the extracted blocks and, in brackets, on the
 schematic blocks.
 
@@ -194,29 +204,29 @@ schematic blocks.
 |---|---|---|---|
 | Write pulse at the far cell (ns) | 0.72 (0.72) | 0.93 (0.93) | 0.61 (0.61) |
 | Pulse start after CLK falling (ns) | 0.30 (0.30) | 0.45 (0.45) | 0.21 (0.21) |
-| Slave written after the pulse starts (ns) | 0.107 (0.081) | 0.197 (0.157) | 0.068 (0.048) |
-| Switch gates cross after CLK falling (ns) | 1.03 (0.86) | 1.35 (1.10) | 0.84 (0.72) |
-| Crossing level, GP rising (V) | 1.175 (1.178) | 1.054 (1.053) | 1.298 (1.302) |
-| Crossing level, GP falling (V) | 1.174 (1.178) | 1.054 (1.052) | 1.297 (1.300) |
-| Rising gate, 10 to 90 % (ns) | 0.27 (0.21) | 0.35 (0.26) | 0.21 (0.17) |
-| Falling gate, its first 0.2 V (ns) | 1.74 (1.43) | 2.24 (1.80) | 1.49 (1.25) |
+| Slave written after the pulse starts (ns) | 0.107 (0.081) | 0.197 (0.158) | 0.068 (0.048) |
+| Switch gates cross after CLK falling (ns) | 1.10 (0.93) | 1.42 (1.17) | 0.91 (0.79) |
+| Crossing level, GP rising (V) | 1.175 (1.178) | 1.054 (1.054) | 1.299 (1.301) |
+| Crossing level, GP falling (V) | 1.175 (1.178) | 1.053 (1.053) | 1.298 (1.301) |
+| Rising gate, 10 to 90 % (ns) | 0.28 (0.22) | 0.37 (0.28) | 0.22 (0.17) |
+| Falling gate, its first 0.2 V (ns) | 1.91 (1.57) | 2.41 (1.95) | 1.68 (1.41) |
 | Low gate level one cycle on (V) | 0.259 (0.259) | 0.336 (0.336) | 0.187 (0.187) |
-| Common node less the low level (V) | 0.500 (0.500) | 0.242 (0.242) | 0.747 (0.747) |
-| Common node dip at the transition (mV) | 11.1 (12.3) | 11.7 (12.4) | 9.0 (10.0) |
-| Element current settled to 1/128 (ns) | 6.60 (5.27) | 5.67 (4.50) | 7.89 (6.41) |
-| Largest move of either gate, CLK rising to CLK falling (mV) | 5.9 (3.6) | 5.2 (2.7) | 12.2 (6.4) |
-| The same, the gate that is high (mV) | 2.4 (1.0) | 2.1 (0.8) | 2.9 (1.5) |
-| Cell power (uW) | 0.77 (0.68) | 0.38 (0.31) | 1.30 (1.20) |
+| Common node less the low level (V) | 0.500 (0.500) | 0.248 (0.248) | 0.741 (0.741) |
+| Common node dip at the transition (mV) | 10.8 (11.9) | 11.6 (12.4) | 8.7 (9.6) |
+| Element current settled to 1/128 (ns) | 6.96 (5.67) | 5.96 (4.86) | 8.36 (6.86) |
+| Largest move of either gate, CLK rising to CLK falling (mV) | 5.8 (3.3) | 5.1 (2.5) | 11.8 (6.0) |
+| The same, the gate that is high (mV) | 2.2 (0.9) | 2.0 (0.7) | 2.7 (1.2) |
+| Cell power (uW) | 0.79 (0.70) | 0.39 (0.32) | 1.33 (1.22) |
 | Driver power for 64 cells (uW) | 2.9 (2.9) | 2.3 (2.3) | 3.8 (3.8) |
-| Wiring on GP and GN (fF) | 7.10, 7.49 | 7.10, 7.49 | 7.10, 7.49 |
+| Wiring on GP and GN (fF) | 7.50, 7.90 | 7.50, 7.90 | 7.50, 7.90 |
 
-The crossing level moves by at most 4.1 mV between the schematic and the
+The crossing level moves by at most 2.7 mV between the schematic and the
 extracted element in either direction. The drawn wiring slows the write,
 both gates and the settling, and in the half period before CLK falls it
 lets the gates move more than in the schematic, the gate that is high by
-at most 2.9 mV. The falling gate takes 1.5 to 2.2 ns for its first 0.2 V,
-against 0.21 to 0.35 ns for the rising gate's whole swing, which is what
-keeps one switch on. The cell power at tt is 0.77 uW, where the cell with
+at most 2.7 mV. The falling gate takes 1.7 to 2.4 ns for its first 0.2 V,
+against 0.22 to 0.37 ns for the rising gate's whole swing, which is what
+keeps one switch on. The cell power at tt is 0.79 uW, where the cell with
 0.3 / 0.13 um stack devices took 0.69 uW (cell_timing of a564d1b). The
 schematic blocks have no wire loads inside
 them, and the array's drain track (23.4 fF, extracted) is missing there
@@ -243,24 +253,24 @@ VBC comes from a diode at about 13 times the cascode's current density, fed
 8 uA through a PMOS mirror from a unit-sized mirror on VBN, so the sinks'
 drains follow their own Vdsat over process and temperature. The table gives
 the worst of the 64 element stacks at codes 64 and 0, as Vds less the PSP
-device's own Vdsat (headroom, drawn blocks extracted, CI run of cb142c0). The on switch runs
+device's own Vdsat (headroom, drawn blocks extracted, CI run of 8f1bcf1). The on switch runs
 in triode when hot. That is tolerable because the cascode below it sets the
 current, and the inl row holds at every corner.
 
 | Corner | Temperature, supply | Sink (mV) | Cascode (mV) | On switch (mV) | Off switch Vgs (mV) |
 |---|---|---|---|---|---|
-| tt | -40 C, 1.08 V | 74.5 | 235.6 | 39.3 | -326.2 |
-| tt | -40 C, 1.32 V | 86.2 | 446.6 | 59.1 | -521.3 |
-| tt | 85 C, 1.08 V | 97.7 | 114.3 | -67.3 | -475.1 |
-| tt | 85 C, 1.32 V | 112.0 | 325.1 | -48.0 | -669.9 |
-| slow (ss, wcs) | -40 C, 1.08 V | 75.4 | 185.6 | 57.2 | -243.4 |
-| slow (ss, wcs) | -40 C, 1.32 V | 87.9 | 395.7 | 77.2 | -434.2 |
-| slow (ss, wcs) | 85 C, 1.08 V | 97.2 | 65.5 | -50.7 | -394.2 |
-| slow (ss, wcs) | 85 C, 1.32 V | 113.0 | 273.8 | -30.6 | -584.6 |
-| fast (ff, bcs) | -40 C, 1.08 V | 73.2 | 285.7 | 23.7 | -407.5 |
-| fast (ff, bcs) | -40 C, 1.32 V | 84.2 | 497.8 | 43.0 | -606.9 |
-| fast (ff, bcs) | 85 C, 1.08 V | 97.0 | 162.7 | -80.5 | -551.5 |
-| fast (ff, bcs) | 85 C, 1.32 V | 110.3 | 375.9 | -62.1 | -751.1 |
+| tt | -40 C, 1.08 V | 74.6 | 239.7 | 28.9 | -330.4 |
+| tt | -40 C, 1.32 V | 86.3 | 450.8 | 48.6 | -525.5 |
+| tt | 85 C, 1.08 V | 97.5 | 109.6 | -73.7 | -470.3 |
+| tt | 85 C, 1.32 V | 111.9 | 321.1 | -54.6 | -665.8 |
+| slow (ss, wcs) | -40 C, 1.08 V | 75.5 | 191.1 | 44.6 | -249.1 |
+| slow (ss, wcs) | -40 C, 1.32 V | 88.0 | 401.2 | 64.6 | -439.7 |
+| slow (ss, wcs) | 85 C, 1.08 V | 97.1 | 62.7 | -59.6 | -391.4 |
+| slow (ss, wcs) | 85 C, 1.32 V | 112.9 | 271.6 | -39.7 | -582.3 |
+| fast (ff, bcs) | -40 C, 1.08 V | 73.3 | 288.2 | 15.4 | -410.0 |
+| fast (ff, bcs) | -40 C, 1.32 V | 84.2 | 500.3 | 34.6 | -609.5 |
+| fast (ff, bcs) | 85 C, 1.08 V | 96.8 | 156.2 | -84.8 | -544.9 |
+| fast (ff, bcs) | 85 C, 1.32 V | 110.1 | 370.0 | -66.6 | -745.2 |
 
 The crossings (ss at 1.08 V cold and hot, ff at 1.08 V hot, each with
 passives bcs and wcs, and ff at 1.32 V, 85 C with passives wcs) are recorded
@@ -288,18 +298,18 @@ loads.
 The transistor curve runs only in the samples whose rows read it: the three
 samples of model_inl and model_discrimination at each corner. The samples
 that serve dwa_gain alone (tt, 4 and 5) skip it. The table gives the model
-bench's figures (model, CI run of cb142c0, on the extracted blocks).
+bench's figures (model, CI run of 8f1bcf1, on the extracted blocks).
 
 | Figure | tt, 5 samples | slow, 3 samples | fast, 3 samples |
 |---|---|---|---|
-| DWA gain (dB) | 51.7 to 60.5 | 55.5 to 60.0 | 55.4 to 61.0 |
-| INL gap, model against transistors (LSB) | 0.0011 | 0.0008 to 0.0009 | 0.0019 to 0.0020 |
-| Gap with the unit currents shuffled (LSB) | 0.025 to 0.048 | 0.030 to 0.058 | 0.021 to 0.042 |
-| Ratio of the two gaps | 0.022 to 0.043 | 0.015 to 0.028 | 0.045 to 0.092 |
+| DWA gain (dB) | 51.7 to 60.5 | 55.6 to 59.9 | 55.4 to 60.9 |
+| INL gap, model against transistors (LSB) | 0.0010 to 0.0012 | 0.0007 to 0.0009 | 0.0021 to 0.0022 |
+| Gap with the unit currents shuffled (LSB) | 0.024 to 0.048 | 0.030 to 0.058 | 0.021 to 0.043 |
+| Ratio of the two gaps | 0.024 to 0.042 | 0.016 to 0.025 | 0.051 to 0.100 |
 | Transistor INL, largest (LSB) | 0.012 to 0.042 | 0.013 to 0.049 | 0.011 to 0.037 |
 | Unit sigma seen by the model (%) | 0.34 to 0.45 | 0.43 to 0.51 | 0.31 to 0.35 |
-| Curve run CPU s (`curve_cpu_s`) over the ramp run's at the same corner | 227 to 240 / 538 (0.42 to 0.45) | 231 to 250 / 477 (0.48 to 0.52) | 231 to 265 / 546 (0.42 to 0.48) |
-| Model run CPU s without the curve | 17.6 to 20.1 | | |
+| Curve run CPU s (`curve_cpu_s`) over the ramp run's at the same corner, CI run of eee0212 | 251 to 256 / 589 (0.43) | 251 to 275 / 544 (0.46 to 0.51) | 245 to 266 / 614 (0.40 to 0.43) |
+| Model run CPU s without the curve, CI run of eee0212 | 19.6 to 20.3 | | |
 
 The model's noise split at tt, sample 1, is 2.94 nA for the sinks, 7.85 nA
 for the bias, 1.49 nA for the loads and the rest below 0.2 nA, 8.52 nA in
@@ -311,8 +321,8 @@ noise cancels, the model predicts 3.22 nA.
 
 The figure `curve_cpu_s` is the curve run's own CPU time, ngspice's
 loading, expansion, parsing and analysis times of that run. In the CI run
-of cb142c0 it was 227 to 240 CPU s at tt, 231 to 250 at slow and 231 to 265
-at fast, against 538 CPU s for the ramp at tt (0.42 to 0.45 at tt), over
+of eee0212 it was 251 to 256 CPU s at tt, 251 to 275 at slow and 245 to 266
+at fast, against 589 CPU s for the ramp at tt (0.43 at tt), over
 the budget of 0.3 that the earlier cell's curve missed too
 (`doc/failures.rst`, 5.10).
 
@@ -354,8 +364,8 @@ them a minimum output delay of 0 against CLK rising as well, and derates by
 (1.32 V, -40 C) corners. Its corner report lists the worst path of every
 path group sorted by slack, beside the worst slack, and the flow bench fails
 when the path it names does not carry the worst slack. The table gives the
-results (flow and logic, CI run of cb142c0; the same figures as the CI runs
-of a564d1b and e25af69).
+results (flow and logic, CI run of 8f1bcf1; the same figures as the CI runs
+of cb142c0, a564d1b and e25af69).
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
@@ -381,14 +391,14 @@ the PDK's Magic device generators (`make layout` writes their GDS to
 runs DRC and LVS on it and extracts it with capacitance only, and in
 `signoff/henna_steer.toml`, so that every row of the whole DAC simulates
 its extracted netlist. The table gives each block's size and the wiring
-capacitance that its extraction adds (sign-off, CI run of cb142c0).
+capacitance that its extraction adds (sign-off, CI run of 8f1bcf1).
 
 | Block | Script | Size (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
 | henna_sinks | layout/henna_sinks.tcl | 131.0 x 190.15 | 24,910 | 2,009 |
 | henna_bias | layout/henna_bias.tcl | 192.5 x 127.3 | 24,505 | 2,199 |
 | henna_load | layout/henna_load.tcl | 123.14 x 26.97 | 3,321 | 128 |
-| henna_element | layout/henna_element.tcl | 11.5 x 11.1 | 127.65 (8,170 for 64) | 21.6 (1,380 for 64) |
+| henna_element | layout/henna_element.tcl | 11.5 x 11.1 | 127.65 (8,170 for 64) | 22.6 (1,443 for 64) |
 | Drawn blocks of the core | | | 60,906 | |
 
 The core's total is the sum of the drawn blocks with 64 elements. The
@@ -437,7 +447,7 @@ rows of 16, one row for each branch of the write-pulse wire. VDD and VSS
 on them. SEL enters at the top edge, and D, OUTP and OUTN leave at the
 bottom edge on Metal 2. The two switch devices sit side by side, and the gp
 side of the cell mirrors the gn side about the centre line, so GP and GN
-are routed alike (7.10 and 7.49 fF of wiring, cell_timing). The width is
+are routed alike (7.50 and 7.90 fF of wiring, cell_timing). The width is
 set by the 10 um PMOS diodes that hold the low level. The 3 um top devices
 of the two pull-down stacks lie in a band of their own along the bottom
 edge, 0.7 um of the 11.1 um height.
@@ -456,8 +466,8 @@ level. It prints the worst sink-source spread and the worst unit deviation
 from the mean without mismatch, and fails above the limits in
 `signoff/henna_sinks_ground.limits.toml` (0.15 mV and 0.1 %). The item stands
 in `signoff/pending` with a reason that starts with 'tool:'. The table gives
-its readings (`make ground`, CI run of cb142c0, the same as those of
-a564d1b and e25af69) beside one run of the earlier
+its readings (`make ground`, CI run of 8f1bcf1, the same as those of
+cb142c0, a564d1b and e25af69) beside one run of the earlier
 ladder ground of 3e001b3 through the same check, which shows that the check
 sees the metal.
 
@@ -508,58 +518,60 @@ find each element's sink and cascode by their connections in the netlist
 that they are given, because the extracted array renames its devices.
 
 The table gives each bench's runs in a sign-off and their CPU time, from the
-`cpu_s` figure that every run prints, in the CI run of cb142c0 (8 cores,
-2026-12-25), whose `make test` printed the sum: 8,792 CPU s, 5.63 times
-the three ramp runs (1,562 s).
+`cpu_s` figure that every run prints, in the CI run of eee0212 (8 cores,
+2026-12-25, 41 minutes), whose `make test` printed the sum: 9,443 CPU s,
+5.41 times the three ramp runs (1,747 s). Its decks and circuits are those
+of 8f1bcf1, and every row figure was the same.
 
 | Configuration: bench | What it does | Runs | CPU s, all runs |
 |---|---|---|---|
-| henna_steer: ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1562 |
-| henna_steer: step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 406 |
-| henna_steer: dwa | henna_dac, rotation on, 26 codes after reset | 3 | 689 |
-| henna_steer: dwa, planted fault | latch_clock_inverted | 1 | 234 |
-| henna_steer: power | henna_dac on a 64-code sine, plus the logic's share | 1 | 521 |
-| henna_steer: model | static deck at every sample, curve deck in 3 samples a corner | 11 | 2467 |
-| henna_steer: model, planted faults | model_units_reversed, switch_outputs_swapped | 6 | 1661 |
-| henna_steer: units | static code 32, 64 element currents, mismatch | 10 | 84 |
-| henna_steer: noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 35 |
-| henna_steer: noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 114 |
-| henna_steer: headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 199 |
-| henna_steer: flow | the stock OpenROAD flow on the select logic | 1 | 246 |
+| henna_steer: ramp | henna_dac, FREEZE high, codes 0 to 64, one a clock | 3 | 1747 |
+| henna_steer: step | henna_dac, 0 to 64 step, settling from CLK falling | 2 | 458 |
+| henna_steer: dwa | henna_dac, rotation on, 26 codes after reset | 3 | 682 |
+| henna_steer: dwa, planted fault | latch_clock_inverted | 1 | 250 |
+| henna_steer: power | henna_dac on a 64-code sine, plus the logic's share | 1 | 523 |
+| henna_steer: model | static deck at every sample, curve deck in 3 samples a corner | 11 | 2505 |
+| henna_steer: model, planted faults | model_units_reversed, switch_outputs_swapped | 6 | 1452 |
+| henna_steer: units | static code 32, 64 element currents, mismatch | 10 | 78 |
+| henna_steer: noise | static code 64, `.noise` of V(OUTP, OUTN) | 3 | 40 |
+| henna_steer: noise, planted faults | narrow_loads, small_reference, inverted_nodesets | 9 | 149 |
+| henna_steer: headroom | codes 64 and 0, element stack margins, 4 conditions a corner | 12 | 185 |
+| henna_steer: flow | the stock OpenROAD flow on the select logic | 1 | 256 |
 | henna_steer: logic, with its planted fault | Verilator testbench and Icarus reset test | 2 | 17 |
-| henna_element: element | one drawn element at the far end of its branch | 11 | 320 |
-| henna_element: element, planted faults | pullup_long_settling, pullup_long_crossing, pullup_long_overdrive | 8 | 229 |
-| henna_sinks: array | the array alone, 64 drain currents | 3 | 3.5 |
-| henna_bias: bias | the drawn bias setting the array's 64 units | 3 | 4.3 |
+| henna_element: element | one drawn element at the far end of its branch | 11 | 417 |
+| henna_element: element, planted faults | pullup_long_settling, pullup_long_crossing | 5 | 162 |
+| henna_element: conduction | the drawn element with the other 63 units on OUTP, then on OUTN, 5 conditions a corner | 15 | 436 |
+| henna_element: conduction, planted fault | pullup_long_overdrive | 3 | 78 |
+| henna_sinks: array | the array alone, 64 drain currents | 3 | 3.1 |
+| henna_bias: bias | the drawn bias setting the array's 64 units | 3 | 3.6 |
 | henna_load: load | the two loads alone with 512 uA in OUTP | 3 | 0.7 |
 | cell_timing, bias_noise | one element; the bias's noise split | by `make` only | |
 
-The ramp at tt was run side by side with 3e001b3 on one machine (a clean
-clone of cb142c0 and a clean tree of 3e001b3, started together with
-`signoff sim ... ramp --corner tt`, while make crossings, three cell_timing
-runs and then make records used up to seven more cores): 571.5 CPU s against 746.2 CPU s, a ratio of 0.766, where the tree
-of a564d1b had given 0.737. Side by side with the tree of 98907ce, the
-cell of this tree costs the ramp at tt 1.039 and 1.104 times as much in
-two pairs (511.7 against 492.6 and 586.1 against 531.1 CPU s), with 2.6 %
-more transient iterations (35,407 against 34,520). The same
-ramp on the extracted blocks and on the schematic blocks, side by side on
-the tree of f0be699, took 464.8 and 416.7 CPU s, a ratio of 1.115. One
-measurement moves by about a tenth.
+The ramp at tt was run side by side with 3e001b3 on one machine in two
+pairs (a clean clone of 8f1bcf1 and a clean tree of 3e001b3, started
+together with `signoff sim ... ramp --corner tt`). The first pair gave
+545.2 against 675.9 CPU s (0.807), while the CI run of 8f1bcf1 and make
+crossings used the other cores. The second gave 486.0 against 651.5 CPU s
+(0.746), beside a third ramp of the tree of cb142c0 (486.9 CPU s) while
+the end of that CI run and make records ran, so the 0.75 um switches cost the ramp nothing against the
+0.5 um ones. The same ramp on the extracted blocks and on the schematic
+blocks, side by side on the tree of f0be699, took 464.8 and 416.7 CPU s, a
+ratio of 1.115. One measurement moves by about a tenth.
 
 | Factor | Value | Run |
 |---|---|---|
-| Ratio of the whole sign-off to its ramp runs | 5.63 | CI run of cb142c0 |
+| Ratio of the whole sign-off to its ramp runs | 5.41 | CI run of eee0212 |
 | The same ratio of 3e001b3 | 5.61 | CI run of 3e001b3 |
-| Ramp at tt, this tree over 3e001b3 | 0.766 | side by side, cb142c0 against 3e001b3 |
-| Whole sign-off against 3e001b3's, (5.63 / 5.61) x 0.766 | 0.77, over the 0.75 that held for the earlier cell | |
+| Ramp at tt, this tree over 3e001b3 | 0.746 and 0.807 | side by side, 8f1bcf1 against 3e001b3, two pairs |
+| Whole sign-off against 3e001b3's, (5.41 / 5.61) x the ramp ratio | 0.72 to 0.78, not shown under the 0.75 that held for the earlier cell | |
 
 The earlier cell reckoned to 0.70 to 0.74 over three CI runs (of a564d1b,
-4bca2dc and 8b8b581). A later CI run of this cell (of cbe6640, whose decks
-and circuits are those of cb142c0, with the same row figures) summed
-13,201 CPU s in 51 minutes on the same machine, 5.53 times its ramp runs
-(2,386 s), which reckons to 0.76. The ratio moves by about 5 % from one CI run to the
-next on the same tree. The run time stands in `signoff/pending` as unmet
-(run_time).
+4bca2dc and 8b8b581). The conduction bench and its planted fault add 514
+CPU s to the sign-off. The CI run of 8f1bcf1 shared the machine with
+cell_timing runs, make crossings and the first pair of ramps, and summed
+10,787 CPU s, 5.29 times its ramp runs, so its CPU figures are not used
+here. The ratio moves by about 5 % from one CI run to the next on the same
+tree. The run time stands in `signoff/pending` as unmet (run_time).
 
 `signoff run` runs only the benches that a row uses, so cell_timing and
 bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
