@@ -570,8 +570,10 @@ The earlier cell reckoned to 0.70 to 0.74 over three CI runs (of a564d1b,
 CPU s to the sign-off. The CI run of 8f1bcf1 shared the machine with
 cell_timing runs, make crossings and the first pair of ramps, and summed
 10,787 CPU s, 5.29 times its ramp runs, so its CPU figures are not used
-here. The ratio moves by about 5 % from one CI run to the next on the same
-tree. The run time stands in `signoff/pending` as unmet (run_time).
+here. A later CI run, of d4d55b4 (the same decks and circuits, with the
+same row figures), summed 8,156 CPU s in 27 minutes, 5.27 times its ramp
+runs (1,548 s), which reckons to 0.70 to 0.76. The ratio moves by a few
+percent from one CI run to the next on the same tree. The run time stands in `signoff/pending` as unmet (run_time).
 
 `signoff run` runs only the benches that a row uses, so cell_timing and
 bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
