@@ -572,8 +572,9 @@ cell_timing runs, make crossings and the first pair of ramps, and summed
 10,787 CPU s, 5.29 times its ramp runs, so its CPU figures are not used
 here. A later CI run, of d4d55b4 (the same decks and circuits, with the
 same row figures), summed 8,156 CPU s in 27 minutes, 5.27 times its ramp
-runs (1,548 s), which reckons to 0.70 to 0.76. The ratio moves by a few
-percent from one CI run to the next on the same tree. The run time stands in `signoff/pending` as unmet (run_time).
+runs (1,548 s), which reckons to 0.70 to 0.76, and one of d23c3cb summed
+7,513 CPU s in 29 minutes, 5.74 times its ramp runs. The ratio thus moved
+from 5.27 to 5.74 over three CI runs of the same decks and circuits. The run time stands in `signoff/pending` as unmet (run_time).
 
 `signoff run` runs only the benches that a row uses, so cell_timing and
 bias_noise run in `make` (through `signoff sim`) and not in the sign-off.
