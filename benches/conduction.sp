@@ -64,7 +64,7 @@ xfoot_d 0 p_d 0 0 sg13_lv_nmos w=7.5u  l=0.13u ng=15 as=2.55p ad=2.55p ps=25.2u 
 * ----------------------------------------------------------------------------
 * SEL toggles through a kit buffer 0.3 ns after a CLK rising edge, so the
 * element is written high at the 2nd falling edge and low at the 3rd, once
-* each way. A second pair of transitions gave the same figures to 5 ps.
+* each way.
 vsel    sel_src 0 pwl(0 0
 +  108.000n 0 108.020n {vdd}  303.312n {vdd} 303.332n 0)
 rsel    sel_src sel_in 50

@@ -785,8 +785,9 @@ runs at typical unless an entry says otherwise.
    bench), the figure was +3.0 mV at tt, +11.4 mV at slow and +5.4 mV at
    fast, and at 1.32 V, -40 C it fell to -6.2 mV at tt, -1.3 mV at ss and
    -6.3 mV at ff, with both switches under threshold for 17 to 68 ps.
-   Cause: the gates cross about 30 mV under VDD, while the common node
-   holds the level that the leaving switch set. The on switch ran at only
+   Cause: the gates cross 22 to 25 mV under VDD at the three corners
+   (element, extracted, CI run of cb142c0), while the common node holds
+   the level that the leaving switch set. The on switch ran at only
    49 mV of Vgs - Vth when cold, and the worst case is the element joining
    the loaded side, its leaving switch's drain near VDD.
    Fix: the switches are 4 / 0.75 um, drawn with the pair 0.22 um further
@@ -813,3 +814,11 @@ runs at typical unless an entry says otherwise.
    that has a list.
    Fix: overdrive_min_v leads the conduction bench's columns, and the
    record was written again from commit eee0212.
+
+7.20 Stray lines in the re-based fault patch
+   What failed: the pull-up fault patch re-based in 8f1bcf1 carried two
+   ``Only in b/...: henna_element....orig`` lines after its hunks. patch
+   skipped them and the fault acted, so CI did not see it.
+   Cause: the patch was cut with ``diff -ru`` from a copy in which patch
+   had left ``.orig`` files.
+   Fix: the two lines removed; the patch applies with no offset.

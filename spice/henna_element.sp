@@ -52,7 +52,7 @@ xslnn sn   sp   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p p
 * only fall through a stack gated by the rising one. The stack's top device
 * is long and narrow, so that output falls slowly and is still near VDD
 * when the rising one has come within the on switch's overdrive (67 to
-* 114 mV) of VDD: one switch is above threshold at every instant of a
+* 118 mV) of VDD: one switch is above threshold at every instant of a
 * transition. The bottom device of each stack is gated by the output it
 * pulls down, so its drive fades near one threshold. A long PMOS diode
 * from VDD feeds the low output a fraction of a microamp against it, which
@@ -61,7 +61,7 @@ xslnn sn   sp   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p p
 * with its wire:
 *   pull-up PMOS 0.8 um      gate rises 10 to 90 % in 0.28 ns at slow
 *                            (cell_timing, schematic)
-*   stack NMOS 0.15 / 3 um   the gates cross about 30 mV under VDD, and at
+*   stack NMOS 0.15 / 3 um   the gates cross 22 to 26 mV under VDD, at
 *                            1.05 V at slow (element, extracted); with
 *                            0.3 / 0.13 um they crossed low enough that both
 *                            switches were under threshold at every
@@ -88,7 +88,7 @@ xgnb  gn   gn   VDD  VDD sg13_lv_pmos w=0.15u l=10u   ng=1 as=0.051p ad=0.051p p
 * level that the leaving switch set while the gates cross under VDD, so the
 * leaving switch keeps its steady Vgs - Vth less that drop. At 0.75 um the
 * on switch runs at 67 mV or more when cold, and the larger switch drive
-* stays 12 mV or more above zero at 1.32 V, -40 C with the other 63 units
+* stays 11.8 mV or more above zero at 1.32 V, -40 C with the other 63 units
 * on either side (conduction, extracted). At 0.5 um it ran at 49 mV and both
 * switches fell under threshold together there; 1 um kept 29 mV but cost
 * 10 mV of the cascode's headroom at ss, 85 C, 1.08 V (schematic). The
